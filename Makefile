@@ -1,0 +1,66 @@
+# veestepsizer build
+
+# Tools
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON = $(or $(PYTHON_EXE),python3)
+SIGNOFF = signoff
+
+# Cells
+LEAF = unit_pair unit_res tail_switch
+LEAF_GDS = $(LEAF:%=build/gds/%.gds)
+LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
+
+.PHONY: all leaf extract test signoff pending lock explore clean
+
+all: signoff
+
+# Draw the leaf cells
+leaf: $(LEAF_GDS)
+
+build/gds/%.gds: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	LEAF_CELL=$* $(MAGIC) layout/leaf/build.tcl > build/log/$*.magic.log 2>&1 \
+		|| { cat build/log/$*.magic.log; exit 1; }
+	@grep "^leaf:" build/log/$*.magic.log
+
+# Add the EXTBlock that Magic leaves out of rppd
+build/gds/unit_res.gds: layout/leaf/unit_res.tcl layout/leaf/draw.tcl layout/leaf/build.tcl layout/leaf/extblock.py
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	LEAF_CELL=unit_res $(MAGIC) layout/leaf/build.tcl > build/log/unit_res.magic.log 2>&1 \
+		|| { cat build/log/unit_res.magic.log; exit 1; }
+	@grep "^leaf:" build/log/unit_res.magic.log
+	$(PYTHON) layout/leaf/extblock.py $@
+
+# Extract the leaf netlists that the tests characterise
+extract: $(LEAF_NETLISTS)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract signoff/ifvga.toml $*
+
+# Run the project's tests
+test: extract
+	tclsh tests/run.tcl
+
+# Sign off what was built
+signoff: leaf
+	$(SIGNOFF) run signoff/ifvga.toml
+	@$(MAKE) --no-print-directory pending
+
+# Print the open items
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+# Refresh the locked limits from the shared lock
+lock:
+	cp ../shared/lock/signoff/ifvga.limits.toml signoff/ifvga.limits.toml
+	$(SIGNOFF) lock
+
+# Run the unit size exploration
+explore:
+	tclsh benches/explore/run.tcl
+
+clean:
+	rm -rf build

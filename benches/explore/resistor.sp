@@ -1,0 +1,32 @@
+Resistor segment probe
+* One rppd segment (bar 0) at a small DC bias against sheet times squares
+* plus two heads, read from the model card.
+
+.param width = 1u
+.param length = 2u
+.param bias = 0.1
+.csparam width = {width}
+.csparam length = {length}
+.csparam bias = {bias}
+
+.lib cornerRES.lib res_typ
+
+* segment
+va a 0 {bias}
+vm a am 0
+xr am 0 0 rppd w={width} l={length} b=0
+
+.control
+set num_threads=1
+op
+
+* compare the segment with sheet times squares plus two heads
+let resistance = bias/i(vm)
+let squares = length/(width+12n)
+let sheet_part = 260*squares
+let head_part = 2*35e-6/width
+let hand = sheet_part+head_part
+let hand_error_pct = 100*(resistance-hand)/hand
+print resistance squares hand hand_error_pct
+.endc
+.end

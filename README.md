@@ -1,0 +1,50 @@
+# veestepsizer
+
+veestepsizer sizes a stepped-gain IF amplifier once, from a short specification, and builds it on IHP SG13G2. It is a Tcl tool that drives ngspice, Magic 8.3 and KLayout in batch. It turns the dual gain state stage equations of the reference thesis (*The design of a 70 MHz digitally controlled gain amplifier and quadrature demodulator for the GSM European digital cellular system*, sections 3.1 to 3.4) into MOS form with gm/ID tables that it sweeps itself, then writes the netlists, the Magic tiling of hand-drawn leaf cells, the benches and a sizing report.
+
+The first block is `ifvga`, a 1.2 V, 70 MHz amplifier of four stages (24, 12, 6 and 3 dB) that covers 0 to 45 dB in 3 dB steps. It must meet its specification after extraction over the process corners, -25 to 95 C and mismatch.
+
+## Using it
+
+You set up a fresh machine and run the main job with one command, and run the tests with another.
+
+| Command | What it does |
+|---|---|
+| `make` | Draws the leaf cells, signs off the block with `signoff run signoff/ifvga.toml` and prints the open items |
+| `make test` | Draws and extracts the leaf cells, then runs the project's tests with a line for each test |
+
+Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
+
+## Sign-off
+
+The project needs the `signoff` command. It judges what the project built: the kit's DRC and LVS on every cell, the extraction, and the specification's rows on the extracted netlist. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which `make` and CI print.
+
+The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the shared lock, and `signoff/ifvga.toml` includes it, lists the cells and adds the project's own rows. `make lock` refreshes the copy, and CI never does.
+
+## What is built
+
+| Part | Where | State |
+|---|---|---|
+| Leaf cells unit_pair, unit_res, tail_switch | `layout/leaf/*.tcl`, `cells/*.spice` | Drawn, clean in DRC and LVS, extracted |
+| Leaf characterisation | `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation |
+| Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
+| Bleed cell, sections, bias, top cell, benches | | Open, listed in `signoff/pending` |
+
+The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The review findings and what answers each are in `doc/design_review.rst`.
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| `specs/` | The chip specifications that the tool sizes from |
+| `sizer/` | The tool's Tcl layers |
+| `layout/leaf/` | Magic Tcl scripts of the hand-drawn leaf cells |
+| `cells/` | SPICE schematics, written apart from the layouts |
+| `benches/` | ngspice decks and their drivers |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for inputs taken from elsewhere |
+| `doc/` | Guides, the leaf cell table and the review table |
+
+## Tests
+
+`make test` prints a line for each test and closes on a count of passed and failed tests. A test that fails and is named in `tests/misses` with its reason is a listed miss. It is printed with that reason and does not fail the run.
