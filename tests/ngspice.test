@@ -11,11 +11,11 @@ test figures-missing {a figure that was not printed is an error} -body {
 } -returnCodes error -result {ngspice: figure off_current is missing from the output}
 
 test figures-garbled {a figure that is no number is an error} -body {
-    ngspice::figures [case_text garbled_figures.log] resistance
+    ngspice::figures [case_text garbled_figures.txt] resistance
 } -returnCodes error -result {ngspice: figure resistance is not a number: 5.838353e+0x2}
 
 test figures-twice {a figure printed twice is an error} -body {
-    ngspice::figures [case_text garbled_figures.log] off_current
+    ngspice::figures [case_text garbled_figures.txt] off_current
 } -returnCodes error -result {ngspice: figure off_current is printed twice}
 
 test netlist-missing {a missing netlist is an error} -body {

@@ -1,12 +1,16 @@
 # Project test runner
 
-# Runs every tests/*.test file in its own tclsh, prints each test's result as
+# Runs every tests/*.test file, or those of the folder given, in its own tclsh, prints each test's result as
 # it comes, and closes on one line of counts. A failing test named in
 # tests/misses is a listed miss, printed with its reason, and does not fail
 # the run. A file that dies before tcltest's summary fails the run.
 
+# Take the test folder from the command line
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
+if {[llength $argv] == 1} {
+    set here [file normalize [lindex $argv 0]]
+}
 
 # Read the listed misses
 proc read_misses {path} {
@@ -40,8 +44,10 @@ proc run_file {path} {
             dict set results $name pass
             puts "  pass $name"
         } elseif {[regexp {^==== (\S+) .*FAILED} $line -> name]} {
+            if {![dict exists $results $name]} {
+                puts "  FAIL $name"
+            }
             dict set results $name fail
-            puts "  FAIL $name"
         } elseif {[regexp {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+\d+\s+Failed\s+\d+} $line]} {
             set summary 1
         } elseif {[regexp {^(----|====|\+\+\+\+)} $line]} {

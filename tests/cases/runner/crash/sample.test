@@ -1,0 +1,3 @@
+# Crashing sample
+
+error "this file dies before its summary"
