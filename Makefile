@@ -15,6 +15,8 @@ LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 all: signoff
 
 # Draw the leaf cells
+# Magic writes rppd without the EXTBlock layer that the kit's deck needs, so
+# unit_res gets it added after Magic has written the GDS.
 leaf: $(LEAF_GDS)
 
 build/gds/%.gds: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
@@ -23,15 +25,9 @@ build/gds/%.gds: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
 	LEAF_CELL=$* $(MAGIC) layout/leaf/build.tcl > build/log/$*.magic.log 2>&1 \
 		|| { cat build/log/$*.magic.log; exit 1; }
 	@grep "^leaf:" build/log/$*.magic.log
+	$(if $(filter unit_res,$*),$(PYTHON) layout/leaf/extblock.py $@)
 
-# Add the EXTBlock that Magic leaves out of rppd
-build/gds/unit_res.gds: layout/leaf/unit_res.tcl layout/leaf/draw.tcl layout/leaf/build.tcl layout/leaf/extblock.py
-	@mkdir -p build/gds build/log
-	@rm -f $@
-	LEAF_CELL=unit_res $(MAGIC) layout/leaf/build.tcl > build/log/unit_res.magic.log 2>&1 \
-		|| { cat build/log/unit_res.magic.log; exit 1; }
-	@grep "^leaf:" build/log/unit_res.magic.log
-	$(PYTHON) layout/leaf/extblock.py $@
+build/gds/unit_res.gds: layout/leaf/extblock.py
 
 # Extract the leaf netlists that the tests characterise
 extract: $(LEAF_NETLISTS)
