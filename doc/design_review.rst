@@ -33,8 +33,8 @@ squares plus heads, the on and off current of tail_switch with its mirror
 ratio, and the VGS match of unit_pair with the kit's mismatch sigma.
 benches/explore/run.tcl explores unit sizes in ngspice, and
 doc/leaf_exploration.md reports what it found. None of the tests that the
-findings ask for has run yet, and this page records no result of
-tests/leaf.test.
+findings ask for has run yet. The results of tests/leaf.test are in
+doc/leaf_cells.md.
 
 Findings D1 to D15
 ------------------
@@ -143,7 +143,7 @@ Findings D1 to D15
        Stage 1's low state at ff_bcs -25 C and 95 C, within 0.3 dB of each
        other (MOS form and section comparisons). Not yet run.
        tests/leaf.test checks the off current of tail_switch, which is the
-       leakage this case starts from. The centre-tap switch is not drawn yet,
+       leakage this case starts from, but at tt 27 C only and not at ff 95 C. The centre-tap switch is not drawn yet,
        so this landing does not show the sub-pair held off.
    * - D7. Equation 3.12 as printed
      - Equation 3.12 of the reference thesis (section 3.1.2) divides by

@@ -45,4 +45,4 @@ Magic writes rppd without the EXTBlock layer that the kit's deck needs to see th
 | tail_switch | Off current with enb high | A leak under 0.1 % of the on current | 5.8 nA against a limit of 66 nA |
 | unit_pair | Sigma of the gate voltage difference over 400 seeded samples at 61 uA a device | Pelgrom's law with the kit's delvto, factuo, dw and dl coefficients | 2.47 mV against 2.50 mV, -1.23 % |
 
-The results are from `make test` on the cells as committed. The tail_switch ratio is checked at its own bias with its source on vss, not at a section's centre tap, and every result is at tt and 27 C only.
+The results are from `make test` on the cells as committed. The unit_res figure is 1 % under the hand figure because the kit's model widens the drawn width by 12 nm, which the hand figure of drawn squares leaves out. The tail_switch ratio is checked at its own bias with its source on vss, not at a section's centre tap, and every result is at tt and 27 C only.
