@@ -1,7 +1,8 @@
 # Project test runner
 
-# Runs every tests/*.test file, or those of the folder given, in its own tclsh, prints each test's result as
-# it comes, and closes on one line of counts. A failing test named in
+# Runs every tests/*.test file, or those of the folder given, each in its
+# own tclsh, prints each test's result as it comes, and closes on one line
+# of counts. A failing test named in
 # tests/misses is a listed miss, printed with its reason, and does not fail
 # the run. A file that dies before tcltest's summary fails the run.
 

@@ -23,7 +23,7 @@ test runner-crash {a file that dies before its summary fails the run} -body {
 } -result 1
 
 test runner-reasonless {a miss without its reason fails the run} -body {
-    lindex [run_cases reasonless] 0
-} -result 1
+    exec tclsh [file join $root tests run.tcl] [file join $root tests cases runner reasonless]
+} -returnCodes error -match glob -result {*has a miss without its reason: sample-fail*}
 
 cleanupTests
