@@ -25,11 +25,56 @@ proc ngspice::init {folder} {
     close $handle
 }
 
+# Fill a deck file for one run
+# Each parameter replaces the value of the deck's own .param line and each
+# section the section of its .lib line for that model file, so the deck still
+# runs by hand with its defaults.
+proc ngspice::fill {path {parameters {}} {sections {}}} {
+    if {![file readable $path]} {
+        error "ngspice: no deck at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # Set the parameters
+    dict for {name value} $parameters {
+        set pattern "(?n)^\\.param\\s+[quote $name]\\s*=\\s*\\S+\\s*$"
+        set count [regsub -all $pattern $text ".param $name = $value" text]
+        if {$count != 1} {
+            error "ngspice: deck $path has $count .param lines for $name, not one"
+        }
+    }
+
+    # Set the model sections
+    dict for {library section} $sections {
+        set pattern "(?n)^\\.lib\\s+[quote $library]\\s+\\S+\\s*$"
+        set count [regsub -all $pattern $text ".lib $library $section" text]
+        if {$count != 1} {
+            error "ngspice: deck $path has $count .lib lines for $library, not one"
+        }
+    }
+    return $text
+}
+
+# Escape a name for a regular expression
+proc ngspice::quote {name} {
+    return [regsub -all {\W} $name {\\&}]
+}
+
 # Run one deck in its folder
-proc ngspice::run {folder deck {seed 1}} {
+# Each input file is copied into the folder first, so a deck can include an
+# extracted netlist by its bare name.
+proc ngspice::run {folder deck {seed 1} {inputs {}}} {
     file delete -force $folder
     file mkdir $folder
     init $folder
+    foreach input $inputs {
+        if {![file readable $input]} {
+            error "ngspice: input $input of the run in $folder is missing"
+        }
+        file copy $input $folder
+    }
 
     # Seed the deck under its title
     # The agauss draws of the mismatch models happen while the deck is parsed,
@@ -49,17 +94,20 @@ proc ngspice::run {folder deck {seed 1}} {
     } message]
     cd $here
     set log [read_log $folder]
+    check_log $folder $log
+    if {$status} {
+        error "ngspice: run in $folder failed: [lindex [split $message \n] 0]"
+    }
+    return $log
+}
 
-    # Refuse output that reports an error
+# Refuse output that reports an error
+proc ngspice::check_log {folder log} {
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             error "ngspice: run in $folder reported: [string trim $line]"
         }
     }
-    if {$status} {
-        error "ngspice: run in $folder failed: [lindex [split $message \n] 0]"
-    }
-    return $log
 }
 
 # Read a run's log
@@ -100,6 +148,49 @@ proc ngspice::figures {log names} {
         }
     }
     return $found
+}
+
+# Read the columns that wrdata wrote with their names
+# Returns a dict of column name to values. A missing file, a missing name, a
+# row of the wrong length or a value that is no number is an error.
+proc ngspice::columns {path names} {
+    if {![file readable $path]} {
+        error "ngspice: no data at $path"
+    }
+    set handle [open $path]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set header [lindex $rows 0]
+    foreach name $names {
+        if {$name ni $header} {
+            error "ngspice: $path has no column $name"
+        }
+    }
+
+    # Read the rows
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach row [lrange $rows 1 end] {
+        incr number
+        if {[llength $row] != [llength $header]} {
+            error "ngspice: $path line $number has [llength $row] values for [llength $header] columns"
+        }
+        foreach name $header value $row {
+            if {![string is double -strict $value]} {
+                error "ngspice: $path line $number has a value that is no number: $value"
+            }
+            if {$name in $names} {
+                dict lappend columns $name $value
+            }
+        }
+    }
+    if {$number == 1} {
+        error "ngspice: $path has no rows"
+    }
+    return $columns
 }
 
 # Read an extracted netlist

@@ -49,4 +49,66 @@ test run-seed {one seed gives one draw and another seed another} -body {
     list [expr {[lindex $draws 0] == [lindex $draws 1]}] [expr {[lindex $draws 0] == [lindex $draws 2]}]
 } -result {1 0}
 
+test fill-parameters {a fill sets a parameter and a model section} -body {
+    set text [ngspice::fill [file join $root tests cases filled_deck.sp] \
+        {temp 95 length 0.13u} {cornerMOSlv.lib mos_ss}]
+    regexp -all -inline -line {^\.(?:param (?:temp|length)|lib cornerMOSlv\.lib) .*$} $text
+} -result {{.param temp = 95} {.param length = 0.13u} {.lib cornerMOSlv.lib mos_ss}}
+
+test fill-missing-parameter {a parameter the deck lacks is an error} -body {
+    ngspice::fill [file join $root tests cases filled_deck.sp] {width 5u}
+} -returnCodes error -match glob -result {ngspice: deck *filled_deck.sp has 0 .param lines for width, not one}
+
+test fill-twice {a parameter the deck sets twice is an error} -body {
+    ngspice::fill [file join $root tests cases filled_deck.sp] {twice 3}
+} -returnCodes error -match glob -result {ngspice: deck *filled_deck.sp has 2 .param lines for twice, not one}
+
+test fill-missing-section {a model file the deck does not load is an error} -body {
+    ngspice::fill [file join $root tests cases filled_deck.sp] {} {cornerHBT.lib hbt_typ}
+} -returnCodes error -match glob -result {ngspice: deck *filled_deck.sp has 0 .lib lines for cornerHBT.lib, not one}
+
+test fill-section-twice {a model file the deck loads twice is an error} -body {
+    ngspice::fill [file join $root tests cases filled_deck.sp] {} {cornerRES.lib res_bcs}
+} -returnCodes error -match glob -result {ngspice: deck *filled_deck.sp has 2 .lib lines for cornerRES.lib, not one}
+
+test fill-missing-deck {a deck that is not there is an error} -body {
+    ngspice::fill [file join $root benches leaf nowhere.sp] {temp 27}
+} -returnCodes error -match glob -result {ngspice: no deck at *nowhere.sp}
+
+test columns-read {wrdata columns are read by name} -body {
+    ngspice::columns [file join $root tests cases columns_good.data] match
+} -result {match {1.17891599e-03 -5.98288614e-03 2.5e-03}}
+
+test columns-missing-file {a data file that is not there is an error} -body {
+    ngspice::columns [file join $root tests cases nowhere.data] match
+} -returnCodes error -match glob -result {ngspice: no data at *nowhere.data}
+
+test columns-missing-name {a column the file lacks is an error} -body {
+    ngspice::columns [file join $root tests cases columns_good.data] current
+} -returnCodes error -match glob -result {ngspice: *columns_good.data has no column current}
+
+test columns-short {a row with a missing value is an error} -body {
+    ngspice::columns [file join $root tests cases columns_short.data] match
+} -returnCodes error -match glob -result {ngspice: *columns_short.data line 3 has 1 values for 2 columns}
+
+test columns-garbled {a value that is no number is an error} -body {
+    ngspice::columns [file join $root tests cases columns_garbled.data] match
+} -returnCodes error -match glob -result {ngspice: *columns_garbled.data line 3 has a value that is no number: -5.9828861x4e-03}
+
+test columns-empty {a file of names and no rows is an error} -body {
+    ngspice::columns [file join $root tests cases columns_empty.data] match
+} -returnCodes error -match glob -result {ngspice: *columns_empty.data has no rows}
+
+test run-input {a deck includes a copied input by its bare name} -body {
+    set log [ngspice::run [run_folder input] [join {
+        "input" ".include divider.spice" "v1 a 0 1.2" "x1 a b divider"
+        ".control" "op" "let divided = v(b)" "print divided" ".endc" ".end"} \n] 1 \
+        [list [file join $root tests cases divider.spice]]]
+    format %.4f [dict get [ngspice::figures $log divided] divided]
+} -result 0.9000
+
+test run-missing-input {a run whose input file is missing is an error} -body {
+    ngspice::run [run_folder missing_input] "empty\n.end" 1 [list [file join $root build nowhere unit_res.spice]]
+} -returnCodes error -match glob -result {ngspice: input *nowhere/unit_res.spice of the run in * is missing}
+
 cleanupTests
