@@ -1,14 +1,15 @@
 # Leaf cell characterisation
 
-# Each leaf cell's extracted netlist is simulated and held against one hand
-# calculation from the kit's own model figures and the cell's schematic
-# sizes. The tolerances are given here once.
+# Each leaf cell's extracted netlist is simulated in its bench of
+# benches/leaf and held against one hand calculation from the kit's own model
+# figures and the cell's schematic sizes. The tolerances are given here once.
 
 source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    variable benches [file join $root benches leaf]
 
     # Supply from the block's specification
     source [file join $root specs ifvga.tcl]
@@ -22,6 +23,8 @@ namespace eval characterise {
         unit_pair_sigma 0.12]
 
     # Bench conditions
+    # The hand figures hold at the kit's nominal 27 C only.
+    variable conditions [dict create temp 27 mos tt res typ]
     variable probe_volts 0.1
     variable sink_current 66e-6
     variable pair_current 61e-6
@@ -122,30 +125,42 @@ proc characterise::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
+# Fill a leaf bench and run it
+# The extracted netlist is copied into the run folder, where the deck
+# includes it by the cell's name.
+proc characterise::bench {name netlist folder parameters sections {seed 1}} {
+    variable benches
+    ngspice::netlist $netlist
+    set deck [ngspice::fill [file join $benches $name.sp] $parameters $sections]
+    return [ngspice::run $folder $deck $seed [list $netlist]]
+}
+
+# Merge a run's conditions over the defaults
+proc characterise::merge {given} {
+    variable conditions
+    dict for {key value} $given {
+        if {![dict exists $conditions $key]} {
+            error "characterise: unknown condition $key"
+        }
+    }
+    return [dict merge $conditions $given]
+}
+
 # Measure unit_res and its hand figure
 # The hand figure is the kit's sheet resistance times the squares plus the
 # two heads, each rzspec over the width, as the kit's rppd model states them.
-proc characterise::unit_res {netlist folder} {
+proc characterise::unit_res {netlist folder {given {}}} {
     variable probe_volts
-    set text [ngspice::netlist $netlist]
-    set deck [join [list \
-        "unit_res resistance" \
-        ".lib cornerRES.lib res_typ" \
-        $text \
-        "xdut a 0 0 unit_res" \
-        "vprobe a 0 $probe_volts" \
-        ".control" \
-        "op" \
-        "let resistance = $probe_volts / (-i(vprobe))" \
-        "print resistance" \
-        ".endc" \
-        ".end"] \n]
-    set log [ngspice::run $folder $deck]
+    set conditions [merge $given]
+    set section res_[dict get $conditions res]
+    set log [bench unit_res $netlist $folder \
+        [dict create temp [dict get $conditions temp] probe $probe_volts] \
+        [dict create cornerRES.lib $section]]
     set measured [dict get [ngspice::figures $log resistance] resistance]
 
     # Hand figure from the kit
     set sizes [schematic_sizes unit_res xbody]
-    set sheet [kit_value cornerRES.lib rsh_rppd {lib res_typ}]
+    set sheet [kit_value cornerRES.lib rsh_rppd [list lib $section]]
     set head [kit_value resistors_mod.lib rzspec {subckt rppd}]
     set squares [expr {[dict get $sizes l] / [dict get $sizes w]}]
     set hand [expr {$sheet * $squares + 2 * $head / [dict get $sizes w]}]
@@ -154,43 +169,21 @@ proc characterise::unit_res {netlist folder} {
 
 # Measure tail_switch on and off against a mirror reference
 # The reference diode has the sink's finger width and length and twice its
-# fingers, so the hand figure of the on current is half the reference. The
-# sink's drain follows the diode's voltage, so both sit at one VDS.
-proc characterise::tail_switch {netlist folder} {
+# fingers, so the hand figure of the on current is half the reference.
+proc characterise::tail_switch {netlist folder {given {}}} {
     variable sink_current
     variable supply
-    set text [ngspice::netlist $netlist]
+    set conditions [merge $given]
     set sizes [schematic_sizes tail_switch xsink]
-    set w [dict get $sizes w]
-    set l [dict get $sizes l]
     set fingers [dict get $sizes ng]
     set reference [expr {2 * $sink_current}]
-    set deck [join [list \
-        "tail_switch mirror" \
-        ".lib cornerMOSlv.lib mos_tt" \
-        $text \
-        "vdd vdd 0 $supply" \
-        "iref vdd bias $reference" \
-        "xref bias bias 0 0 sg13_lv_nmos w=[expr {2 * $w}] l=$l ng=[expr {2 * $fingers}]" \
-        "edrain drive 0 bias 0 1" \
-        "vsense drive d 0" \
-        "xdut d bias en enb 0 tail_switch" \
-        "ven en 0 $supply" \
-        "venb enb 0 0" \
-        ".control" \
-        "op" \
-        "let on_current = i(vsense)" \
-        "print on_current" \
-        "alter ven dc = 0" \
-        "alter venb dc = $supply" \
-        "op" \
-        "let off_current = i(vsense)" \
-        "print off_current" \
-        ".endc" \
-        ".end"] \n]
-    set log [ngspice::run $folder $deck]
+    set log [bench tail_switch $netlist $folder \
+        [dict create temp [dict get $conditions temp] supply $supply reference $reference \
+            finger_width [expr {[dict get $sizes w] / $fingers}] length [dict get $sizes l] \
+            fingers $fingers] \
+        [dict create cornerMOSlv.lib mos_[dict get $conditions mos]]]
     set figures [ngspice::figures $log {on_current off_current}]
-    set ratio [expr {$w / (2.0 * $w)}]
+    set ratio 0.5
     return [dict create \
         on [dict get $figures on_current] \
         off [dict get $figures off_current] \
@@ -199,43 +192,31 @@ proc characterise::tail_switch {netlist folder} {
 }
 
 # Measure unit_pair VGS match and its hand sigma
-# Each of many copies runs both devices as diodes at one current, and the
-# spread of their gate voltage difference is the match. The kit draws every
-# device's mismatch once while the deck is parsed, so the copies are the
-# samples. The hand sigma is Pelgrom's law with the kit's coefficients, using
-# ID/gm from a one percent current step on the nominal model.
-proc characterise::unit_pair {netlist folder} {
+# The match bench runs many copies of the cell, whose gate voltage
+# differences are the samples, and keeps them. The hand sigma is Pelgrom's law
+# with the kit's coefficients, using ID/gm from the bias bench's one percent
+# current step on the nominal model.
+proc characterise::unit_pair {netlist folder {given {}}} {
     variable pair_current
     variable supply
     variable pair_samples
     variable pair_seed
-    set text [ngspice::netlist $netlist]
+    set conditions [merge $given]
+    set parameters [dict create temp [dict get $conditions temp] supply $supply current $pair_current]
+    set corner mos_[dict get $conditions mos]
 
     # Run the samples
-    set lines [list "unit_pair match" ".lib cornerMOSlv.lib mos_tt_mismatch" $text "vdd vdd 0 $supply"]
-    set controls [list ".control" "op"]
-    for {set index 1} {$index <= $pair_samples} {incr index} {
-        lappend lines "ia$index vdd a$index $pair_current" "ib$index vdd b$index $pair_current"
-        lappend lines "x$index a$index a$index 0 b$index b$index 0 0 unit_pair"
-        lappend controls "let match$index = v(a$index) - v(b$index)" "print match$index"
-    }
-    set deck [join [concat $lines $controls [list ".endc" ".end"]] \n]
-    set log [ngspice::run [file join $folder samples] $deck $pair_seed]
-    set names {}
-    for {set index 1} {$index <= $pair_samples} {incr index} {
-        lappend names match$index
-    }
-    set figures [ngspice::figures $log $names]
-    set measured [sigma [dict values $figures]]
+    set samples_folder [file join $folder samples]
+    set log [bench unit_pair_match $netlist $samples_folder $parameters \
+        [dict create cornerMOSlv.lib ${corner}_mismatch] $pair_seed]
+    set figures [ngspice::figures $log {sample_count match_sigma}]
+    set matches [dict get [ngspice::columns [file join $samples_folder samples.data] match] match]
+    set measured [sample_sigma $matches [dict get $figures sample_count] [dict get $figures match_sigma]]
+    write_samples [file join $samples_folder samples.csv] $matches
 
     # Read ID/gm on the nominal model
-    set step [expr {1.01 * $pair_current}]
-    set deck [join [list \
-        "unit_pair bias" ".lib cornerMOSlv.lib mos_tt" $text "vdd vdd 0 $supply" \
-        "ia vdd a $pair_current" "ib vdd b $step" \
-        "xdut a a 0 b b 0 0 unit_pair" \
-        ".control" "op" "let overdrive = (v(b) - v(a)) / 0.01" "print overdrive" ".endc" ".end"] \n]
-    set log [ngspice::run [file join $folder nominal] $deck]
+    set log [bench unit_pair_bias $netlist [file join $folder nominal] $parameters \
+        [dict create cornerMOSlv.lib $corner]]
     set overdrive [dict get [ngspice::figures $log overdrive] overdrive]
 
     # Hand sigma from the kit's coefficients
@@ -252,5 +233,34 @@ proc characterise::unit_pair {netlist folder} {
     set device_current [expr {sqrt($mobility ** 2 / ($w * $l) \
         + (($width_step / $finger_width) ** 2 + ($length_step / $l) ** 2) / $fingers)}]
     set hand [expr {sqrt(2.0) * sqrt($device_threshold ** 2 + ($overdrive * $device_current) ** 2)}]
-    return [dict create measured $measured hand $hand overdrive $overdrive samples $pair_samples]
+    return [dict create measured $measured hand $hand overdrive $overdrive samples $pair_samples \
+        csv [file join $samples_folder samples.csv]]
+}
+
+# Take the sigma of the kept samples
+# The samples file must hold every sample, and its sigma must be the one the
+# deck printed, so the kept data is the data behind the figure.
+proc characterise::sample_sigma {values count printed} {
+    variable pair_samples
+    if {[llength $values] != $pair_samples || $count != $pair_samples} {
+        error "characterise: the match bench kept [llength $values] samples and printed a count of $count, not $pair_samples"
+    }
+    set measured [sigma $values]
+    if {abs($measured - $printed) > 1e-5 * abs($printed)} {
+        error [format "characterise: the kept samples give a sigma of %.6g and the deck printed %.6g" \
+            $measured $printed]
+    }
+    return $measured
+}
+
+# Write samples as a CSV in millivolts
+proc characterise::write_samples {path values} {
+    set handle [open $path w]
+    puts $handle "sample,match_mv"
+    set index 0
+    foreach value $values {
+        incr index
+        puts $handle [format "%d,%.6f" $index [expr {1e3 * $value}]]
+    }
+    close $handle
 }

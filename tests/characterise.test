@@ -77,4 +77,50 @@ test schematic-missing-instance {an instance the schematic lacks fails} -body {
     characterise::schematic_sizes unit_res xnone
 } -returnCodes error -match glob -result {characterise: * has no instance xnone}
 
+test merge-over {given conditions replace the defaults} -body {
+    characterise::merge {temp 95 res wcs}
+} -result {temp 95 mos tt res wcs}
+
+test merge-unknown {an unknown condition fails} -body {
+    characterise::merge {corner ss}
+} -returnCodes error -result {characterise: unknown condition corner}
+
+# Build a list of samples with a known sigma
+proc samples {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$index % 2 ? 1e-3 : -1e-3}]
+    }
+    return $values
+}
+
+test sample-sigma {the kept samples give the printed sigma} -body {
+    set values [samples 400]
+    set printed [characterise::sigma $values]
+    expr {[characterise::sample_sigma $values 400 $printed] == $printed}
+} -result 1
+
+test sample-sigma-past {a printed sigma just past the kept one fails} -body {
+    set values [samples 400]
+    characterise::sample_sigma $values 400 [expr {[characterise::sigma $values] * 1.000011}]
+} -returnCodes error -result {characterise: the kept samples give a sigma of 0.00100125 and the deck printed 0.00100126}
+
+test sample-sigma-short {a samples file one row short fails} -body {
+    characterise::sample_sigma [samples 399] 400 1e-3
+} -returnCodes error -result {characterise: the match bench kept 399 samples and printed a count of 400, not 400}
+
+test sample-sigma-count {a printed count one short fails} -body {
+    characterise::sample_sigma [samples 400] 399 1e-3
+} -returnCodes error -result {characterise: the match bench kept 400 samples and printed a count of 399, not 400}
+
+test write-samples {samples are written in millivolts with their numbers} -body {
+    set path [file join [run_folder csv] samples.csv]
+    file mkdir [file dirname $path]
+    characterise::write_samples $path {1.5e-3 -2.25e-3}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text
+} -result "sample,match_mv\n1,1.500000\n2,-2.250000\n"
+
 cleanupTests

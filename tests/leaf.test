@@ -33,6 +33,17 @@ test unit_res-past {unit_res just past its tolerance fails} -body {
         [dict get $tolerance unit_res] "unit_res resistance"
 } -returnCodes error -match glob -result {characterise: unit_res resistance is * past the 3.00 % tolerance}
 
+test unit_res-conditions {unit_res runs at the corner and temperature it is given} -body {
+    set folder [run_folder unit_res_wcs]
+    set result [characterise::unit_res [file join $extracted unit_res.spice] $folder {temp 95 res wcs}]
+    set handle [open [file join $folder deck.sp]]
+    set deck [read $handle]
+    close $handle
+    list [regexp -line {^\.lib cornerRES\.lib res_wcs$} $deck] \
+        [regexp -line {^Doing analysis at TEMP = 95\.0+ } [ngspice::read_log $folder]] \
+        [format %.1f [dict get $result hand]]
+} -result {1 1 642.0}
+
 test unit_res-missing {unit_res without its netlist fails} -body {
     characterise::unit_res [file join $extracted nowhere unit_res.spice] [run_folder unit_res_missing]
 } -returnCodes error -match glob -result {ngspice: no netlist at *}
@@ -75,6 +86,19 @@ test unit_pair-sigma {unit_pair VGS match agrees with the kit's mismatch sigma} 
         [dict get $tolerance unit_pair_sigma] "unit_pair VGS sigma"
     return ok
 } -result ok
+
+test unit_pair-kept {unit_pair keeps its samples as a CSV} -body {
+    set handle [open [dict get $::pair csv]]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set values {}
+    foreach row [lrange $rows 1 end] {
+        lappend values [lindex [split $row ,] 1]
+    }
+    puts "unit_pair: [llength $values] samples kept in [dict get $::pair csv]"
+    list [lindex $rows 0] [llength $values] \
+        [expr {abs([characterise::sigma $values] / (1e3 * [dict get $::pair measured]) - 1) < 1e-6}]
+} -result {sample,match_mv 400 1}
 
 test unit_pair-past {unit_pair sigma just past its tolerance fails} -body {
     set measured [dict get $::pair measured]
