@@ -2,6 +2,7 @@ Unit device probe
 * One sg13_lv_nmos unit at a given VDS and VSB, biased where gm/ID meets
 * the target. Serves the unit_pair device and the tail_switch sink.
 
+.param temp = 27
 .param length = 0.5u
 .param finger = 5u
 .param fingers = 2
@@ -11,6 +12,9 @@ Unit device probe
 .csparam width = {finger*fingers}
 .csparam vsb = {vsb}
 .csparam target = {target}
+
+* ngspice reads temp only through .temp, not as a .param alone
+.temp {temp}
 
 .lib cornerMOSlv.lib mos_tt
 

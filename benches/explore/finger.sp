@@ -2,9 +2,13 @@ Finger width probe
 * ID/W of sg13_lv_nmos and sg13_lv_pmos against finger width at fixed bias.
 * Total width is fingers times finger width, set by the driver.
 
+.param temp = 27
 .param finger = 5u
 .param fingers = 16
 .csparam width = {finger*fingers}
+
+* ngspice reads temp only through .temp, not as a .param alone
+.temp {temp}
 
 .lib cornerMOSlv.lib mos_tt
 

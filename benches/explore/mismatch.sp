@@ -2,6 +2,7 @@ Device mismatch probe
 * Current mismatch of one sg13_lv_nmos unit over 512 samples at a fixed
 * bias, against the figure the kit's mismatch sigmas predict.
 
+.param temp = 27
 .param length = 0.5u
 .param finger = 5u
 .param fingers = 2
@@ -11,6 +12,9 @@ Device mismatch probe
 .csparam length = {length}
 .csparam width = {finger*fingers}
 .option seed=1
+
+* ngspice reads temp only through .temp, not as a .param alone
+.temp {temp}
 
 .lib cornerMOSlv.lib mos_tt_mismatch
 

@@ -2,12 +2,16 @@ Resistor segment probe
 * One rppd segment (bar 0) at a small DC bias against sheet times squares
 * plus two heads, read from the model card.
 
+.param temp = 27
 .param width = 1u
 .param length = 2u
 .param bias = 0.1
 .csparam width = {width}
 .csparam length = {length}
 .csparam bias = {bias}
+
+* ngspice reads temp only through .temp, not as a .param alone
+.temp {temp}
 
 .lib cornerRES.lib res_typ
 

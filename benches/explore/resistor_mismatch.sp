@@ -2,11 +2,15 @@ Resistor mismatch probe
 * One rppd segment (bar 0) at a small DC bias over 512 mismatch samples,
 * and the same segment from the mismatch section with mismatch off.
 
+.param temp = 27
 .param width = 1u
 .param length = 2u
 .param bias = 0.1
 .csparam bias = {bias}
 .option seed=1
+
+* ngspice reads temp only through .temp, not as a .param alone
+.temp {temp}
 
 .lib cornerRES.lib res_typ_mismatch
 

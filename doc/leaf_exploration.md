@@ -20,9 +20,13 @@ tclsh benches/explore/run.tcl        # 2 workers
 tclsh benches/explore/run.tcl 4      # 4 workers
 ```
 
-The driver needs PDK_ROOT to name the folder that holds ihp-sg13g2, and it sets PDK=ihp-sg13g2 itself. It copies each deck into its own folder build/explore/<run>/ together with the kit's .spiceinit, sets the deck's `.param` lines for that run, and runs `ngspice -b` there with one thread. The output of each run is kept in its folder as ngspice.log. It prints one line per run as the run finishes, then the tables, which it also writes to build/explore/tables.md. Any run that fails or prints an ngspice error stops the driver with the names of the failed runs.
+The driver needs PDK_ROOT to name the folder that holds ihp-sg13g2, and it sets PDK=ihp-sg13g2 itself. It copies each deck into its own folder build/explore/<run>/ together with the kit's .spiceinit, sets the deck's `.param` lines for that run, and runs `ngspice -b` there with one thread. The output of each run is kept in its folder as run.log. It prints one line per run as the run finishes, then the tables, which it also writes to build/explore/tables.md.
+
+The driver reads each run's figures with the same reader as the leaf characterisation, `ngspice::figures` in `sizer/ngspice.tcl`, against the list of figures that the driver keeps for each deck. A run fails when ngspice fails or prints an error, or when one of its figures is missing, printed twice or not a number. A failed run stops the driver after its phase with the names of the failed runs, and no table is written.
 
 The runs go in two phases. The first phase sweeps the devices and the resistor. The second phase places 512 mismatch samples of each pair and sink unit at the VGS that the first phase found. The mismatch decks use `.option seed=1`, so every run gives the same samples. On this machine the 37 runs take 50 s with 2 workers and 25 s with 4.
+
+Every deck sets `.param temp = 27` and passes it to `.temp`, because ngspice takes the temperature from `.temp` or `.options temp` and ignores a `.param temp` alone. The decks load the tt sections of the kit's model files.
 
 You can also run any deck by hand with its default parameters. Copy the kit's .spiceinit next to it first and set PDK=ihp-sg13g2.
 
