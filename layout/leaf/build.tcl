@@ -1,12 +1,30 @@
 # Leaf cell build entry
 
 # Magic ends a batch script with status 0 even when the script fails, so the
-# cell script runs under a catch that turns any error into status 1. The cell
-# comes from LEAF_CELL because Magic passes no arguments to a script.
+# build runs under a catch that turns any error into status 1. The cell comes
+# from LEAF_CELL because Magic passes no arguments to a script.
+if {![info exists env(LEAF_CELL)]} {
+    puts stderr "leaf: LEAF_CELL names no cell to build"
+    exit 1
+}
 set cell $env(LEAF_CELL)
-if {[catch {source [file join [file dirname [info script]] $cell.tcl]} message]} {
+set folder [file dirname [info script]]
+if {[catch {
+    # Read the cell's procedures
+    source [file join $folder $cell.tcl]
+
+    # Merge and check the unit sizes
+    set parameters [leaf::parameters $cell {}]
+
+    # Draw into a fresh cell
+    load $cell -silent
+    box 0 0 0 0
+    leaf::${cell}_draw $parameters
+
+    # Check and write the GDS
+    leaf::finish $cell
+} message]} {
     puts stderr "leaf: $cell failed: $message"
     exit 1
 }
-puts stderr "leaf: $cell wrote no layout"
-exit 1
+exit 0

@@ -1,18 +1,86 @@
 # Leaf drawing procedures
 
-# All coordinates are in microns on the 5 nm grid. The rule values below are
-# the SG13G2 minimums that Magic's own contact rules and the kit's KLayout
-# deck both accept, rounded up where the two differ.
+# Each leaf cell is a script layout/leaf/<cell>.tcl that sources this file
+# and supplies three procedures, after the pattern of Magic's toolkit.tcl:
+#
+#   leaf::<cell>_defaults {}            returns the unit sizes as a dict
+#   leaf::<cell>_check    {parameters}  returns the sizes, or an error that
+#                                       names the first illegal value
+#   leaf::<cell>_draw     {parameters}  paints the cell into Magic's edit cell
+#
+# leaf::parameters merges a caller's sizes over the defaults and checks
+# them, so every draw gets one complete and legal dict. The scripts only
+# define procedures, so a plain tclsh can source them to read the defaults.
+# All coordinates are in microns on the 5 nm grid.
 
+# Rule set
+# Each comment names the rule that its value holds, as the kit's KLayout deck
+# in libs.tech/klayout/tech/drc/rule_decks names it, or says that the value
+# is a project choice.
 namespace eval leaf {
-    variable contact 0.16
-    variable contact_to_gate 0.11
-    variable diffusion_end 0.07
-    variable poly_endcap 0.18
-    variable metal_endcap 0.05
-    variable gate_bar_gap 0.25
-    variable gate_bar_height 0.30
-    variable via_size 0.26
+    variable contact 0.16              ;# Cont width (Cnt.a)
+    variable contact_to_gate 0.11      ;# Cont on Activ to GatPoly (Cnt.f)
+    variable diffusion_end 0.07        ;# Activ enclosure of Cont (Cnt.c)
+    variable poly_enclosure 0.07       ;# GatPoly enclosure of Cont (Cnt.d)
+    variable poly_endcap 0.18          ;# GatPoly past Activ (Gat.c)
+    variable metal_endcap 0.05         ;# Metal1 endcap over Cont (M1.c1)
+    variable gate_length 0.13          ;# Least 1.2 V NFET length (Gat.a1)
+    variable gate_bar_gap 0.25         ;# Activ to gate bar, a project choice over Gat.c
+    variable gate_bar_height 0.30      ;# Cont with Cnt.d above and below
+    variable gate_bar_half_length 0.15 ;# Half of Cont with Cnt.d at both ends
+    variable strap_half_width 0.13     ;# Half of Cont with M1.c1 on both sides
+    variable strap_overlap 0.1         ;# Strap reach into the row, a project choice
+    variable via_size 0.26             ;# Magic via1 box of one 0.19 cut (V1.a), a project choice
+    variable resistor_width 0.50       ;# Least rppd width (Rppd.a)
+    variable resistor_length 0.50      ;# Least rppd length, that of its SalBlock (Rppd.e)
+    variable resistor_to_contact 0.20  ;# rppd body to head Cont, exact (Rppd.c)
+}
+
+# Merge a caller's sizes over a cell's defaults and check them
+# A name that the defaults lack is an error, so a misspelt size never falls
+# back to its default unseen.
+proc leaf::parameters {cell sizes} {
+    set defaults [${cell}_defaults]
+    dict for {name value} $sizes {
+        if {![dict exists $defaults $name]} {
+            error "leaf: $cell has no parameter $name"
+        }
+    }
+    return [${cell}_check [dict merge $defaults $sizes]]
+}
+
+# Refuse a value that is not a number
+proc leaf::number {cell parameters name} {
+    set value [dict get $parameters $name]
+    if {![string is double -strict $value]} {
+        error "leaf: $cell $name is not a number: $value"
+    }
+    return $value
+}
+
+# Refuse a size that is not positive
+proc leaf::check_positive {cell parameters name} {
+    set value [number $cell $parameters $name]
+    if {$value <= 0} {
+        error "leaf: $cell $name is not positive: $value"
+    }
+}
+
+# Refuse a size under the kit's minimum
+proc leaf::check_least {cell parameters name least rule} {
+    set value [number $cell $parameters $name]
+    if {$value < $least} {
+        error "leaf: $cell $name is under the kit's $least um minimum ($rule): $value"
+    }
+}
+
+# Refuse a finger count that is not a whole number of at least 1
+# The pattern also refuses a leading zero, which Tcl would read as octal.
+proc leaf::check_fingers {cell parameters name} {
+    set value [dict get $parameters $name]
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "leaf: $cell $name is not a whole number of at least 1: $value"
+    }
 }
 
 # Paint one rectangle
@@ -39,6 +107,8 @@ proc leaf::contact {type x0 y0 x1 y1} {
 }
 
 # Paint a via1 with its metal pads
+# The pads overhang the box by the metal1 endcap, which leaves 0.085 um round
+# the 0.19 um cut, over the 0.05 um of V1.c1 and M2.c1.
 proc leaf::via {x y} {
     variable via_size
     variable metal_endcap
@@ -47,6 +117,12 @@ proc leaf::via {x y} {
     rect metal1 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Paint a metal1 strap over a strip from y0 to y1
+proc leaf::strap {xc y0 y1} {
+    variable strap_half_width
+    rect metal1 [expr {$xc - $strap_half_width}] $y0 [expr {$xc + $strap_half_width}] $y1
 }
 
 # Draw a row of MOS fingers on one diffusion
@@ -103,49 +179,53 @@ proc leaf::mos_row {kind x0 y0 width length fingers} {
 # span of the bar contact as {x0 y0 x1 y1}.
 proc leaf::gate_bar {gates y} {
     variable gate_bar_height
+    variable gate_bar_half_length
+    variable poly_enclosure
     variable contact
     variable metal_endcap
     set x0 [lindex $gates 0 0]
     set x1 [lindex $gates end 1]
     set centre [expr {($x0 + $x1) / 2.0}]
-    set x0 [expr {min($x0, $centre - 0.15)}]
-    set x1 [expr {max($x1, $centre + 0.15)}]
+    set x0 [expr {min($x0, $centre - $gate_bar_half_length)}]
+    set x1 [expr {max($x1, $centre + $gate_bar_half_length)}]
     set y1 [expr {$y + $gate_bar_height}]
     rect poly $x0 $y $x1 $y1
 
     # Cover the bar with one long contact, inset by the poly enclosure
     set inset [expr {($gate_bar_height - $contact) / 2.0}]
-    set c0 [expr {$x0 + 0.07}]
-    set c1 [expr {$x1 - 0.07}]
+    set c0 [expr {$x0 + $poly_enclosure}]
+    set c1 [expr {$x1 - $poly_enclosure}]
     contact polycont $c0 [expr {$y + $inset}] $c1 [expr {$y1 - $inset}]
     return [list [expr {$c0 - $metal_endcap}] [expr {$y + $inset - $metal_endcap}] \
         [expr {$c1 + $metal_endcap}] [expr {$y1 - $inset + $metal_endcap}]]
 }
 
 # Draw a substrate tap strip
+# Returns the span of its contact as {x0 y0 x1 y1}, where the cell's vss pin
+# goes.
 proc leaf::ptap {x0 y0 x1 y1} {
     variable diffusion_end
+    set span [list [expr {$x0 + $diffusion_end}] [expr {$y0 + $diffusion_end}] \
+        [expr {$x1 - $diffusion_end}] [expr {$y1 - $diffusion_end}]]
     rect ptap $x0 $y0 $x1 $y1
-    contact ptapc [expr {$x0 + $diffusion_end}] [expr {$y0 + $diffusion_end}] \
-        [expr {$x1 - $diffusion_end}] [expr {$y1 - $diffusion_end}]
+    contact ptapc {*}$span
+    return $span
 }
 
-# Write the cell's GDS and stop
+# Check the cell with Magic's DRC and write its GDS
 # Magic's own DRC runs first, so that a drawing slip stops the build here
 # rather than in the kit's deck.
 proc leaf::finish {cell} {
-    set folder [file join [pwd] build gds]
-    file mkdir $folder
     select top cell
     drc check
     drc catchup
     set errors [drc list count total]
     if {$errors > 0} {
-        puts stderr "leaf: $cell has $errors Magic DRC errors"
         puts stderr [drc listall why]
-        exit 1
+        error "leaf: $cell has $errors Magic DRC errors"
     }
+    set folder [file join [pwd] build gds]
+    file mkdir $folder
     gds write [file join $folder $cell.gds]
     puts "leaf: wrote build/gds/$cell.gds"
-    exit 0
 }

@@ -2,84 +2,98 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Unit sizes
-set finger_width 5.0
-set length 0.5
-set fingers 2
+# Give the unit sizes
+proc leaf::unit_pair_defaults {} {
+    return {finger_width 5.0 length 0.5 fingers 2}
+}
 
-# Floor plan
-# Rows from the bottom are the substrate tap, four metal2 tracks (sa, sb, da,
-# db), the diffusion row and two gate tracks (ga, gb). Tracks run the full
-# cell width, so units that abut in a row join in parallel.
-set margin 0.25
-set island_gap 0.5
-set tap_height 0.6
-set track_pitch 0.6
-set track_height 0.36
-set track_sa 1.2
-set track_sb [expr {$track_sa + $track_pitch}]
-set track_da [expr {$track_sb + $track_pitch}]
-set track_db [expr {$track_da + $track_pitch}]
-set row_bottom [expr {$track_db + 0.6}]
-set row_top [expr {$row_bottom + $finger_width}]
-set bar_bottom [expr {$row_top + $leaf::gate_bar_gap}]
-set track_ga [expr {$bar_bottom + $leaf::gate_bar_height + 0.55}]
-set track_gb [expr {$track_ga + $track_pitch}]
-
-load unit_pair -silent
-box 0 0 0 0
+# Refuse an illegal unit size
+proc leaf::unit_pair_check {parameters} {
+    variable gate_length
+    check_positive unit_pair $parameters finger_width
+    check_least unit_pair $parameters length $gate_length Gat.a1
+    check_fingers unit_pair $parameters fingers
+    return $parameters
+}
 
 # Draw a dummy finger tied to vss
 # One metal1 plate covers its strips and its gate contact and runs down to the
 # tap, so the dummy is shorted and LVS drops it.
-proc dummy {x} {
-    global row_bottom finger_width length bar_bottom
-    set row [leaf::mos_row nmos $x $row_bottom $finger_width $length 1]
-    set bar [leaf::gate_bar [dict get $row gates] $bar_bottom]
-    leaf::rect metal1 $x 0 [dict get $row right] [lindex $bar 3]
+proc leaf::unit_pair_dummy {plan x} {
+    set row [mos_row nmos $x [dict get $plan row_bottom] [dict get $plan finger_width] \
+        [dict get $plan length] 1]
+    set bar [gate_bar [dict get $row gates] [dict get $plan bar_bottom]]
+    rect metal1 $x 0 [dict get $row right] [lindex $bar 3]
     return [dict get $row right]
 }
 
 # Draw one matched device and tie its strips to the tracks
-proc device {x source_track drain_track} {
-    global row_bottom finger_width length fingers bar_bottom
-    set row [leaf::mos_row nmos $x $row_bottom $finger_width $length $fingers]
+proc leaf::unit_pair_device {plan x source_track drain_track} {
+    variable strap_overlap
+    set row_bottom [dict get $plan row_bottom]
+    set row [mos_row nmos $x $row_bottom [dict get $plan finger_width] \
+        [dict get $plan length] [dict get $plan fingers]]
     set index 0
     foreach xc [dict get $row strips] {
         set track [expr {$index % 2 == 0 ? $source_track : $drain_track}]
-        leaf::rect metal1 [expr {$xc - 0.13}] $track [expr {$xc + 0.13}] [expr {$row_bottom + 0.1}]
-        leaf::via $xc $track
+        strap $xc $track [expr {$row_bottom + $strap_overlap}]
+        via $xc $track
         incr index
     }
-    set bar [leaf::gate_bar [dict get $row gates] $bar_bottom]
+    set bar [gate_bar [dict get $row gates] [dict get $plan bar_bottom]]
     return [list [dict get $row right] $bar]
 }
 
-# Place dummies and devices
-set x $margin
-set x [expr {[dummy $x] + $island_gap}]
-lassign [device $x $track_sa $track_da] x bar_a
-set x [expr {$x + $island_gap}]
-lassign [device $x $track_sb $track_db] x bar_b
-set x [expr {$x + $island_gap}]
-set x [dummy $x]
-set width [expr {$x + $margin}]
+# Draw the pair
+proc leaf::unit_pair_draw {parameters} {
+    variable gate_bar_gap
+    variable gate_bar_height
 
-# Tie gate bars to their tracks
-foreach {bar track} [list $bar_a $track_ga $bar_b $track_gb] {
-    lassign $bar x0 y0 x1 y1
-    set xc [expr {($x0 + $x1) / 2.0}]
-    leaf::rect metal1 [expr {$xc - 0.13}] $y0 [expr {$xc + 0.13}] $track
-    leaf::via $xc $track
+    # Floor plan
+    # Rows from the bottom are the substrate tap, four metal2 tracks (sa, sb,
+    # da, db), the diffusion row and two gate tracks (ga, gb). Tracks run the
+    # full cell width, so units that abut in a row join in parallel.
+    set margin 0.25
+    set island_gap 0.5
+    set tap_height 0.6
+    set track_pitch 0.6
+    set track_height 0.36
+    set track_to_row 0.6
+    set bar_to_track 0.55
+    set track_sa 1.2
+    set track_sb [expr {$track_sa + $track_pitch}]
+    set track_da [expr {$track_sb + $track_pitch}]
+    set track_db [expr {$track_da + $track_pitch}]
+    set row_bottom [expr {$track_db + $track_to_row}]
+    set row_top [expr {$row_bottom + [dict get $parameters finger_width]}]
+    set bar_bottom [expr {$row_top + $gate_bar_gap}]
+    set track_ga [expr {$bar_bottom + $gate_bar_height + $bar_to_track}]
+    set track_gb [expr {$track_ga + $track_pitch}]
+    set plan [dict merge $parameters [dict create row_bottom $row_bottom bar_bottom $bar_bottom]]
+
+    # Place dummies and devices
+    set x $margin
+    set x [expr {[unit_pair_dummy $plan $x] + $island_gap}]
+    lassign [unit_pair_device $plan $x $track_sa $track_da] x bar_a
+    set x [expr {$x + $island_gap}]
+    lassign [unit_pair_device $plan $x $track_sb $track_db] x bar_b
+    set x [expr {$x + $island_gap}]
+    set x [unit_pair_dummy $plan $x]
+    set width [expr {$x + $margin}]
+
+    # Tie gate bars to their tracks
+    foreach {bar track} [list $bar_a $track_ga $bar_b $track_gb] {
+        lassign $bar x0 y0 x1 y1
+        set xc [expr {($x0 + $x1) / 2.0}]
+        strap $xc $y0 $track
+        via $xc $track
+    }
+
+    # Draw full-width tracks and the tap
+    set half [expr {$track_height / 2.0}]
+    foreach {name track} [list sa $track_sa sb $track_sb da $track_da db $track_db ga $track_ga gb $track_gb] {
+        rect metal2 0 [expr {$track - $half}] $width [expr {$track + $half}]
+        pin $name metal2 0 [expr {$track - $half}] $width [expr {$track + $half}]
+    }
+    pin vss metal1 {*}[ptap 0 0 $width $tap_height]
 }
-
-# Draw full-width tracks and the tap
-set half [expr {$track_height / 2.0}]
-foreach {name track} [list sa $track_sa sb $track_sb da $track_da db $track_db ga $track_ga gb $track_gb] {
-    leaf::rect metal2 0 [expr {$track - $half}] $width [expr {$track + $half}]
-    leaf::pin $name metal2 0 [expr {$track - $half}] $width [expr {$track + $half}]
-}
-leaf::ptap 0 0 $width $tap_height
-leaf::pin vss metal1 0.07 0.07 [expr {$width - 0.07}] [expr {$tap_height - 0.07}]
-
-leaf::finish unit_pair

@@ -1,0 +1,106 @@
+# Leaf unit size tests
+
+# These source the cell scripts in a plain tclsh, which only works while the
+# scripts define procedures and draw nothing as they load.
+
+source [file join [file dirname [info script]] common.tcl]
+
+foreach cell {unit_pair tail_switch unit_res} {
+    source [file join $root layout leaf $cell.tcl]
+}
+
+test leaf-contract {each cell supplies its defaults, check and draw} -body {
+    lmap cell {unit_pair tail_switch unit_res} {
+        lmap step {defaults check draw} {
+            llength [info procs ::leaf::${cell}_$step]
+        }
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1}}
+
+test unit_pair-defaults {unit_pair gives its unit sizes} -body {
+    leaf::unit_pair_defaults
+} -result {finger_width 5.0 length 0.5 fingers 2}
+
+test tail_switch-defaults {tail_switch gives its unit sizes} -body {
+    leaf::tail_switch_defaults
+} -result {sink_finger_width 5.0 sink_length 1.0 sink_fingers 4 switch_width 1.0 switch_length 0.13}
+
+test unit_res-defaults {unit_res gives its unit sizes} -body {
+    leaf::unit_res_defaults
+} -result {width 1.0 length 2.0}
+
+test leaf-defaults-pass {the defaults of every cell pass their check} -body {
+    lmap cell {unit_pair tail_switch unit_res} {
+        expr {[leaf::parameters $cell {}] eq [leaf::${cell}_defaults]}
+    }
+} -result {1 1 1}
+
+test unit_pair-merge {a caller's size replaces its default} -body {
+    leaf::parameters unit_pair {fingers 4}
+} -result {finger_width 5.0 length 0.5 fingers 4}
+
+test unit_pair-unknown {a size the defaults lack fails} -body {
+    leaf::parameters unit_pair {finger_widht 4.0}
+} -returnCodes error -result {leaf: unit_pair has no parameter finger_widht}
+
+test unit_pair-length-past {a length just under the 0.13 um minimum fails} -body {
+    leaf::parameters unit_pair {length 0.125}
+} -returnCodes error -result {leaf: unit_pair length is under the kit's 0.13 um minimum (Gat.a1): 0.125}
+
+test unit_pair-length-inside {a length of 0.13 um passes} -body {
+    dict get [leaf::parameters unit_pair {length 0.13}] length
+} -result 0.13
+
+test tail_switch-length-past {a switch length just under the minimum fails} -body {
+    leaf::parameters tail_switch {switch_length 0.125}
+} -returnCodes error -result {leaf: tail_switch switch_length is under the kit's 0.13 um minimum (Gat.a1): 0.125}
+
+test unit_pair-fingers-zero {no fingers fails} -body {
+    leaf::parameters unit_pair {fingers 0}
+} -returnCodes error -result {leaf: unit_pair fingers is not a whole number of at least 1: 0}
+
+test tail_switch-fingers-half {a fractional finger count fails} -body {
+    leaf::parameters tail_switch {sink_fingers 1.5}
+} -returnCodes error -result {leaf: tail_switch sink_fingers is not a whole number of at least 1: 1.5}
+
+test unit_pair-fingers-octal {a finger count with a leading zero fails} -body {
+    leaf::parameters unit_pair {fingers 010}
+} -returnCodes error -result {leaf: unit_pair fingers is not a whole number of at least 1: 010}
+
+test unit_pair-fingers-one {one finger passes} -body {
+    dict get [leaf::parameters unit_pair {fingers 1}] fingers
+} -result 1
+
+test unit_pair-width-garbled {a garbled finger width fails} -body {
+    leaf::parameters unit_pair {finger_width 5.0x}
+} -returnCodes error -result {leaf: unit_pair finger_width is not a number: 5.0x}
+
+test tail_switch-width-zero {a finger width of zero fails} -body {
+    leaf::parameters tail_switch {switch_width 0}
+} -returnCodes error -result {leaf: tail_switch switch_width is not positive: 0}
+
+test tail_switch-width-inside {a finger width of one grid step passes the check} -body {
+    dict get [leaf::parameters tail_switch {switch_width 0.005}] switch_width
+} -result 0.005
+
+test unit_res-width-past {a resistor just under the 0.5 um width fails} -body {
+    leaf::parameters unit_res {width 0.495}
+} -returnCodes error -result {leaf: unit_res width is under the kit's 0.50 um minimum (Rppd.a): 0.495}
+
+test unit_res-width-inside {a resistor of 0.5 um width passes} -body {
+    dict get [leaf::parameters unit_res {width 0.5}] width
+} -result 0.5
+
+test unit_res-length-past {a resistor just under the 0.5 um length fails} -body {
+    leaf::parameters unit_res {length 0.495}
+} -returnCodes error -result {leaf: unit_res length is under the kit's 0.50 um minimum (Rppd.e): 0.495}
+
+test unit_res-length-inside {a resistor of 0.5 um length passes} -body {
+    dict get [leaf::parameters unit_res {length 0.5}] length
+} -result 0.5
+
+test unit_res-garbled {a garbled resistor length fails} -body {
+    leaf::parameters unit_res {length 2.0um}
+} -returnCodes error -result {leaf: unit_res length is not a number: 2.0um}
+
+cleanupTests
