@@ -10,7 +10,7 @@ LEAF = unit_pair unit_res tail_switch
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 
-.PHONY: all leaf extract test signoff pending lock explore clean
+.PHONY: all leaf extract test signoff pending lock explore histogram clean
 
 all: signoff
 
@@ -57,6 +57,10 @@ lock:
 # Run the unit size exploration
 explore:
 	tclsh benches/explore/run.tcl
+
+# Plot the unit_pair samples that `make test` kept
+histogram:
+	tclsh benches/leaf/histogram.tcl build/tests/unit_pair/samples/samples.csv doc/unit_pair_match.png
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ You set up a fresh machine and run the main job with one command, and run the te
 | `make` | Draws the leaf cells, signs off the block with `signoff run signoff/ifvga.toml` and prints the open items |
 | `make test` | Draws and extracts the leaf cells, then runs the project's tests with a line for each test |
 
-Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
+Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, gnuplot, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
 
 ## Sign-off
 
@@ -26,7 +26,7 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Part | Where | State |
 |---|---|---|
 | Leaf cells unit_pair, unit_res, tail_switch | `layout/leaf/*.tcl`, `cells/*.spice` | Drawn, clean in DRC and LVS, extracted |
-| Leaf characterisation | `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation |
+| Leaf characterisation | `benches/leaf/*.sp`, `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation, with its samples and curves kept and the match histogram drawn by `make histogram` |
 | Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
 | Bleed cell, sections, bias, top cell, benches | | Open, listed in `signoff/pending` |
 

@@ -11,7 +11,7 @@ Every section of ifvga is tiled from hand-drawn leaf cells, so the unit sizes be
 | tail_switch | sink sg13_lv_nmos | 20 um | 1 um | 4 of 5 um | 86.2 um2 | 66 uA at gm/ID 12, near one unit_pair device, Vdsat 0.167 V leaves 83 mV of margin at 0.25 V, 1.1 % current sigma |
 | | pass and clamp sg13_lv_nmos | 1 um each | 0.13 um | 1 | | DC switches on the gate line, which carry no current |
 
-The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. The areas are signoff's `CELL.area_um2` figures from `make signoff`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
+The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make signoff`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
 
 ## Ports
 
@@ -38,6 +38,19 @@ Magic writes rppd without the EXTBlock layer that the kit's deck needs to see th
 
 `make test` extracts each cell with `signoff extract` and holds the extracted netlist against a hand calculation in `tests/leaf.test`. The tolerances and bench currents are set once in `sizer/characterise.tcl`.
 
+Each bench is a deck file in `benches/leaf/` that runs by hand with its defaults. Its title line comes first, then the temperature and the bench values as `.param` lines, then the kit's model section on a `.lib` line and the cell's netlist by name. The Tcl fills one copy for each run folder under `build/tests/` with the corner and temperature it is given, copies the extracted netlist beside it and reads the deck's named figures. The curve or the samples behind each figure stay in the run folder.
+
+| Deck | Figures | Kept in the run folder |
+|---|---|---|
+| unit_res.sp | resistance | resistance.data, the resistance from 10 to 200 mV |
+| tail_switch.sp | on_current, off_current | mirror.data, the on current against the reference current |
+| unit_pair_match.sp | sample_count, match_sigma | samples.data, the 400 gate voltage differences, and samples.csv in mV |
+| unit_pair_bias.sp | overdrive | bias.data, the gate voltage of device a against its current |
+
+![Histogram of the 400 unit_pair match samples](unit_pair_match.png)
+
+The histogram shows the 400 unit_pair samples at tt and 27 C with the normal curve of the same mean and sigma. `make histogram` drew it with `benches/leaf/histogram.tcl` from the samples.csv that `make test` kept on the cells as committed. Their mean is 0.118 mV and their sigma 2.469 mV.
+
 | Cell | Measured | Hand calculation | Result at tt, 27 C |
 |---|---|---|---|
 | unit_res | Resistance at 0.1 V | Sheet resistance times squares plus two heads, from the kit's rppd model | 583.8 ohm against 590.0 ohm, -1.04 % |
@@ -45,4 +58,4 @@ Magic writes rppd without the EXTBlock layer that the kit's deck needs to see th
 | tail_switch | Off current with enb high | A leak under 0.1 % of the on current | 5.8 nA against a limit of 66 nA |
 | unit_pair | Sigma of the gate voltage difference over 400 seeded samples at 61 uA a device | Pelgrom's law with the kit's delvto, factuo, dw and dl coefficients | 2.47 mV against 2.50 mV, -1.23 % |
 
-The results are from `make test` on the cells as committed. The unit_res figure is 1 % under the hand figure because the kit's model widens the drawn width by 12 nm, which the hand figure of drawn squares leaves out. The tail_switch ratio is checked at its own bias with its source on vss, not at a section's centre tap, and every result is at tt and 27 C only.
+The results are from `make test` on the cells as committed. The unit_res figure is 1 % under the hand figure because the kit's model widens the drawn width by 12 nm, which the hand figure of drawn squares leaves out. The tail_switch ratio is checked at its own bias with its source on vss, not at a section's centre tap. The hand figures hold at 27 C only, so the tests run every check at tt and 27 C. One more test runs unit_res at res_wcs and 95 C to show that the corner and temperature reach the deck.
