@@ -75,13 +75,13 @@ test unit_pair-width-garbled {a garbled finger width fails} -body {
     leaf::parameters unit_pair {finger_width 5.0x}
 } -returnCodes error -result {leaf: unit_pair finger_width is not a number: 5.0x}
 
-test tail_switch-width-zero {a finger width of zero fails} -body {
-    leaf::parameters tail_switch {switch_width 0}
-} -returnCodes error -result {leaf: tail_switch switch_width is not positive: 0}
+test tail_switch-width-past {a finger just too narrow for its contacts fails} -body {
+    leaf::parameters tail_switch {switch_width 0.295}
+} -returnCodes error -result {leaf: tail_switch switch_width is under the kit's 0.30 um minimum (Cnt.c): 0.295}
 
-test tail_switch-width-inside {a finger width of one grid step passes the check} -body {
-    dict get [leaf::parameters tail_switch {switch_width 0.005}] switch_width
-} -result 0.005
+test tail_switch-width-inside {a finger just wide enough for its contacts passes} -body {
+    dict get [leaf::parameters tail_switch {switch_width 0.30}] switch_width
+} -result 0.30
 
 test unit_res-width-past {a resistor just under the 0.5 um width fails} -body {
     leaf::parameters unit_res {width 0.495}

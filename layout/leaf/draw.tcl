@@ -25,6 +25,7 @@ namespace eval leaf {
     variable poly_endcap 0.18          ;# GatPoly past Activ (Gat.c)
     variable metal_endcap 0.05         ;# Metal1 endcap over Cont (M1.c1)
     variable gate_length 0.13          ;# Least 1.2 V NFET length (Gat.a1)
+    variable least_finger 0.30        ;# Least finger, Cont with Cnt.c on both sides
     variable gate_bar_gap 0.25         ;# Activ to gate bar, a project choice over Gat.c
     variable gate_bar_height 0.30      ;# Cont with Cnt.d above and below
     variable gate_bar_half_length 0.15 ;# Half of Cont with Cnt.d at both ends
@@ -56,14 +57,6 @@ proc leaf::number {cell parameters name} {
         error "leaf: $cell $name is not a number: $value"
     }
     return $value
-}
-
-# Refuse a size that is not positive
-proc leaf::check_positive {cell parameters name} {
-    set value [number $cell $parameters $name]
-    if {$value <= 0} {
-        error "leaf: $cell $name is not positive: $value"
-    }
 }
 
 # Refuse a size under the kit's minimum

@@ -10,10 +10,11 @@ proc leaf::tail_switch_defaults {} {
 # Refuse an illegal unit size
 proc leaf::tail_switch_check {parameters} {
     variable gate_length
-    check_positive tail_switch $parameters sink_finger_width
+    variable least_finger
+    check_least tail_switch $parameters sink_finger_width $least_finger Cnt.c
     check_least tail_switch $parameters sink_length $gate_length Gat.a1
     check_fingers tail_switch $parameters sink_fingers
-    check_positive tail_switch $parameters switch_width
+    check_least tail_switch $parameters switch_width $least_finger Cnt.c
     check_least tail_switch $parameters switch_length $gate_length Gat.a1
     return $parameters
 }
