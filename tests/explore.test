@@ -79,6 +79,10 @@ test run-missing-deck {a run of a missing deck fails and the others go on} -body
     explore::run_all [list [list gone nowhere.sp {}] [list res_l4 resistor.sp {length 4u}]] 2
 } -result gone
 
+test run-missing-alone {a lone run of a missing deck fails without waiting} -body {
+    explore::run_all [list [list gone nowhere.sp {}]] 1
+} -result gone
+
 test figure-missing {a figure that no run printed fails} -body {
     explore::figure res_l2 knee
 } -returnCodes error -result {explore: run res_l2 printed no knee}

@@ -84,7 +84,12 @@ proc explore::run_all {runs workers} {
             start_run [lindex $pending 0]
             set pending [lrange $pending 1 end]
         }
-        vwait [namespace current]::active
+
+        # Wait only while a run is going, since a run that failed to start
+        # leaves nothing to wake the wait
+        if {$active > 0} {
+            vwait [namespace current]::active
+        }
     }
     return $failed
 }
