@@ -76,6 +76,19 @@ proc leaf::check_fingers {cell parameters name} {
     }
 }
 
+# Refuse an illegal MOS finger width, length or finger count
+# A device without a count of its own, such as a fixed switch, leaves
+# fingers out.
+proc leaf::check_mos {cell parameters width length {fingers ""}} {
+    variable least_finger
+    variable gate_length
+    check_least $cell $parameters $width $least_finger Cnt.c
+    check_least $cell $parameters $length $gate_length Gat.a1
+    if {$fingers ne ""} {
+        check_fingers $cell $parameters $fingers
+    }
+}
+
 # Paint one rectangle
 proc leaf::rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um

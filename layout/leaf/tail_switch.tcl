@@ -9,13 +9,8 @@ proc leaf::tail_switch_defaults {} {
 
 # Refuse an illegal unit size
 proc leaf::tail_switch_check {parameters} {
-    variable gate_length
-    variable least_finger
-    check_least tail_switch $parameters sink_finger_width $least_finger Cnt.c
-    check_least tail_switch $parameters sink_length $gate_length Gat.a1
-    check_fingers tail_switch $parameters sink_fingers
-    check_least tail_switch $parameters switch_width $least_finger Cnt.c
-    check_least tail_switch $parameters switch_length $gate_length Gat.a1
+    check_mos tail_switch $parameters sink_finger_width sink_length sink_fingers
+    check_mos tail_switch $parameters switch_width switch_length
     return $parameters
 }
 

@@ -9,11 +9,7 @@ proc leaf::unit_pair_defaults {} {
 
 # Refuse an illegal unit size
 proc leaf::unit_pair_check {parameters} {
-    variable gate_length
-    variable least_finger
-    check_least unit_pair $parameters finger_width $least_finger Cnt.c
-    check_least unit_pair $parameters length $gate_length Gat.a1
-    check_fingers unit_pair $parameters fingers
+    check_mos unit_pair $parameters finger_width length fingers
     return $parameters
 }
 
