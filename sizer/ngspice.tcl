@@ -62,10 +62,10 @@ proc ngspice::quote {name} {
     return [regsub -all {\W} $name {\\&}]
 }
 
-# Run one deck in its folder
+# Set up the run folder of one deck
 # Each input file is copied into the folder first, so a deck can include an
 # extracted netlist by its bare name.
-proc ngspice::run {folder deck {seed 1} {inputs {}}} {
+proc ngspice::prepare {folder deck {seed 1} {inputs {}}} {
     file delete -force $folder
     file mkdir $folder
     init $folder
@@ -85,6 +85,11 @@ proc ngspice::run {folder deck {seed 1} {inputs {}}} {
     puts $handle ".options seed=$seed"
     puts $handle [join [lrange $lines 1 end] \n]
     close $handle
+}
+
+# Run one deck in its folder
+proc ngspice::run {folder deck {seed 1} {inputs {}}} {
+    prepare $folder $deck $seed $inputs
 
     # Run in the folder with the kit named
     set here [pwd]
@@ -99,6 +104,109 @@ proc ngspice::run {folder deck {seed 1} {inputs {}}} {
         error "ngspice: run in $folder failed: [lindex [split $message \n] 0]"
     }
     return $log
+}
+
+# Run many decks, at most workers at a time
+# Each run is a dict of name, folder and deck, with seed and inputs where
+# needed. The check command, called with the name, folder and log of a run
+# that ngspice finished, raises an error to fail it. Prints a line for each
+# finished run and returns the names of the failed runs.
+proc ngspice::run_all {runs workers {check {}}} {
+    variable queue $runs
+    variable active 0
+    variable finished 0
+    variable total [llength $runs]
+    variable failed {}
+    variable checker $check
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "ngspice: workers must be a whole number of at least 1, not '$workers'"
+    }
+    while {[llength $queue] > 0 || $active > 0} {
+        while {$active < $workers && [llength $queue] > 0} {
+            start [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+
+        # Wait only while a run is going, since a run that failed to start
+        # leaves nothing to wake the wait
+        if {$active > 0} {
+            vwait [namespace current]::active
+        }
+    }
+    return $failed
+}
+
+# Start one run of run_all
+proc ngspice::start {run} {
+    variable active
+    variable failed
+    variable finished
+    variable total
+    variable output
+    variable started
+    set name [dict get $run name]
+    set folder [dict get $run folder]
+    set seed [expr {[dict exists $run seed] ? [dict get $run seed] : 1}]
+    set inputs [expr {[dict exists $run inputs] ? [dict get $run inputs] : {}}]
+    if {[catch {prepare $folder [dict get $run deck] $seed $inputs} message]} {
+        incr finished
+        puts [format {[%*d/%d] %s failed: %s} [string length $total] $finished $total $name $message]
+        lappend failed $name
+        return
+    }
+    set here [pwd]
+    cd $folder
+    set channel [open |[list env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set output($name) ""
+    set started($name) [clock milliseconds]
+    fileevent $channel readable [list [namespace current]::collect $channel $name $folder]
+    incr active
+}
+
+# Collect the output of one run and report it
+# A run fails when ngspice fails or reports an error, or when the check
+# command raises one.
+proc ngspice::collect {channel name folder} {
+    variable active
+    variable finished
+    variable total
+    variable failed
+    variable output
+    variable started
+    variable checker
+    append output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "failed: [lindex [split $message \n] 0]"
+    }
+    set handle [open [file join $folder run.log] w]
+    puts -nonewline $handle $output($name)
+    close $handle
+
+    # Check the log and the run's own figures
+    if {$status eq "ok" && [catch {
+        check_log $folder $output($name)
+        if {$checker ne ""} {
+            {*}$checker $name $folder $output($name)
+        }
+    } message]} {
+        set status "failed: $message"
+    }
+    if {$status ne "ok"} {
+        lappend failed $name
+    }
+    unset output($name)
+    incr finished
+    set seconds [expr {([clock milliseconds] - $started($name)) / 1000.0}]
+    puts [format {[%*d/%d] %-24s %5.1f s %s} [string length $total] $finished $total $name $seconds $status]
+    flush stdout
+    incr active -1
 }
 
 # Refuse output that reports an error
@@ -168,24 +276,29 @@ proc ngspice::columns {path names} {
     }
 
     # Read the rows
+    set width [llength $header]
+    set body [lrange $rows 1 end]
+    set number 1
+    foreach row $body {
+        incr number
+        if {[llength $row] != $width} {
+            error "ngspice: $path line $number has [llength $row] values for $width columns"
+        }
+    }
+
+    # Take the named columns
     set columns [dict create]
     foreach name $names {
-        dict set columns $name {}
-    }
-    set number 1
-    foreach row [lrange $rows 1 end] {
-        incr number
-        if {[llength $row] != [llength $header]} {
-            error "ngspice: $path line $number has [llength $row] values for [llength $header] columns"
-        }
-        foreach name $header value $row {
+        set position [lsearch -exact $header $name]
+        set values [lmap row $body {lindex $row $position}]
+        set line 1
+        foreach value $values {
+            incr line
             if {![string is double -strict $value]} {
-                error "ngspice: $path line $number has a value that is no number: $value"
-            }
-            if {$name in $names} {
-                dict lappend columns $name $value
+                error "ngspice: $path line $line has a value that is no number: $value"
             }
         }
+        dict set columns $name $values
     }
     if {$number == 1} {
         error "ngspice: $path has no rows"

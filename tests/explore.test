@@ -28,17 +28,11 @@ test command-garbled {the command exits 2 on a garbled worker count} -body {
     list [catch {exec tclsh [file join $root benches explore run.tcl] two} message] $message
 } -result {1 {explore: workers must be a whole number of at least 1, not 'two'}}
 
-test prepare-folder {a run folder holds the init file and the filled deck} -body {
-    set folder [explore::prepare_run res_l1 resistor.sp {length 1u}]
-    set handle [open [file join $folder resistor.sp]]
-    set deck [read $handle]
-    close $handle
-    set handle [open [file join $folder .spiceinit]]
-    set init [read $handle]
-    close $handle
-    list [file tail $folder] [regexp -line {^\.param length = 1u$} $deck] \
-        [regexp -line {^set num_threads=1$} $init]
-} -result {res_l1 1 1}
+test prepare-run {a prepared run names its folder and holds the filled deck} -body {
+    set run [explore::prepare_run res_l1 resistor.sp {length 1u}]
+    list [file tail [dict get $run folder]] [regexp -line {^\.param length = 1u$} [dict get $run deck]] \
+        [dict get $run figures]
+} -result {res_l1 1 resistor.sp}
 
 test prepare-missing-deck {a deck that is not there fails} -body {
     explore::prepare_run nowhere nowhere.sp {}

@@ -111,4 +111,55 @@ test run-missing-input {a run whose input file is missing is an error} -body {
     ngspice::run [run_folder missing_input] "empty\n.end" 1 [list [file join $root build nowhere unit_res.spice]]
 } -returnCodes error -match glob -result {ngspice: input *nowhere/unit_res.spice of the run in * is missing}
 
+# Checks for the parallel runs
+proc divider_deck {ratio} {
+    return [join [list "divider" "v1 a 0 1.2" "r1 a b 1k" "r2 b 0 ${ratio}k" \
+        ".control" "op" "let divided = v(b)" "print divided" ".endc" ".end"] \n]
+}
+proc keep_divided {name folder log} {
+    global divided
+    dict set divided $name [format %.4f [dict get [ngspice::figures $log divided] divided]]
+}
+proc refuse_second {name folder log} {
+    if {$name eq "second"} {
+        error "second run refused"
+    }
+}
+
+test run-all-figures {parallel runs each read their own figures} -setup {
+    set divided {}
+} -body {
+    set runs {}
+    foreach {name ratio} {first 1 second 3 third 5} {
+        lappend runs [dict create name $name folder [run_folder parallel_$name] deck [divider_deck $ratio]]
+    }
+    list [ngspice::run_all $runs 2 keep_divided] [lsort -stride 2 $divided]
+} -result {{} {first 0.6000 second 0.9000 third 1.0000}}
+
+test run-all-check {a run that its check refuses fails and the others pass} -body {
+    set runs {}
+    foreach {name ratio} {first 1 second 3} {
+        lappend runs [dict create name $name folder [run_folder check_$name] deck [divider_deck $ratio]]
+    }
+    ngspice::run_all $runs 2 refuse_second
+} -result second
+
+test run-all-error {a run whose deck reports an error fails} -body {
+    ngspice::run_all [list [dict create name nokit folder [run_folder parallel_nokit] \
+        deck [case_text nokit_deck.sp]]] 1
+} -result nokit
+
+test run-all-missing-input {a run whose input is missing fails without waiting} -body {
+    ngspice::run_all [list [dict create name lost folder [run_folder parallel_lost] \
+        deck [divider_deck 1] inputs [list [file join $root build nowhere unit_res.spice]]]] 1
+} -result lost
+
+test run-all-workers {a worker count that is no whole number fails} -body {
+    ngspice::run_all {} 1.5
+} -returnCodes error -result {ngspice: workers must be a whole number of at least 1, not '1.5'}
+
+test run-all-no-workers {no workers at all fails} -body {
+    ngspice::run_all {} 0
+} -returnCodes error -result {ngspice: workers must be a whole number of at least 1, not '0'}
+
 cleanupTests

@@ -24,15 +24,9 @@ namespace eval explore {
         resistor.sp {resistance squares hand hand_error_pct} \
         resistor_mismatch.sp {resistance sigma_r_pct mean_shift_pct}]
 
-    # Runner state
+    # Figures of the finished runs
     variable results [dict create]
-    variable failed {}
-    variable pending {}
-    variable active 0
-    variable finished 0
-    variable total 0
-    variable output
-    variable started
+    variable decks [dict create]
 }
 
 # Read the worker count from the arguments
@@ -55,113 +49,52 @@ proc explore::tag {value} {
     return [string map {. p} $value]
 }
 
-# Copy a deck into its run folder with its parameters set
+# Fill a deck for one run
+# Returns the run as ngspice::run_all takes it. A deck that is missing or
+# lacks a parameter fails here, before any run starts.
 proc explore::prepare_run {name deck parameters} {
     variable here
     variable build
     set text [ngspice::fill [file join $here $deck] $parameters]
-    set folder [file join $build $name]
-    file delete -force $folder
-    file mkdir $folder
-    ngspice::init $folder
-    set handle [open [file join $folder [file tail $deck]] w]
-    puts -nonewline $handle $text
-    close $handle
-    return $folder
+    return [dict create name $name folder [file join $build $name] deck $text \
+        figures [file tail $deck]]
 }
 
 # Run a list of runs, at most workers at a time
 # Each run is {name deck parameters}. Returns the names of the failed runs;
 # the figures of the others land in results, keyed by run name.
 proc explore::run_all {runs workers} {
-    variable pending $runs
-    variable active 0
-    variable finished 0
-    variable total [llength $runs]
-    variable failed {}
-    while {[llength $pending] > 0 || $active > 0} {
-        while {$active < $workers && [llength $pending] > 0} {
-            start_run [lindex $pending 0]
-            set pending [lrange $pending 1 end]
+    variable decks [dict create]
+    set prepared {}
+    set failed {}
+    foreach run $runs {
+        lassign $run name deck parameters
+        if {[catch {prepare_run $name $deck $parameters} prepared_run]} {
+            puts "explore: $name failed: $prepared_run"
+            lappend failed $name
+            continue
         }
-
-        # Wait only while a run is going, since a run that failed to start
-        # leaves nothing to wake the wait
-        if {$active > 0} {
-            vwait [namespace current]::active
-        }
+        dict set decks $name [dict get $prepared_run figures]
+        lappend prepared $prepared_run
     }
-    return $failed
+    if {[llength $prepared] == 0} {
+        return $failed
+    }
+    return [concat $failed [ngspice::run_all $prepared $workers \
+        [namespace current]::read_figures]]
 }
 
-# Start one ngspice run in its folder
-proc explore::start_run {run} {
-    variable active
-    variable output
-    variable started
-    variable failed
-    variable finished
-    lassign $run name deck parameters
-    if {[catch {prepare_run $name $deck $parameters} folder]} {
-        puts "explore: $name failed: $folder"
-        lappend failed $name
-        incr finished
-        return
-    }
-    set here [pwd]
-    cd $folder
-    set channel [open |[list env PDK=ihp-sg13g2 ngspice -b [file tail $deck] 2>@1] r]
-    cd $here
-    fconfigure $channel -blocking 0
-    set output($name) ""
-    set started($name) [clock milliseconds]
-    fileevent $channel readable [list [namespace current]::collect_run $channel $name $deck $folder]
-    incr active
-}
-
-# Collect output and report a finished run
-# A run fails when ngspice fails or reports an error, or when a figure of
-# its deck is missing, printed twice or not a number.
-proc explore::collect_run {channel name deck folder} {
-    variable active
-    variable finished
-    variable total
-    variable output
-    variable started
-    variable results
-    variable failed
+# Read the figures that a run's deck prints
+# A figure that is missing, printed twice or not a number fails the run.
+proc explore::read_figures {name folder log} {
+    variable decks
     variable figures
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
+    variable results
+    set deck [dict get $decks $name]
+    if {![dict exists $figures $deck]} {
+        error "explore: deck $deck has no list of figures"
     }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status "failed: $message"
-    }
-    set log [open [file join $folder run.log] w]
-    puts -nonewline $log $output($name)
-    close $log
-
-    # Read the deck's figures
-    if {$status eq "ok" && [catch {
-        ngspice::check_log $folder $output($name)
-        if {![dict exists $figures [file tail $deck]]} {
-            error "explore: deck $deck has no list of figures"
-        }
-        dict set results $name [ngspice::figures $output($name) [dict get $figures [file tail $deck]]]
-    } message]} {
-        set status "failed: $message"
-    }
-    if {$status ne "ok"} {
-        lappend failed $name
-    }
-    incr finished
-    set seconds [expr {([clock milliseconds] - $started($name)) / 1000.0}]
-    puts [format {[%2d/%2d] %-16s %5.1f s %s} $finished $total $name $seconds $status]
-    flush stdout
-    incr active -1
+    dict set results $name [ngspice::figures $log [dict get $figures $deck]]
 }
 
 # Read one figure of one run
