@@ -13,7 +13,13 @@ You set up a fresh machine and run the main job with one command, and run the te
 | `make` | Draws the leaf cells, signs off the block with `signoff run signoff/ifvga.toml` and prints the open items |
 | `make test` | Draws and extracts the leaf cells, then runs the project's tests with a line for each test |
 
-Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, gnuplot, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
+Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, gnuplot, patch, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
+
+The tool's own command line is `bin/veestepsizer`.
+
+| Command | What it does |
+|---|---|
+| `bin/veestepsizer thesis-example ?spec?` | Prints the thesis's worked 24/0 dB example, computed from its stated inputs |
 
 ## Sign-off
 
@@ -28,15 +34,17 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Leaf cells unit_pair, unit_res, tail_switch | `layout/leaf/*.tcl`, `cells/*.spice` | Drawn, clean in DRC and LVS, extracted |
 | Leaf characterisation | `benches/leaf/*.sp`, `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation, with its samples and curves kept and the match histogram drawn by `make histogram` |
 | Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
+| Thesis layer | `sizer/thesis.tcl`, `specs/thesis_example.tcl`, `tests/thesis.test` | Reproduces the worked 24/0 dB example and the Re column of Table 3.1 |
 | Bleed cell, sections, bias, top cell, benches | | Open, listed in `signoff/pending` |
 
-The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The review findings and what answers each are in `doc/design_review.rst`.
+The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The thesis layer is described in `doc/thesis_layer.md`. The review findings and what answers each are in `doc/design_review.rst`.
 
 ## Folders
 
 | Folder | Holds |
 |---|---|
 | `specs/` | The chip specifications that the tool sizes from |
+| `bin/` | The `veestepsizer` command line |
 | `sizer/` | The tool's Tcl layers |
 | `layout/leaf/` | Magic Tcl scripts of the hand-drawn leaf cells |
 | `cells/` | SPICE schematics, written apart from the layouts |
