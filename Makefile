@@ -10,7 +10,7 @@ LEAF = unit_pair unit_res tail_switch
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 
-.PHONY: all leaf extract test signoff pending lock explore histogram clean
+.PHONY: all leaf extract test signoff pending lock explore histogram tables clean
 
 all: signoff
 
@@ -57,6 +57,11 @@ lock:
 # Run the unit size exploration
 explore:
 	tclsh benches/explore/run.tcl
+
+# Sweep the gm/ID tables
+WORKERS ?= 4
+tables:
+	bin/veestepsizer tables -workers $(WORKERS)
 
 # Plot the unit_pair samples that `make test` kept
 histogram:

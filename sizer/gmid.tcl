@@ -1,0 +1,566 @@
+# gm/ID tables
+
+# The tables hold sg13_lv_nmos and sg13_lv_pmos at the leaf cells' finger
+# width over VGS, VDS, VSB and L, one table for each device, corner and
+# temperature. All figures are in SI units and all voltages are magnitudes,
+# so a PMOS table reads like an NMOS one.
+
+source [file join [file dirname [info script]] ngspice.tcl]
+
+namespace eval gmid {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable deck [file join $root benches gmid sweep.sp]
+    variable build [file join $root build gmid]
+
+    # Devices and their prefixes in the sweep data
+    variable devices [dict create sg13_lv_nmos nmos sg13_lv_pmos pmos]
+
+    # Sweep grid
+    # Lengths in um, the voltage axes as start, stop and step in V.
+    variable corners {tt ss ff}
+    variable temperatures {-25 27 95}
+    variable grid [dict create \
+        l {0.13 0.25 0.5 1 2} \
+        vgs {0 1.2 0.025} \
+        vds {0.05 1.2 0.05} \
+        vsb {0 0.6 0.1}]
+
+    # Table layout
+    variable axes {l vsb vds vgs}
+    variable quantities {gm_id id_w gds_id gmb_gm cgg_w cgd_w cdd_w}
+    variable units [dict create l m vgs V vds V vsb V gm_id 1/V id_w A/m \
+        gds_id 1/V gmb_gm 1 cgg_w F/m cgd_w F/m cdd_w F/m]
+}
+
+# Read the finger of the leaf cells
+proc gmid::leaf_finger {} {
+    variable root
+    foreach cell {unit_pair tail_switch} {
+        source [file join $root layout leaf $cell.tcl]
+    }
+    return [finger [leaf::unit_pair_defaults] [leaf::tail_switch_defaults]]
+}
+
+# Take the finger that the unit pair and the tail sink share
+# The tables hold only for one finger width, so cells that disagree stop
+# the sweep. Returns the finger width in um and the pair's finger count.
+proc gmid::finger {pair sink} {
+    set width [dict get $pair finger_width]
+    set sink_width [dict get $sink sink_finger_width]
+    if {$sink_width != $width} {
+        error "gmid: unit_pair fingers are $width um but tail_switch sink fingers are\
+            $sink_width um; the tables need one finger width"
+    }
+    return [list $width [dict get $pair fingers]]
+}
+
+# List the values of a voltage axis
+proc gmid::axis_values {name range} {
+    if {[llength $range] != 3} {
+        error "gmid: $name needs start, stop and step, not '$range'"
+    }
+    lassign $range start stop step
+    foreach value $range {
+        if {![string is double -strict $value]} {
+            error "gmid: $name has a value that is no number: '$value'"
+        }
+    }
+    if {$step <= 0 || $stop < $start} {
+        error "gmid: $name must rise from $start to $stop by a positive step, not $step"
+    }
+    set count [expr {round(($stop - $start) / $step)}]
+    if {abs($start + $count * $step - $stop) > 1e-9} {
+        error "gmid: $name step $step does not reach $stop from $start"
+    }
+    set values {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend values [format %.6g [expr {$start + $index * $step}]]
+    }
+    return $values
+}
+
+# List the runs of a sweep
+# Each run is one corner, temperature and length in its own folder.
+proc gmid::runs {settings folder} {
+    variable deck
+    variable corners
+    set parameters [dict create]
+    lassign [leaf_finger] finger fingers
+    dict set parameters finger ${finger}u
+    dict set parameters fingers $fingers
+    foreach axis {vgs vds vsb} {
+        set range [dict get $settings $axis]
+        axis_values $axis $range
+        foreach part {start stop step} value $range {
+            dict set parameters ${axis}_$part $value
+        }
+    }
+    foreach key {corners temperatures l} {
+        set values [dict get $settings $key]
+        if {[llength [lsort -unique $values]] != [llength $values]} {
+            error "gmid: $key '$values' names a value twice"
+        }
+    }
+    set runs {}
+    foreach corner [dict get $settings corners] {
+        if {$corner ni $corners} {
+            error "gmid: corner $corner is not one of [join $corners {, }]"
+        }
+        foreach temperature [dict get $settings temperatures] {
+            if {![string is double -strict $temperature]} {
+                error "gmid: temperature '$temperature' is no number"
+            }
+            foreach length [dict get $settings l] {
+                if {![string is double -strict $length] || $length <= 0} {
+                    error "gmid: length '$length' is no positive number of um"
+                }
+                dict set parameters temp $temperature
+                dict set parameters length ${length}u
+                set name [run_name $corner $temperature $length]
+                lappend runs [dict create name $name folder [file join $folder runs $name] \
+                    deck [ngspice::fill $deck $parameters [dict create cornerMOSlv.lib mos_$corner]] \
+                    corner $corner temperature $temperature length $length]
+            }
+        }
+    }
+    return $runs
+}
+
+# Name a run by its corner, temperature and length
+proc gmid::run_name {corner temperature length} {
+    return [string map {. p - m} "${corner}_${temperature}_$length"]
+}
+
+# Name a table file
+proc gmid::table_name {device corner temperature} {
+    return "${device}_${corner}_[string map {- m} $temperature].table"
+}
+
+# Read the quantities of one run
+# Returns a dict of device to the table lines of the run, one row a line of
+# the axes and the quantities. Text keeps a whole sweep's rows small.
+# A quantity that is not a finite number, or a point with no drain current,
+# is an error.
+proc gmid::read_run {folder length} {
+    variable devices
+    variable quantities
+    set steps [lsort -dictionary [glob -nocomplain -directory $folder sweep_*]]
+    if {[llength $steps] == 0} {
+        error "gmid: run in $folder wrote no sweep data"
+    }
+    set names {v-sweep v(d) v(b)}
+    dict for {device prefix} $devices {
+        foreach quantity $quantities {
+            lappend names ${prefix}_$quantity
+        }
+    }
+    set l [format %.6g [expr {$length * 1e-6}]]
+    set rows [dict create]
+    foreach path $steps {
+        set columns [ngspice::columns $path $names]
+        set axes [lmap vgs [dict get $columns v-sweep] vds [dict get $columns v(d)] vbs [dict get $columns v(b)] {
+            list $l [format %.6g [expr {abs($vbs)}]] [format %.6g $vds] [format %.6g $vgs]
+        }]
+        dict for {device prefix} $devices {
+            set lists [lmap quantity $quantities {dict get $columns ${prefix}_$quantity}]
+            foreach point $axes {*}[interleave $quantities $lists] {
+                if {!($id_w > 0 && $id_w < Inf) || $gm_id != $gm_id || abs($gm_id) == Inf} {
+                    error "gmid: $path has a $device point at $point with no drain current"
+                }
+                set values [list $gm_id $id_w $gds_id $gmb_gm $cgg_w $cgd_w $cdd_w]
+                foreach value $values {
+                    if {$value != $value || abs($value) == Inf} {
+                        error "gmid: $path has a $device point at $point whose quantities are not finite"
+                    }
+                }
+                dict append rows $device "[concat $point [lmap value $values {format %.6g $value}]]\n"
+            }
+        }
+    }
+    return $rows
+}
+
+# Pair each name with its list for a foreach
+proc gmid::interleave {names lists} {
+    set pairs {}
+    foreach name $names list $lists {
+        lappend pairs $name $list
+    }
+    return $pairs
+}
+
+# Write one table
+proc gmid::write_table {path device corner temperature finger fingers rows command} {
+    variable axes
+    variable quantities
+    variable units
+    set header {}
+    foreach column [concat $axes $quantities] {
+        lappend header "$column ([dict get $units $column])"
+    }
+    set handle [open $path w]
+    puts $handle "# gm/ID table of $device at mos_$corner and $temperature C"
+    puts $handle "# Written by sizer/gmid.tcl from benches/gmid/sweep.sp with the command"
+    puts $handle "# $command"
+    puts $handle "# Columns: [join $header {, }]"
+    puts $handle "device $device"
+    puts $handle "corner $corner"
+    puts $handle "temperature $temperature"
+    puts $handle "finger_width [format %.6g [expr {$finger * 1e-6}]]"
+    puts $handle "fingers $fingers"
+    puts $handle "columns [concat $axes $quantities]"
+    puts -nonewline $handle $rows
+    close $handle
+}
+
+# Sweep the tables
+# Returns the paths of the tables written. Each run's data is read as soon
+# as it finishes, while the other runs go on. A failed run stops the sweep
+# before any table is written.
+proc gmid::sweep {settings folder workers command} {
+    variable collected [dict create]
+    variable lengths [dict create]
+    lassign [leaf_finger] finger fingers
+    set runs [runs $settings $folder]
+    foreach run $runs {
+        dict set lengths [dict get $run name] [dict get $run length]
+    }
+    file mkdir $folder
+    set failed [ngspice::run_all $runs $workers [namespace current]::collect]
+    if {[llength $failed] > 0} {
+        error "gmid: [llength $failed] of [llength $runs] runs failed: [join $failed {, }];\
+            their logs are in [file join $folder runs]"
+    }
+
+    # Gather the runs of each device, corner and temperature
+    # Each run's rows come in grid order, so the runs go in order of length.
+    set tables [dict create]
+    foreach run [lsort -real -index 1 [lmap run $runs {list $run [dict get $run length]}]] {
+        set run [lindex $run 0]
+        dict for {device rows} [dict get $collected [dict get $run name]] {
+            set key [list $device [dict get $run corner] [dict get $run temperature]]
+            dict append tables $key $rows
+        }
+    }
+    set paths {}
+    dict for {key rows} $tables {
+        lassign $key device corner temperature
+        set path [file join $folder [table_name $device $corner $temperature]]
+        write_table $path $device $corner $temperature $finger $fingers $rows $command
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Read a finished run for the sweep
+proc gmid::collect {name folder log} {
+    variable collected
+    variable lengths
+    dict set collected $name [read_run $folder [dict get $lengths $name]]
+}
+
+# Load one table
+# The rows must cover the whole grid in order, so a missing, repeated or
+# garbled row is an error and never a gap that the lookup bridges.
+proc gmid::load {path} {
+    variable axes
+    variable quantities
+    if {![file readable $path]} {
+        error "gmid: no table at $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set table [dict create path $path]
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set key [lindex $line 0]
+        if {$key in {device corner temperature finger_width fingers}} {
+            dict set table $key [lindex $line 1]
+        } elseif {$key eq "columns"} {
+            if {[lrange $line 1 end] ne [concat $axes $quantities]} {
+                error "gmid: $path line $number has columns [lrange $line 1 end],\
+                    not [concat $axes $quantities]"
+            }
+            dict set table columns 1
+        } else {
+            if {[llength $line] != [llength [concat $axes $quantities]]} {
+                error "gmid: $path line $number has [llength $line] values for\
+                    [llength [concat $axes $quantities]] columns"
+            }
+            foreach value $line {
+                if {![string is double -strict $value]} {
+                    error "gmid: $path line $number has a value that is no number: $value"
+                }
+            }
+            lappend rows [list $number $line]
+        }
+    }
+    foreach key {device corner temperature finger_width fingers columns} {
+        if {![dict exists $table $key]} {
+            error "gmid: $path has no $key line"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "gmid: $path has no rows"
+    }
+
+    # Find the axes
+    set sizes {}
+    foreach axis $axes column {0 1 2 3} {
+        set values [lsort -real -unique [lmap row $rows {lindex $row 1 $column}]]
+        dict set table axes $axis $values
+        lappend sizes [llength $values]
+    }
+
+    # Check that the rows fill the grid in order
+    set expected 1
+    foreach size $sizes {
+        set expected [expr {$expected * $size}]
+    }
+    if {[llength $rows] != $expected} {
+        error "gmid: $path has [llength $rows] rows but its axes make a grid of $expected"
+    }
+    set index 0
+    foreach l [dict get $table axes l] {
+        foreach vsb [dict get $table axes vsb] {
+            foreach vds [dict get $table axes vds] {
+                foreach vgs [dict get $table axes vgs] {
+                    lassign [lindex $rows $index] number row
+                    if {![same_point [lrange $row 0 3] [list $l $vsb $vds $vgs]]} {
+                        error "gmid: $path line $number is at [lrange $row 0 3], where the grid\
+                            expects $l $vsb $vds $vgs"
+                    }
+                    incr index
+                }
+            }
+        }
+    }
+
+    # Keep each quantity as one list in grid order
+    foreach quantity $quantities column {4 5 6 7 8 9 10} {
+        dict set table data $quantity [lmap row $rows {lindex $row 1 $column}]
+    }
+    return $table
+}
+
+# Compare two grid points number by number
+proc gmid::same_point {first second} {
+    foreach a $first b $second {
+        if {$a != $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Load the table of one device, corner and temperature
+proc gmid::table {device corner temperature {folder {}}} {
+    variable build
+    variable devices
+    if {$folder eq ""} {
+        set folder $build
+    }
+    if {![dict exists $devices $device]} {
+        error "gmid: device $device is not one of [join [dict keys $devices] {, }]"
+    }
+    set path [file join $folder [table_name $device $corner $temperature]]
+    if {![file readable $path]} {
+        error "gmid: no table of $device at $corner and $temperature C in $folder;\
+            bin/veestepsizer tables sweeps them"
+    }
+    set table [load $path]
+    foreach {key value} [list device $device corner $corner temperature $temperature] {
+        if {[dict get $table $key] ne $value} {
+            error "gmid: $path holds $key [dict get $table $key], not $value"
+        }
+    }
+    return $table
+}
+
+# Place a value on one axis
+# Returns the lower grid index and the fraction towards the next one. A
+# value off the grid's ends is an error that names the axis and the bound.
+# A length must be one of the grid's own, since the device changes too much
+# between grid lengths for any interpolation to hold.
+proc gmid::bracket {table axis value} {
+    set values [dict get $table axes $axis]
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    set slack [expr {1e-9 * max(abs($low), abs($high), 1e-12)}]
+    set where "[dict get $table device] [dict get $table corner] [dict get $table temperature] C"
+    if {$value < $low - $slack} {
+        error "gmid: $axis $value is below the grid's least $axis of $low in $where"
+    }
+    if {$value > $high + $slack} {
+        error "gmid: $axis $value is above the grid's greatest $axis of $high in $where"
+    }
+
+    # Find the grid step that holds the value
+    set index 0
+    while {$index < [llength $values] - 2 && $value > [lindex $values [expr {$index + 1}]]} {
+        incr index
+    }
+    set lower [lindex $values $index]
+    if {[llength $values] == 1 || abs($value - $lower) <= $slack} {
+        return [list $index 0.0]
+    }
+    set upper [lindex $values [expr {$index + 1}]]
+    if {abs($value - $upper) <= $slack} {
+        return [list [expr {$index + 1}] 0.0]
+    }
+    if {$axis eq "l"} {
+        error "gmid: l $value is not one of the grid's lengths [join $values {, }] in $where"
+    }
+    return [list $index [expr {double($value - $lower) / ($upper - $lower)}]]
+}
+
+# Look up one quantity at one point
+# The point is a dict of l in m and vgs, vds and vsb in V. Between grid
+# points the lookup interpolates linearly in VSB and VDS. Along VGS it
+# interpolates each quantity linearly too, except ID/W, whose logarithm it
+# takes as a cubic with gm/ID as its slope at both grid points, since
+# d(ln ID)/dVGS is gm/ID. Near the nmos check point of tests/gmid.test that
+# took the error in ID from 0.8 % for a straight line to below 0.1 %.
+proc gmid::lookup {table quantity point} {
+    variable axes
+    variable quantities
+    if {$quantity ni $quantities} {
+        error "gmid: no quantity $quantity; the tables hold [join $quantities {, }]"
+    }
+    foreach axis $axes {
+        if {![dict exists $point $axis]} {
+            error "gmid: lookup of $quantity needs $axis"
+        }
+        if {![string is double -strict [dict get $point $axis]]} {
+            error "gmid: lookup of $quantity has $axis '[dict get $point $axis]', no number"
+        }
+    }
+    foreach key [dict keys $point] {
+        if {$key ni $axes} {
+            error "gmid: lookup of $quantity has no axis $key"
+        }
+    }
+
+    # Bracket the point on each axis
+    set strides [dict create]
+    set stride 1
+    foreach axis [lreverse $axes] {
+        dict set strides $axis $stride
+        set stride [expr {$stride * [llength [dict get $table axes $axis]]}]
+    }
+    foreach axis $axes {
+        lassign [bracket $table $axis [dict get $point $axis]] lower($axis) fraction($axis)
+    }
+
+    # Weigh the grid points around the point in L, VSB and VDS
+    set data [dict get $table data $quantity]
+    set slopes [dict get $table data gm_id]
+    set step [expr {[dict get $strides vgs]}]
+    set base [expr {$lower(vgs) * $step}]
+    set sum 0.0
+    foreach {l_bit vsb_bit vds_bit} {0 0 0 0 0 1 0 1 0 0 1 1 1 0 0 1 0 1 1 1 0 1 1 1} {
+        set weight 1.0
+        set index $base
+        foreach axis {l vsb vds} bit [list $l_bit $vsb_bit $vds_bit] {
+            set weight [expr {$weight * ($bit ? $fraction($axis) : 1.0 - $fraction($axis))}]
+            incr index [expr {($lower($axis) + $bit) * [dict get $strides $axis]}]
+        }
+        if {$weight == 0.0} {
+            continue
+        }
+        set sum [expr {$sum + $weight * [along_vgs $table $data $slopes $index $step \
+            $fraction(vgs) [expr {$quantity eq "id_w"}]]}]
+    }
+    if {$quantity eq "id_w"} {
+        return [expr {exp($sum)}]
+    }
+    return $sum
+}
+
+# Interpolate along VGS from one grid point
+# Returns the logarithm for ID/W, the value itself for the rest.
+proc gmid::along_vgs {table data slopes index step fraction logarithmic} {
+    set first [lindex $data $index]
+    if {$logarithmic} {
+        set first [expr {log($first)}]
+    }
+    if {$fraction == 0.0} {
+        return $first
+    }
+    set second [lindex $data [expr {$index + $step}]]
+    if {!$logarithmic} {
+        return [expr {$first + $fraction * ($second - $first)}]
+    }
+
+    # Cubic Hermite in ln ID with the gm/ID slopes
+    set second [expr {log($second)}]
+    set gates [dict get $table axes vgs]
+    set position [expr {($index / $step) % [llength $gates]}]
+    set width [expr {[lindex $gates [expr {$position + 1}]] - [lindex $gates $position]}]
+    set t $fraction
+    set first_slope [expr {[lindex $slopes $index] * $width}]
+    set second_slope [expr {[lindex $slopes [expr {$index + $step}]] * $width}]
+    return [expr {(2*$t**3 - 3*$t**2 + 1) * $first + ($t**3 - 2*$t**2 + $t) * $first_slope
+        + (-2*$t**3 + 3*$t**2) * $second + ($t**3 - $t**2) * $second_slope}]
+}
+
+# Read the command's options
+proc gmid::options {arguments} {
+    variable build
+    variable corners
+    variable temperatures
+    variable grid
+    set settings [dict merge $grid [dict create corners $corners temperatures $temperatures \
+        workers 2 out $build]]
+    set names {-corners corners -temperatures temperatures -lengths l -vgs vgs -vds vds \
+        -vsb vsb -workers workers -out out}
+    if {[llength $arguments] % 2} {
+        error "gmid: options come in pairs, not '$arguments'"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $names $option]} {
+            error "gmid: unknown option $option; the options are [join [dict keys $names] {, }]"
+        }
+        dict set settings [dict get $names $option] $value
+    }
+    set workers [dict get $settings workers]
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "gmid: workers must be a whole number of at least 1, not '$workers'"
+    }
+    return $settings
+}
+
+# Sweep the tables from the command line
+proc gmid::main {arguments} {
+    if {[catch {options $arguments} settings]} {
+        puts stderr $settings
+        puts stderr "usage: veestepsizer tables ?-workers n? ?-corners list? ?-temperatures list?\
+            ?-lengths list? ?-vgs {start stop step}? ?-vds ...? ?-vsb ...? ?-out folder?"
+        return 2
+    }
+    set folder [file normalize [dict get $settings out]]
+    set workers [dict get $settings workers]
+    set command [concat bin/veestepsizer tables $arguments]
+    set start [clock milliseconds]
+    if {[catch {
+        set count [llength [runs $settings $folder]]
+        puts "tables: $count runs on $workers workers into $folder"
+        set paths [sweep $settings $folder $workers $command]
+    } message]} {
+        puts stderr $message
+        return 1
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    foreach path $paths {
+        puts "tables: wrote [file tail $path]"
+    }
+    puts [format "tables: %d tables from %d runs on %d workers in %.0f s" \
+        [llength $paths] $count $workers $seconds]
+    return 0
+}

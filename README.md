@@ -19,6 +19,7 @@ The tool's own command line is `bin/veestepsizer`.
 
 | Command | What it does |
 |---|---|
+| `bin/veestepsizer tables ?options?` | Sweeps the gm/ID tables into `build/gmid`, a line for each ngspice run (`make tables` runs it on 4 workers) |
 | `bin/veestepsizer thesis-example ?spec?` | Prints the thesis's worked 24/0 dB example, computed from its stated inputs |
 
 ## Sign-off
@@ -34,10 +35,11 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Leaf cells unit_pair, unit_res, tail_switch | `layout/leaf/*.tcl`, `cells/*.spice` | Drawn, clean in DRC and LVS, extracted |
 | Leaf characterisation | `benches/leaf/*.sp`, `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation, with its samples and curves kept and the match histogram drawn by `make histogram` |
 | Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
+| gm/ID tables | `sizer/gmid.tcl`, `benches/gmid/`, `tests/gmid.test` | Swept by `make tables`, with a lookup checked against direct ngspice runs |
 | Thesis layer | `sizer/thesis.tcl`, `specs/thesis_example.tcl`, `tests/thesis.test` | Reproduces the worked 24/0 dB example and the Re column of Table 3.1 |
 | Bleed cell, sections, bias, top cell, benches | | Open, listed in `signoff/pending` |
 
-The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The thesis layer is described in `doc/thesis_layer.md`. The review findings and what answers each are in `doc/design_review.rst`.
+The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md` and the thesis layer in `doc/thesis_layer.md`. The review findings and what answers each are in `doc/design_review.rst`.
 
 ## Folders
 
