@@ -80,12 +80,12 @@ proc gmid::axis_values {name range} {
 }
 
 # List the runs of a sweep
-# Each run is one corner, temperature and length in its own folder.
-proc gmid::runs {settings folder} {
+# Each run is one corner, temperature and length in its own folder, with
+# the finger width in um and the finger count of the leaf cells.
+proc gmid::runs {settings folder finger fingers} {
     variable deck
     variable corners
     set parameters [dict create]
-    lassign [leaf_finger] finger fingers
     dict set parameters finger ${finger}u
     dict set parameters fingers $fingers
     foreach axis {vgs vds vsb} {
@@ -221,7 +221,8 @@ proc gmid::sweep {settings folder workers command} {
     variable collected [dict create]
     variable lengths [dict create]
     lassign [leaf_finger] finger fingers
-    set runs [runs $settings $folder]
+    set runs [runs $settings $folder $finger $fingers]
+    puts "tables: [llength $runs] runs on $workers workers into $folder"
     foreach run $runs {
         dict set lengths [dict get $run name] [dict get $run length]
     }
@@ -529,10 +530,7 @@ proc gmid::options {arguments} {
         }
         dict set settings [dict get $names $option] $value
     }
-    set workers [dict get $settings workers]
-    if {![string is integer -strict $workers] || $workers < 1} {
-        error "gmid: workers must be a whole number of at least 1, not '$workers'"
-    }
+    ngspice::workers [dict get $settings workers]
     return $settings
 }
 
@@ -549,8 +547,6 @@ proc gmid::main {arguments} {
     set command [concat bin/veestepsizer tables $arguments]
     set start [clock milliseconds]
     if {[catch {
-        set count [llength [runs $settings $folder]]
-        puts "tables: $count runs on $workers workers into $folder"
         set paths [sweep $settings $folder $workers $command]
     } message]} {
         puts stderr $message
@@ -560,7 +556,6 @@ proc gmid::main {arguments} {
     foreach path $paths {
         puts "tables: wrote [file tail $path]"
     }
-    puts [format "tables: %d tables from %d runs on %d workers in %.0f s" \
-        [llength $paths] $count $workers $seconds]
+    puts [format "tables: %d tables on %d workers in %.0f s" [llength $paths] $workers $seconds]
     return 0
 }

@@ -6,6 +6,9 @@
 
 namespace eval ngspice {
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+
+    # Command of one run in its folder, with the kit named
+    variable command {env PDK=ihp-sg13g2 ngspice -b deck.sp}
 }
 
 # Write the run folder's init file
@@ -89,13 +92,14 @@ proc ngspice::prepare {folder deck {seed 1} {inputs {}}} {
 
 # Run one deck in its folder
 proc ngspice::run {folder deck {seed 1} {inputs {}}} {
+    variable command
     prepare $folder $deck $seed $inputs
 
-    # Run in the folder with the kit named
+    # Run in the folder
     set here [pwd]
     cd $folder
     set status [catch {
-        exec env PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>@1
+        exec {*}$command > run.log 2>@1
     } message]
     cd $here
     set log [read_log $folder]
@@ -118,9 +122,7 @@ proc ngspice::run_all {runs workers {check {}}} {
     variable total [llength $runs]
     variable failed {}
     variable checker $check
-    if {![string is integer -strict $workers] || $workers < 1} {
-        error "ngspice: workers must be a whole number of at least 1, not '$workers'"
-    }
+    workers $workers
     while {[llength $queue] > 0 || $active > 0} {
         while {$active < $workers && [llength $queue] > 0} {
             start [lindex $queue 0]
@@ -136,8 +138,17 @@ proc ngspice::run_all {runs workers {check {}}} {
     return $failed
 }
 
+# Check a worker count
+proc ngspice::workers {workers} {
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "ngspice: workers must be a whole number of at least 1, not '$workers'"
+    }
+    return $workers
+}
+
 # Start one run of run_all
 proc ngspice::start {run} {
+    variable command
     variable active
     variable failed
     variable finished
@@ -156,7 +167,7 @@ proc ngspice::start {run} {
     }
     set here [pwd]
     cd $folder
-    set channel [open |[list env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1] r]
+    set channel [open |[concat $command [list 2>@1]] r]
     cd $here
     fconfigure $channel -blocking 0
     set output($name) ""

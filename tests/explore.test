@@ -14,11 +14,11 @@ test workers-given {a whole number of workers is taken} -body {
 
 test workers-zero {no workers at all fails} -body {
     explore::workers 0
-} -returnCodes error -result {explore: workers must be a whole number of at least 1, not '0'}
+} -returnCodes error -result {ngspice: workers must be a whole number of at least 1, not '0'}
 
 test workers-garbled {a worker count that is no whole number fails} -body {
     explore::workers 2.5
-} -returnCodes error -result {explore: workers must be a whole number of at least 1, not '2.5'}
+} -returnCodes error -result {ngspice: workers must be a whole number of at least 1, not '2.5'}
 
 test workers-extra {a second argument fails} -body {
     explore::workers {2 4}
@@ -26,7 +26,7 @@ test workers-extra {a second argument fails} -body {
 
 test command-garbled {the command exits 2 on a garbled worker count} -body {
     list [catch {exec tclsh [file join $root benches explore run.tcl] two} message] $message
-} -result {1 {explore: workers must be a whole number of at least 1, not 'two'}}
+} -result {1 {ngspice: workers must be a whole number of at least 1, not 'two'}}
 
 test prepare-run {a prepared run names its folder and holds the filled deck} -body {
     set run [explore::prepare_run res_l1 resistor.sp {length 1u}]

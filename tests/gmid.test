@@ -261,23 +261,23 @@ test axis-two {an axis with two values fails} -body {
 } -returnCodes error -result {gmid: vsb needs start, stop and step, not '0 0.6'}
 
 test runs-nokit {a corner that the kit lacks fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {corners nokit}] [run_folder gmid_runs]
+    gmid::runs [dict merge [gmid::options {}] {corners nokit}] [run_folder gmid_runs] 5.0 2
 } -returnCodes error -result {gmid: corner nokit is not one of tt, ss, ff}
 
 test runs-temperature {a temperature that is no number fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {temperatures warm}] [run_folder gmid_runs]
+    gmid::runs [dict merge [gmid::options {}] {temperatures warm}] [run_folder gmid_runs] 5.0 2
 } -returnCodes error -result {gmid: temperature 'warm' is no number}
 
 test runs-length {a length that is not positive fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {l {0.13 -1}}] [run_folder gmid_runs]
+    gmid::runs [dict merge [gmid::options {}] {l {0.13 -1}}] [run_folder gmid_runs] 5.0 2
 } -returnCodes error -result {gmid: length '-1' is no positive number of um}
 
 test runs-twice {a length named twice fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {l {0.13 0.5 0.13}}] [run_folder gmid_runs]
+    gmid::runs [dict merge [gmid::options {}] {l {0.13 0.5 0.13}}] [run_folder gmid_runs] 5.0 2
 } -returnCodes error -result {gmid: l '0.13 0.5 0.13' names a value twice}
 
 test runs-count {the full sweep is one run a corner, temperature and length} -body {
-    set runs [gmid::runs [gmid::options {}] [run_folder gmid_runs]]
+    set runs [gmid::runs [gmid::options {}] [run_folder gmid_runs] 5.0 2]
     list [llength $runs] [dict get [lindex $runs end] name] \
         [regexp -line {^\.lib cornerMOSlv\.lib mos_ff$} [dict get [lindex $runs end] deck]] \
         [regexp -line {^\.param temp = 95$} [dict get [lindex $runs end] deck]]
@@ -285,11 +285,11 @@ test runs-count {the full sweep is one run a corner, temperature and length} -bo
 
 test options-workers {a worker count that is no whole number fails} -body {
     gmid::options {-workers 2.5}
-} -returnCodes error -result {gmid: workers must be a whole number of at least 1, not '2.5'}
+} -returnCodes error -result {ngspice: workers must be a whole number of at least 1, not '2.5'}
 
 test options-no-workers {no workers at all fails} -body {
     gmid::options {-workers 0}
-} -returnCodes error -result {gmid: workers must be a whole number of at least 1, not '0'}
+} -returnCodes error -result {ngspice: workers must be a whole number of at least 1, not '0'}
 
 test options-unknown {an unknown option fails} -body {
     gmid::options {-devices nokit}
@@ -352,6 +352,6 @@ test command-usage {the command line without a command prints its usage} -body {
 test command-workers {the tables command refuses a garbled worker count} -body {
     list [catch {exec tclsh [file join $root bin veestepsizer] tables -workers two} message] \
         [lindex [split $message \n] 0]
-} -result {1 {gmid: workers must be a whole number of at least 1, not 'two'}}
+} -result {1 {ngspice: workers must be a whole number of at least 1, not 'two'}}
 
 cleanupTests

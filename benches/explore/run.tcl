@@ -37,11 +37,7 @@ proc explore::workers {arguments} {
     if {[llength $arguments] == 0} {
         return 2
     }
-    set workers [lindex $arguments 0]
-    if {![string is integer -strict $workers] || $workers < 1} {
-        error "explore: workers must be a whole number of at least 1, not '$workers'"
-    }
-    return $workers
+    return [ngspice::workers [lindex $arguments 0]]
 }
 
 # Name a run by its figures, with p for the decimal point
