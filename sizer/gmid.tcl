@@ -7,6 +7,9 @@
 
 source [file join [file dirname [info script]] ngspice.tcl]
 
+# Read kit parameters with the characterisation's reader
+source [file join [file dirname [info script]] characterise.tcl]
+
 namespace eval gmid {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable deck [file join $root benches gmid sweep.sp]
@@ -15,21 +18,28 @@ namespace eval gmid {
     # Devices and their prefixes in the sweep data
     variable devices [dict create sg13_lv_nmos nmos sg13_lv_pmos pmos]
 
+    # Kit mismatch parameters of the length step behind dl_id
+    variable length_parameters [dict create \
+        sg13_lv_nmos sg13g2_lv_nmos_dl_mm \
+        sg13_lv_pmos sg13g2_lv_pmos_dl_mm]
+
     # Sweep grid
-    # Lengths in um, the voltage axes as start, stop and step in V.
+    # Lengths in um, the voltage axes as start, stop and step in V. VSB runs
+    # to 0.8 V because a low-gain section's source sits near 0.7 V at tt.
     variable corners {tt ss ff}
     variable temperatures {-25 27 95}
     variable grid [dict create \
         l {0.13 0.25 0.5 1 2} \
         vgs {0 1.2 0.025} \
         vds {0.05 1.2 0.05} \
-        vsb {0 0.6 0.1}]
+        vsb {0 0.8 0.1}]
 
     # Table layout
     variable axes {l vsb vds vgs}
-    variable quantities {gm_id id_w gds_id gmb_gm cgg_w cgd_w cdd_w}
+    variable quantities {gm_id id_w gds_id gmb_gm cgg_w cgd_w cdd_w vdsat gamma flicker_hz dl_id}
     variable units [dict create l m vgs V vds V vsb V gm_id 1/V id_w A/m \
-        gds_id 1/V gmb_gm 1 cgg_w F/m cgd_w F/m cdd_w F/m]
+        gds_id 1/V gmb_gm 1 cgg_w F/m cgd_w F/m cdd_w F/m \
+        vdsat V gamma 1 flicker_hz Hz dl_id 1]
 }
 
 # Read the finger of the leaf cells
@@ -79,15 +89,37 @@ proc gmid::axis_values {name range} {
     return $values
 }
 
+# Read the kit's length mismatch step of each device
+# Returns a dict of device to the step in m, the sigma of the drawn length
+# that the kit's mismatch models draw once per instance.
+proc gmid::length_steps {} {
+    variable length_parameters
+    set steps [dict create]
+    dict for {device name} $length_parameters {
+        set step [characterise::kit_value sg13g2_moslv_mismatch.lib $name]
+        if {!($step > 0)} {
+            error "gmid: the kit's $name of $step m is no positive length step"
+        }
+        dict set steps $device $step
+    }
+    return $steps
+}
+
 # List the runs of a sweep
 # Each run is one corner, temperature and length in its own folder, with
-# the finger width in um and the finger count of the leaf cells.
-proc gmid::runs {settings folder finger fingers} {
+# the finger width in um and the finger count of the leaf cells. The
+# longer copy of each device takes its length step from steps, a dict of
+# device to metres.
+proc gmid::runs {settings folder finger fingers steps} {
     variable deck
     variable corners
+    variable devices
     set parameters [dict create]
     dict set parameters finger ${finger}u
     dict set parameters fingers $fingers
+    dict for {device prefix} $devices {
+        dict set parameters dl_$prefix [dict get $steps $device]
+    }
     foreach axis {vgs vds vsb} {
         set range [dict get $settings $axis]
         axis_values $axis $range
@@ -139,8 +171,8 @@ proc gmid::table_name {device corner temperature} {
 # Read the quantities of one run
 # Returns a dict of device to the table lines of the run, one row a line of
 # the axes and the quantities. Text keeps a whole sweep's rows small.
-# A quantity that is not a finite number, or a point with no drain current,
-# is an error.
+# A quantity that is not a finite number, a point with no drain current, or
+# a noise figure that is not positive is an error.
 proc gmid::read_run {folder length} {
     variable devices
     variable quantities
@@ -167,11 +199,15 @@ proc gmid::read_run {folder length} {
                 if {!($id_w > 0 && $id_w < Inf) || $gm_id != $gm_id || abs($gm_id) == Inf} {
                     error "gmid: $path has a $device point at $point with no drain current"
                 }
-                set values [list $gm_id $id_w $gds_id $gmb_gm $cgg_w $cgd_w $cdd_w]
+                set values [lmap quantity $quantities {set $quantity}]
                 foreach value $values {
                     if {$value != $value || abs($value) == Inf} {
                         error "gmid: $path has a $device point at $point whose quantities are not finite"
                     }
+                }
+                if {!($gamma > 0 && $flicker_hz > 0)} {
+                    error "gmid: $path has a $device point at $point with a noise figure that is\
+                        not positive: gamma $gamma, flicker_hz $flicker_hz"
                 }
                 dict append rows $device "[concat $point [lmap value $values {format %.6g $value}]]\n"
             }
@@ -190,10 +226,11 @@ proc gmid::interleave {names lists} {
 }
 
 # Write one table
-proc gmid::write_table {path device corner temperature finger fingers rows command} {
+proc gmid::write_table {path device corner temperature finger fingers step rows command} {
     variable axes
     variable quantities
     variable units
+    variable length_parameters
     set header {}
     foreach column [concat $axes $quantities] {
         lappend header "$column ([dict get $units $column])"
@@ -203,6 +240,8 @@ proc gmid::write_table {path device corner temperature finger fingers rows comma
     puts $handle "# Written by sizer/gmid.tcl from benches/gmid/sweep.sp with the command"
     puts $handle "# $command"
     puts $handle "# Columns: [join $header {, }]"
+    puts $handle "# dl_id is ID(L + dl) / ID(L) - 1 with dl $step m, the kit's\
+        [dict get $length_parameters $device] in sg13g2_moslv_mismatch.lib"
     puts $handle "device $device"
     puts $handle "corner $corner"
     puts $handle "temperature $temperature"
@@ -221,7 +260,8 @@ proc gmid::sweep {settings folder workers command} {
     variable collected [dict create]
     variable lengths [dict create]
     lassign [leaf_finger] finger fingers
-    set runs [runs $settings $folder $finger $fingers]
+    set steps [length_steps]
+    set runs [runs $settings $folder $finger $fingers $steps]
     puts "tables: [llength $runs] runs on $workers workers into $folder"
     foreach run $runs {
         dict set lengths [dict get $run name] [dict get $run length]
@@ -247,7 +287,8 @@ proc gmid::sweep {settings folder workers command} {
     dict for {key rows} $tables {
         lassign $key device corner temperature
         set path [file join $folder [table_name $device $corner $temperature]]
-        write_table $path $device $corner $temperature $finger $fingers $rows $command
+        write_table $path $device $corner $temperature $finger $fingers \
+            [dict get $steps $device] $rows $command
         lappend paths $path
     }
     return $paths
@@ -344,8 +385,10 @@ proc gmid::load {path} {
     }
 
     # Keep each quantity as one list in grid order
-    foreach quantity $quantities column {4 5 6 7 8 9 10} {
+    set column [llength $axes]
+    foreach quantity $quantities {
         dict set table data $quantity [lmap row $rows {lindex $row 1 $column}]
+        incr column
     }
     return $table
 }

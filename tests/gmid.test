@@ -6,22 +6,34 @@ source [file join $root sizer gmid.tcl]
 set fixtures [file join $root tests fixtures gmid]
 set width 10e-6
 
+# Tolerances of the check points
+# The lookup holds gamma to 2 %. It takes the flicker corner, which grows
+# with the current, as a straight line along VGS, and so gets 5 %. The
+# noise run adds the gate resistance's own noise to the drain noise, up to
+# 0.6 % at L 0.13 um.
+set tolerances [dict create figure 0.01 gamma 0.02 flicker_hz 0.05 noise 0.01]
+
+# Frequencies of the check points' noise run in Hz
+set noise_frequencies [dict create low 1e3 high 1e8]
+
 # Write a small table whose figures follow known formulas
 # Over l 0.13 and 0.5 um, vsb 0 and 0.2, vds 0.4 and 0.6 and vgs 0.4 and
 # 0.5 V. ID/W is exp(20 vgs) (1 + vds) with gm/ID 20, so that the cubic
-# along VGS is exact, and Cgg/W is linear in every voltage.
+# along VGS is exact. Cgg/W, Vdsat and gamma are linear in every voltage.
 proc synthetic_table {path {edit {}}} {
     set lines [list "# synthetic table" "device sg13_lv_nmos" "corner tt" "temperature 27" \
-        "finger_width 5e-06" "fingers 2" \
-        "columns l vsb vds vgs gm_id id_w gds_id gmb_gm cgg_w cgd_w cdd_w"]
+        "finger_width 5e-06" "fingers 2" "columns [concat $gmid::axes $gmid::quantities]"]
     foreach l {1.3e-07 5e-07} {
         foreach vsb {0 0.2} {
             foreach vds {0.4 0.6} {
                 foreach vgs {0.4 0.5} {
                     set id_w [expr {exp(20 * $vgs) * (1 + $vds)}]
                     set cgg_w [expr {1e-9 * (1 + $vgs + 2 * $vds + 3 * $vsb) * ($l > 2e-7 ? 2 : 1)}]
+                    set vdsat [expr {0.1 + 0.5 * ($vgs - 0.4) + 0.05 * $vsb}]
+                    set gamma [expr {0.8 + 0.25 * $vds + 0.5 * $vsb - 0.2 * $vgs}]
                     lappend lines [list $l $vsb $vds $vgs 20 [format %.9g $id_w] 1.5 0.1 \
-                        [format %.9g $cgg_w] 5e-10 7e-10]
+                        [format %.9g $cgg_w] 5e-10 7e-10 [format %.9g $vdsat] [format %.9g $gamma] \
+                        1e6 -0.01]
                 }
             }
         }
@@ -44,21 +56,45 @@ proc synthetic {name {edit {}}} {
 
 # Read one device point from the point deck
 proc direct {name length vgs vds vsb} {
-    global root
+    global root noise_frequencies
     set deck [ngspice::fill [file join $root benches gmid point.sp] \
-        [dict create length ${length}u vgs $vgs vds $vds vsb $vsb]]
+        [dict create length ${length}u vgs $vgs vds $vds vsb $vsb \
+            low_frequency [dict get $noise_frequencies low] \
+            high_frequency [dict get $noise_frequencies high]]]
     set log [ngspice::run [run_folder gmid_$name] $deck]
     set names {}
     foreach device {nmos pmos} {
-        foreach figure {id gm gds gmb cgg cgd cdd} {
+        foreach figure {id gm gds gmb cgg cgd cdd vdsat gamma sid sfl noise_low noise_high} {
             lappend names ${device}_$figure
         }
     }
     return [ngspice::figures $log $names]
 }
 
+# Judge looked up figures against direct ones
+# Returns each figure whose error passes its tolerance, with the error.
+proc judge {device prefix looked figures} {
+    global tolerances
+    set misses {}
+    dict for {figure value} $looked {
+        set error [expr {$value / [dict get $figures ${prefix}_$figure] - 1}]
+        set limit figure
+        foreach key [list $figure [lindex [split $figure _] 0]] {
+            if {[dict exists $tolerances $key]} {
+                set limit $key
+                break
+            }
+        }
+        puts [format "    %s %s %+.3f %%" $device $figure [expr {100 * $error}]]
+        if {abs($error) > [dict get $tolerances $limit]} {
+            lappend misses $figure [format %+.3f%% [expr {100 * $error}]]
+        }
+    }
+    return $misses
+}
+
 # Compare a lookup with a direct point
-# Returns each figure whose lookup is more than 1 % off, with its error.
+# The direct flicker corner is the operating point's sfl / sid.
 proc check_point {device prefix length vgs vds vsb} {
     global fixtures width
     set table [gmid::table $device tt 27 $fixtures]
@@ -69,26 +105,69 @@ proc check_point {device prefix length vgs vds vsb} {
     set current [expr {$id_w * $width}]
     set looked [dict create id $current gm [expr {$gm_id * $current}] \
         gds [expr {$gds_id * $current}] gmb [expr {$gmb_gm * $gm_id * $current}] \
-        cgg [expr {$cgg_w * $width}] cgd [expr {$cgd_w * $width}] cdd [expr {$cdd_w * $width}]]
+        cgg [expr {$cgg_w * $width}] cgd [expr {$cgd_w * $width}] cdd [expr {$cdd_w * $width}] \
+        vdsat $vdsat gamma $gamma flicker_hz $flicker_hz]
     set figures [direct ${prefix}_point $length $vgs $vds $vsb]
-    set misses {}
-    dict for {figure value} $looked {
-        set error [expr {$value / [dict get $figures ${prefix}_$figure] - 1}]
-        puts [format "    %s %s %+.3f %%" $device $figure [expr {100 * $error}]]
-        if {abs($error) > 0.01} {
-            lappend misses $figure [format %+.3f%% [expr {100 * $error}]]
-        }
-    }
-    return $misses
+    dict set figures ${prefix}_flicker_hz \
+        [expr {[dict get $figures ${prefix}_sfl] / [dict get $figures ${prefix}_sid]}]
+    return [judge $device $prefix $looked $figures]
 }
 
-test check-nmos {an nmos lookup off the grid matches a direct run within 1 %} -body {
+# Check sfl as the flicker noise at 1 Hz
+# The noise run's drain noise at each frequency f must be
+# sid (1 + sfl / sid / f), with sid and sfl from the same run's operating
+# point.
+proc check_noise {device prefix length vgs vds vsb} {
+    global noise_frequencies
+    set figures [direct ${prefix}_noise $length $vgs $vds $vsb]
+    set sid [dict get $figures ${prefix}_sid]
+    set sfl [dict get $figures ${prefix}_sfl]
+    set expected [dict create]
+    dict for {band frequency} $noise_frequencies {
+        dict set expected noise_$band [expr {$sid * (1 + $sfl / $sid / $frequency)}]
+    }
+    return [judge $device $prefix $expected $figures]
+}
+
+test check-nmos {an nmos lookup off the grid matches a direct run within its tolerances} -body {
     check_point sg13_lv_nmos nmos 0.13 0.4375 0.475 0.15
 } -result {}
 
-test check-pmos {a pmos lookup off the grid matches a direct run within 1 %} -body {
+test check-pmos {a pmos lookup off the grid matches a direct run within its tolerances} -body {
     check_point sg13_lv_pmos pmos 0.5 0.5625 0.525 0.05
 } -result {}
+
+test noise-nmos {the nmos drain noise is sid plus sfl over f} -body {
+    check_noise sg13_lv_nmos nmos 0.13 0.4375 0.475 0.15
+} -result {}
+
+test noise-pmos {the pmos drain noise is sid plus sfl over f} -body {
+    check_noise sg13_lv_pmos pmos 0.5 0.5625 0.525 0.05
+} -result {}
+
+test judge-figure-within {a figure 0.99 % off passes} -body {
+    judge sg13_lv_nmos nmos {gds 1.0099} {nmos_gds 1.0}
+} -result {}
+
+test judge-figure-past {a figure 1.01 % off fails} -body {
+    judge sg13_lv_nmos nmos {gds 1.0101} {nmos_gds 1.0}
+} -result {gds +1.010%}
+
+test judge-gamma-within {a gamma 1.99 % off passes} -body {
+    judge sg13_lv_nmos nmos {gamma 0.9801} {nmos_gamma 1.0}
+} -result {}
+
+test judge-gamma-past {a gamma 2.01 % off fails} -body {
+    judge sg13_lv_nmos nmos {gamma 0.9799} {nmos_gamma 1.0}
+} -result {gamma -2.010%}
+
+test judge-flicker-past {a flicker corner 5.01 % off fails} -body {
+    judge sg13_lv_pmos pmos {flicker_hz 1.0501e6} {pmos_flicker_hz 1e6}
+} -result {flicker_hz +5.010%}
+
+test judge-noise-past {a drain noise 1.01 % off fails} -body {
+    judge sg13_lv_pmos pmos {noise_high 1.0101e-23} {pmos_noise_high 1e-23}
+} -result {noise_high +1.010%}
 
 test fixture-again {the fixture's own command writes the same tables again} -body {
     set folder [run_folder gmid_again]
@@ -162,7 +241,21 @@ test lookup-between-lengths {a length between grid lengths fails} -body {
 
 test lookup-quantity {a quantity that the tables lack fails} -body {
     gmid::lookup [synthetic quantity] vth {l 1.3e-7 vgs 0.45 vds 0.5 vsb 0.1}
-} -returnCodes error -result {gmid: no quantity vth; the tables hold gm_id, id_w, gds_id, gmb_gm, cgg_w, cgd_w, cdd_w}
+} -returnCodes error -result {gmid: no quantity vth; the tables hold gm_id, id_w, gds_id, gmb_gm, cgg_w, cgd_w, cdd_w, vdsat, gamma, flicker_hz, dl_id}
+
+test lookup-vdsat {Vdsat interpolates linearly like the other figures} -body {
+    set table [synthetic vdsat]
+    format %.6e [gmid::lookup $table vdsat {l 5e-7 vgs 0.4625 vds 0.45 vsb 0.05}]
+} -result [format %.6e [expr {0.1 + 0.5 * 0.0625 + 0.05 * 0.05}]]
+
+test lookup-gamma {gamma interpolates linearly like the other figures} -body {
+    set table [synthetic gamma]
+    format %.6e [gmid::lookup $table gamma {l 1.3e-7 vgs 0.425 vds 0.55 vsb 0.15}]
+} -result [format %.6e [expr {0.8 + 0.25 * 0.55 + 0.5 * 0.15 - 0.2 * 0.425}]]
+
+test lookup-length-step {dl_id reads back from the table} -body {
+    gmid::lookup [synthetic length_step] dl_id {l 5e-7 vgs 0.45 vds 0.5 vsb 0.1}
+} -result -0.01
 
 test lookup-missing-axis {a point without VSB fails} -body {
     gmid::lookup [synthetic axis] gm_id {l 1.3e-7 vgs 0.45 vds 0.5}
@@ -186,7 +279,19 @@ test load-garbled {a table value that is no number fails} -body {
 
 test load-short {a table row with a value missing fails} -body {
     synthetic short {{5e-10 7e-10} 5e-10}
-} -returnCodes error -match glob -result {gmid: *short.table line 8 has 10 values for 11 columns}
+} -returnCodes error -match glob -result {gmid: *short.table line 8 has 14 values for 15 columns}
+
+test load-no-length-step {a table without the dl_id column fails} -body {
+    gmid::load [file join $root tests cases gmid_no_dl_id.table]
+} -returnCodes error -match glob -result {gmid: *gmid_no_dl_id.table line 7 has columns l vsb vds vgs gm_id id_w gds_id gmb_gm cgg_w cgd_w cdd_w vdsat gamma flicker_hz, not * flicker_hz dl_id}
+
+test load-garbled-gamma {a table whose gamma is no number fails} -body {
+    gmid::load [file join $root tests cases gmid_garbled_gamma.table]
+} -returnCodes error -match glob -result {gmid: *gmid_garbled_gamma.table line 9 has a value that is no number: 0.8o1}
+
+test load-short-row {a table row without its dl_id value fails} -body {
+    gmid::load [file join $root tests cases gmid_short_row.table]
+} -returnCodes error -match glob -result {gmid: *gmid_short_row.table line 8 has 14 values for 15 columns}
 
 test load-gap {a table with a grid point missing fails} -body {
     synthetic gap [list "\n5e-07 0.2 0.6 0.5 20" "\n#"]
@@ -208,7 +313,7 @@ test load-empty {a table without rows fails} -body {
     set path [file join [run_folder gmid_cases] empty.table]
     set handle [open $path w]
     puts $handle "device sg13_lv_nmos\ncorner tt\ntemperature 27\nfinger_width 5e-06\nfingers 2"
-    puts $handle "columns l vsb vds vgs gm_id id_w gds_id gmb_gm cgg_w cgd_w cdd_w"
+    puts $handle "columns [concat $gmid::axes $gmid::quantities]"
     close $handle
     gmid::load $path
 } -returnCodes error -match glob -result {gmid: *empty.table has no rows}
@@ -260,28 +365,45 @@ test axis-two {an axis with two values fails} -body {
     gmid::axis_values vsb {0 0.6}
 } -returnCodes error -result {gmid: vsb needs start, stop and step, not '0 0.6'}
 
+# Kit length steps of the sweep
+set steps [dict create sg13_lv_nmos 2e-9 sg13_lv_pmos 2e-9]
+
+test length-steps {the kit gives a 2 nm length step for both devices} -body {
+    gmid::length_steps
+} -result {sg13_lv_nmos 2e-9 sg13_lv_pmos 2e-9}
+
+test length-steps-nokit {a length step that the kit lacks fails} -setup {
+    set kept $gmid::length_parameters
+    dict set gmid::length_parameters sg13_lv_pmos nokit_dl_mm
+} -body {
+    gmid::length_steps
+} -cleanup {
+    set gmid::length_parameters $kept
+} -returnCodes error -result {characterise: sg13g2_moslv_mismatch.lib has no parameter nokit_dl_mm}
+
 test runs-nokit {a corner that the kit lacks fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {corners nokit}] [run_folder gmid_runs] 5.0 2
+    gmid::runs [dict merge [gmid::options {}] {corners nokit}] [run_folder gmid_runs] 5.0 2 $steps
 } -returnCodes error -result {gmid: corner nokit is not one of tt, ss, ff}
 
 test runs-temperature {a temperature that is no number fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {temperatures warm}] [run_folder gmid_runs] 5.0 2
+    gmid::runs [dict merge [gmid::options {}] {temperatures warm}] [run_folder gmid_runs] 5.0 2 $steps
 } -returnCodes error -result {gmid: temperature 'warm' is no number}
 
 test runs-length {a length that is not positive fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {l {0.13 -1}}] [run_folder gmid_runs] 5.0 2
+    gmid::runs [dict merge [gmid::options {}] {l {0.13 -1}}] [run_folder gmid_runs] 5.0 2 $steps
 } -returnCodes error -result {gmid: length '-1' is no positive number of um}
 
 test runs-twice {a length named twice fails} -body {
-    gmid::runs [dict merge [gmid::options {}] {l {0.13 0.5 0.13}}] [run_folder gmid_runs] 5.0 2
+    gmid::runs [dict merge [gmid::options {}] {l {0.13 0.5 0.13}}] [run_folder gmid_runs] 5.0 2 $steps
 } -returnCodes error -result {gmid: l '0.13 0.5 0.13' names a value twice}
 
 test runs-count {the full sweep is one run a corner, temperature and length} -body {
-    set runs [gmid::runs [gmid::options {}] [run_folder gmid_runs] 5.0 2]
+    set runs [gmid::runs [gmid::options {}] [run_folder gmid_runs] 5.0 2 $steps]
     list [llength $runs] [dict get [lindex $runs end] name] \
         [regexp -line {^\.lib cornerMOSlv\.lib mos_ff$} [dict get [lindex $runs end] deck]] \
-        [regexp -line {^\.param temp = 95$} [dict get [lindex $runs end] deck]]
-} -result {45 ff_95_2 1 1}
+        [regexp -line {^\.param temp = 95$} [dict get [lindex $runs end] deck]] \
+        [regexp -line {^\.param dl_pmos = 2e-9$} [dict get [lindex $runs end] deck]]
+} -result {45 ff_95_2 1 1 1}
 
 test options-workers {a worker count that is no whole number fails} -body {
     gmid::options {-workers 2.5}
@@ -313,36 +435,71 @@ proc sweep_case {name text} {
 }
 
 # Give the header and one row of a sweep file
-proc sweep_row {nmos_id_w} {
+# Every nmos quantity is 1.0 but ID/W, which is 2.5, and those that
+# changes, a dict of quantity to value, sets.
+proc sweep_row {{changes {}}} {
     set names {v-sweep v(d) v(b)}
     set values {0.5 0.5 -0.1}
+    set nmos [dict merge [dict create id_w 2.5] $changes]
     foreach device {nmos pmos} {
         foreach quantity $gmid::quantities {
             lappend names ${device}_$quantity
-            lappend values [expr {$device eq "nmos" && $quantity eq "id_w" ? $nmos_id_w : 1.0}]
+            if {$device eq "nmos" && [dict exists $nmos $quantity]} {
+                lappend values [dict get $nmos $quantity]
+            } else {
+                lappend values 1.0
+            }
         }
     }
     return "$names\n$values"
 }
 
 test read-run {a run's rows come out with its length and the VSB as a magnitude} -body {
-    dict get [gmid::read_run [sweep_case good [sweep_row 2.5]] 0.13] sg13_lv_nmos
-} -result "1.3e-07 0.1 0.5 0.5 1 2.5 1 1 1 1 1\n"
+    dict get [gmid::read_run [sweep_case good [sweep_row {gamma 0.8 dl_id -0.02}]] 0.13] sg13_lv_nmos
+} -result "1.3e-07 0.1 0.5 0.5 1 2.5 1 1 1 1 1 1 0.8 1 -0.02\n"
 
 test read-no-data {a run that wrote no sweep data fails} -body {
     gmid::read_run [sweep_case empty ""] 0.13
 } -returnCodes error -match glob -result {gmid: run in *gmid_read_empty wrote no sweep data}
 
 test read-no-current {a point with no drain current fails} -body {
-    gmid::read_run [sweep_case zero [sweep_row 0.0]] 0.13
+    gmid::read_run [sweep_case zero [sweep_row {id_w 0.0}]] 0.13
 } -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with no drain current}
 
 test read-infinite {a quantity that is not finite fails} -body {
-    gmid::read_run [sweep_case infinite [string map {{1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0} {1.0 Inf 1.0 1.0 1.0 1.0 1.0 1.0}} [sweep_row 2.5]]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a * point at * whose quantities are not finite}
+    gmid::read_run [sweep_case infinite [sweep_row {cgg_w Inf}]] 0.13
+} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at * whose quantities are not finite}
+
+test read-length-step-infinite {a dl_id that is not finite fails} -body {
+    gmid::read_run [sweep_case length_step [sweep_row {dl_id -Inf}]] 0.13
+} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at * whose quantities are not finite}
+
+test read-vdsat-nan {a Vdsat that is no number at all fails} -body {
+    gmid::read_run [sweep_case vdsat [sweep_row {vdsat NaN}]] 0.13
+} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at * whose quantities are not finite}
+
+test read-gamma-zero {a gamma of zero fails} -body {
+    gmid::read_run [sweep_case gamma [sweep_row {gamma 0.0}]] 0.13
+} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with a noise figure that is not positive: gamma 0.0, flicker_hz 1.0}
+
+test read-flicker-negative {a negative flicker corner fails} -body {
+    gmid::read_run [sweep_case flicker [sweep_row {flicker_hz -3e5}]] 0.13
+} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with a noise figure that is not positive: gamma 1.0, flicker_hz -3e5}
+
+test read-no-gamma {a sweep file without the pmos gamma column fails} -body {
+    file copy -force [file join $root tests cases gmid_sweep_no_gamma.data] \
+        [file join [sweep_case no_gamma ""] sweep_0]
+    gmid::read_run [run_folder gmid_read_no_gamma] 0.13
+} -returnCodes error -match glob -result {ngspice: *sweep_0 has no column pmos_gamma}
+
+test read-garbled-flicker {a sweep file whose flicker corner is no number fails} -body {
+    file copy -force [file join $root tests cases gmid_sweep_garbled_flicker.data] \
+        [file join [sweep_case garbled_flicker ""] sweep_0]
+    gmid::read_run [run_folder gmid_read_garbled_flicker] 0.13
+} -returnCodes error -match glob -result {ngspice: *sweep_0 line 2 has a value that is no number: 1.2e+06x}
 
 test read-garbled {a sweep value that is no number fails} -body {
-    gmid::read_run [sweep_case garbled [string map {2.5 2.5q} [sweep_row 2.5]]] 0.13
+    gmid::read_run [sweep_case garbled [string map {2.5 2.5q} [sweep_row]]] 0.13
 } -returnCodes error -match glob -result {ngspice: *sweep_0 line 2 has a value that is no number: 2.5q}
 
 test command-usage {the command line without a command prints its usage} -body {

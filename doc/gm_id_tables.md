@@ -1,6 +1,6 @@
 # gm/ID tables
 
-The sizer reads its MOS figures from gm/ID tables that it sweeps itself in ngspice. A table holds one device, sg13_lv_nmos or sg13_lv_pmos, at one process corner and one temperature, over a grid of L, VSB, VDS and VGS. The device is the leaf cells' own, two fingers of 5 um, because ID/W changes with the finger width. `sizer/gmid.tcl` sweeps, writes, loads and looks up the tables, and `benches/gmid/sweep.sp` is the deck.
+The sizer reads its MOS figures from gm/ID tables that it sweeps itself in ngspice. A table holds one device, sg13_lv_nmos or sg13_lv_pmos, at one process corner and one temperature, over a grid of L, VSB, VDS and VGS. Besides the small-signal figures it holds the saturation voltage, the drain noise and the change of ID with the kit's length mismatch step, which the MOS form of the stage equations needs. The device is the leaf cells' own, two fingers of 5 um, because ID/W changes with the finger width. `sizer/gmid.tcl` sweeps, writes, loads and looks up the tables, and `benches/gmid/sweep.sp` is the deck.
 
 ## Sweeping the tables
 
@@ -11,7 +11,7 @@ make tables
 bin/veestepsizer tables -workers 4
 ```
 
-Each run is one corner, temperature and length in its own folder under `build/gmid/runs`, and ngspice runs with one thread. The command prints a line for each finished run and then the tables it wrote, 18 of them in `build/gmid`. One run sweeps both devices, since the PMOS sees the same voltage magnitudes through inverting sources. The full sweep of 45 runs took 43 s on 4 workers (`/usr/bin/time bin/veestepsizer tables -workers 4` on this machine).
+Each run is one corner, temperature and length in its own folder under `build/gmid/runs`, and ngspice runs with one thread. The command prints a line for each finished run and then the tables it wrote, 18 of them in `build/gmid`. One run sweeps both devices, since the PMOS sees the same voltage magnitudes through inverting sources. Each device has a copy one length step longer on the same sources. The full sweep of 45 runs, with VSB to 0.8 V, took 100 s on 6 workers (`time bin/veestepsizer tables -workers 6` on this machine, an 8-core host that other jobs shared).
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -21,14 +21,14 @@ Each run is one corner, temperature and length in its own folder under `build/gm
 | `-lengths` | `0.13 0.25 0.5 1 2` | Gate lengths in um |
 | `-vgs` | `0 1.2 0.025` | Start, stop and step of VGS in V |
 | `-vds` | `0.05 1.2 0.05` | Start, stop and step of VDS in V |
-| `-vsb` | `0 0.6 0.1` | Start, stop and step of VSB in V |
+| `-vsb` | `0 0.8 0.1` | Start, stop and step of VSB in V |
 | `-out` | `build/gmid` | Folder of the tables and of their runs |
 
-All voltages are magnitudes, so a PMOS table reads like an NMOS one. The sweep stops when the unit pair and the tail sink leaf cells give different finger widths, or when a run fails. A run fails when ngspice reports an error, when it writes no data, or when a point has no drain current or a figure that is not a finite number.
+All voltages are magnitudes, so a PMOS table reads like an NMOS one. The sweep stops when the unit pair and the tail sink leaf cells give different finger widths, when the kit's mismatch file lacks a length step, or when a run fails. A run fails when ngspice reports an error, when it writes no data, or when a point has no drain current, a figure that is not a finite number, or a gamma or flicker corner that is not positive.
 
 ## What a table holds
 
-A table file starts with comment lines that name the command that wrote it, then the device, corner, temperature, finger width and finger count, then one row for each grid point. Rows run with VGS fastest and L slowest. All figures are in SI units.
+A table file starts with comment lines that name the command that wrote it and the length step behind `dl_id`, then the device, corner, temperature, finger width and finger count, then one row for each grid point. Rows run with VGS fastest and L slowest. All figures are in SI units.
 
 | Column | Unit | Figure |
 |---|---|---|
@@ -41,8 +41,16 @@ A table file starts with comment lines that name the command that wrote it, then
 | `cgg_w` | F/m | Gate capacitance over W, overlap included |
 | `cgd_w` | F/m | Gate to drain capacitance over W, overlap included |
 | `cdd_w` | F/m | Drain capacitance over W, overlap and drain junction included |
+| `vdsat` | V | Saturation voltage, the magnitude of the PSP operating point figure vdss |
+| `gamma` | 1 | Thermal channel noise factor sid / (4 k T gm), from PSP's white drain noise sid in A^2/Hz and the run's temperature in kelvin |
+| `flicker_hz` | Hz | Flicker corner sfl / sid, from PSP's flicker drain noise at 1 Hz, so the drain noise at f is sid (1 + flicker_hz / f) |
+| `dl_id` | 1 | ID(L + dl) / ID(L) - 1 at the same bias, from the longer copy, with dl the kit's sg13g2_lv_nmos_dl_mm or sg13g2_lv_pmos_dl_mm |
 
 The PSP operating point figures cgg, cgd and cdd leave out the overlap and junction capacitance, so the deck adds cgsol, cgdol and cjd to them. ID is the channel current that the model reports, ids, and W is the device's total width of 10 um.
+
+The length step dl is 2 nm for both devices in the kit's `sg13g2_moslv_mismatch.lib`, read with `characterise::kit_value`. The kit's mismatch models draw it once per instance as the sigma of the drawn length, so `dl_id` is the one-sigma length part of an instance's ID mismatch. It changes sign with L. Near gm/ID 12 at VDS 0.35 V and VSB 0.15 V the full tt 27 C table gives +2.57 % at L 0.13 um, +0.57 % at 0.25 um, -0.06 % at 0.5 um, -0.10 % at 1 um and -0.07 % at 2 um. These match the length part of table 4 in `doc/leaf_exploration.md`, which came from Monte Carlo samples. The figures come from one lookup at each length in the tables of the run above, made while the column was added, and that lookup is not part of the tests.
+
+Away from saturation, gamma no longer means what the noise equations expect. In triode gm falls while sid stays near 4 k T gds, so gamma grows past 20, mostly at VDS 0.05 V. Near VGS 0 the tabled gm/ID passes q/kT, which no channel current can, and gamma falls below 0.5, down to 0.003 in the pmos tables at -25 C. Use neither figure there.
 
 ## Looking up a figure
 
@@ -53,17 +61,21 @@ set table [gmid::table sg13_lv_nmos tt 27]
 gmid::lookup $table gm_id {l 1.3e-7 vgs 0.45 vds 0.5 vsb 0.1}
 ```
 
-Between grid points the lookup interpolates linearly in VSB and VDS, and in VGS for every figure except ID/W. It takes ln(ID/W) along VGS as a cubic whose slope at each grid point is the tabled gm/ID, since d(ln ID)/dVGS is gm/ID. In a probe against `benches/gmid/point.sp` at the nmos check point's VGS of 0.4375 V, a straight line in ln ID read ID 0.8 % low where gm/ID is 20, and the cubic read it within 0.01 %.
+Between grid points the lookup interpolates linearly in VSB and VDS, and in VGS for every figure except ID/W, the four noise, saturation and length figures included. It takes ln(ID/W) along VGS as a cubic whose slope at each grid point is the tabled gm/ID, since d(ln ID)/dVGS is gm/ID. In a probe against `benches/gmid/point.sp` at the nmos check point's VGS of 0.4375 V, a straight line in ln ID read ID 0.8 % low where gm/ID is 20, and the cubic read it within 0.01 %.
 
 A point outside the grid fails with a message that names the axis and the bound it crossed. A length must be one of the grid's lengths. In the same probe, an interpolation in 1/L between the fixture's lengths read the nmos ID 10 % low at 0.18 um and 8 % low at 0.35 um, and Cgg 9 to 11 % high for both devices, because the threshold moves with L. The probe was run once while the lookup was written and is not part of the tests.
 
 ## Checking the tables
 
-`tests/gmid.test` holds one lookup for each device, off the grid in VGS, VDS and VSB, against `benches/gmid/point.sp`. That deck reads ID from an operating point and the conductances and capacitances from AC runs at 1 MHz, without the model's operating point figures. Both points are within 1 % in every figure. These are the errors of the lookup that `make test` printed.
+`tests/gmid.test` holds one lookup for each device, off the grid in VGS, VDS and VSB, against `benches/gmid/point.sp`. That deck reads ID from an operating point and the conductances and capacitances from AC runs at 1 MHz, without the model's operating point figures. Vdsat, sid and sfl have no terminal run, so the deck reads them from the operating point. Its gamma is that sid over 4 k T times the AC run's gm, and its flicker corner is sfl / sid. Every figure must be within 1 %, except gamma within 2 % and the flicker corner within 5 %. These are the errors of the lookup that `tclsh tests/gmid.test` printed.
 
-| Device | Point | ID | gm | gds | gmb | Cgg | Cgd | Cdd |
-|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | L 0.13 um, VGS 0.4375 V, VDS 0.475 V, VSB 0.15 V | -0.07 % | -0.02 % | -0.28 % | +0.21 % | +0.08 % | 0.00 % | -0.28 % |
-| sg13_lv_pmos | L 0.5 um, VGS 0.5625 V, VDS 0.525 V, VSB 0.05 V | -0.04 % | +0.24 % | +0.38 % | +0.36 % | -0.10 % | +0.04 % | +0.03 % |
+| Device | Point | ID | gm | gds | gmb | Cgg | Cgd | Cdd | Vdsat | gamma | flicker corner |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | L 0.13 um, VGS 0.4375 V, VDS 0.475 V, VSB 0.15 V | -0.07 % | -0.02 % | -0.28 % | +0.21 % | +0.08 % | 0.00 % | -0.28 % | +0.18 % | -0.06 % | +2.91 % |
+| sg13_lv_pmos | L 0.5 um, VGS 0.5625 V, VDS 0.525 V, VSB 0.05 V | -0.04 % | +0.24 % | +0.38 % | +0.36 % | -0.10 % | +0.04 % | +0.03 % | +0.07 % | 0.00 % | +0.39 % |
+
+The flicker corner grows with the drain current, so a straight line along VGS reads it high between grid points. At the nmos point, halfway between two VGS steps where gm/ID is 20, that costs 2.9 %. A noise figure from the lookup carries that error only where flicker noise dominates.
+
+The same deck runs an ngspice `noise` analysis of each device's drain current at 1 kHz and 100 MHz. A zero-volt source in each drain feeds a current-controlled voltage source of 1 ohm, and the noise run reads that source's output. The tests `noise-nmos` and `noise-pmos` hold the result within 1 % of sid (1 + sfl / sid / f) with sid and sfl from the same run's operating point, which confirms that sfl is the flicker noise at 1 Hz. At 1 kHz, where flicker noise is about 1800 times sid for the nmos, both devices agree to better than 0.001 %. At 100 MHz the nmos drain noise is 0.54 % above the formula and the pmos 0.02 %. The nmos excess is the thermal noise of the model's gate resistance, 4 k T rg gm^2, which the formula leaves out. A `show` of the L 0.13 um nmos's operating point, run once by hand, gives rg as 10 ohm, which puts that term at 0.55 % of sid.
 
 The tests read the committed tables in `tests/fixtures/gmid`, tt at 27 C over a small grid, and they sweep that grid again to show that the command still writes the same tables. The fixture's own header names the command that made it.
