@@ -6,7 +6,7 @@ PYTHON = $(or $(PYTHON_EXE),python3)
 SIGNOFF = signoff
 
 # Cells
-LEAF = unit_pair unit_res tail_switch
+LEAF = unit_pair unit_pair_130 unit_res tail_switch
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 
@@ -15,11 +15,13 @@ LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 all: signoff
 
 # Draw the leaf cells
+# A variant such as unit_pair_130 has no script of its own, so each GDS
+# depends on every leaf script and build.tcl finds the one that draws it.
 # Magic writes rppd without the EXTBlock layer that the kit's deck needs, so
 # unit_res gets it added after Magic has written the GDS.
 leaf: $(LEAF_GDS)
 
-build/gds/%.gds: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
+build/gds/%.gds: $(wildcard layout/leaf/*.tcl)
 	@mkdir -p build/gds build/log
 	@rm -f $@
 	LEAF_CELL=$* $(MAGIC) layout/leaf/build.tcl > build/log/$*.magic.log 2>&1 \

@@ -51,6 +51,52 @@ test unit_pair-length-inside {a length of 0.13 um passes} -body {
     dict get [leaf::parameters unit_pair {length 0.13}] length
 } -result 0.13
 
+# Give the merged and checked sizes of a variant
+proc variant_parameters {cell} {
+    set recipe [leaf::recipe $cell]
+    return [leaf::parameters [dict get $recipe script] [dict get $recipe sizes]]
+}
+
+test variant-recipe {unit_pair_130 is drawn by the unit_pair script at 0.13 um} -body {
+    leaf::recipe unit_pair_130
+} -result {script unit_pair sizes {length 0.13}}
+
+test variant-cell {a cell with a script of its own draws at its defaults} -body {
+    leaf::recipe unit_res
+} -result {script unit_res sizes {}}
+
+test unit_pair_130-sizes {unit_pair_130 merges its length over the unit_pair defaults} -body {
+    variant_parameters unit_pair_130
+} -result {finger_width 5.0 length 0.13 fingers 2}
+
+test variant-unknown {a name that is neither a variant nor a script fails} -body {
+    leaf::recipe unit_pair_013
+} -returnCodes error -result {leaf: unit_pair_013 is neither a variant nor a cell with a script}
+
+test variant-length-past {a variant just under the 0.13 um minimum fails} -setup {
+    set saved $leaf::variants
+    dict set leaf::variants unit_pair_125 {script unit_pair sizes {length 0.125}}
+} -body {
+    variant_parameters unit_pair_125
+} -cleanup {
+    set leaf::variants $saved
+} -returnCodes error -result {leaf: unit_pair length is under the kit's 0.13 um minimum (Gat.a1): 0.125}
+
+test variant-size-unknown {a variant that changes a size its script lacks fails} -setup {
+    set saved $leaf::variants
+    dict set leaf::variants unit_pair_long {script unit_pair sizes {lenght 1.0}}
+} -body {
+    variant_parameters unit_pair_long
+} -cleanup {
+    set leaf::variants $saved
+} -returnCodes error -result {leaf: unit_pair has no parameter lenght}
+
+test variant-schematics {every variant has a hand-written schematic} -body {
+    lmap cell [dict keys $leaf::variants] {
+        expr {[file exists [file join $root cells $cell.spice]] ? $cell : "$cell has none"}
+    }
+} -result unit_pair_130
+
 test tail_switch-length-past {a switch length just under the minimum fails} -body {
     leaf::parameters tail_switch {switch_length 0.125}
 } -returnCodes error -result {leaf: tail_switch switch_length is under the kit's 0.13 um minimum (Gat.a1): 0.125}

@@ -10,16 +10,22 @@ if {![info exists env(LEAF_CELL)]} {
 set cell $env(LEAF_CELL)
 set folder [file dirname [info script]]
 if {[catch {
-    # Read the cell's procedures
-    source [file join $folder $cell.tcl]
+    # Find the script and sizes of the cell
+    source [file join $folder draw.tcl]
+    set recipe [leaf::recipe $cell]
+    set script [dict get $recipe script]
+
+    # Read the script's procedures
+    source [file join $folder $script.tcl]
 
     # Merge and check the unit sizes
-    set parameters [leaf::parameters $cell {}]
+    set parameters [leaf::parameters $script [dict get $recipe sizes]]
+    puts "leaf: $cell drawn by $script at $parameters"
 
-    # Draw into a fresh cell
+    # Draw into a fresh cell named after the cell, not the script
     load $cell -silent
     box 0 0 0 0
-    leaf::${cell}_draw $parameters
+    leaf::${script}_draw $parameters
 
     # Check and write the GDS
     leaf::finish $cell

@@ -12,6 +12,10 @@
 # them, so every draw gets one complete and legal dict. The scripts only
 # define procedures, so a plain tclsh can source them to read the defaults.
 # All coordinates are in microns on the 5 nm grid.
+#
+# A variant is a further cell that another cell's script draws with some of
+# its sizes changed. The table in leaf::variants names each variant's script
+# and sizes, and leaf::recipe resolves any cell name through it.
 
 # Rule set
 # Each comment names the rule that its value holds, as the kit's KLayout deck
@@ -35,6 +39,31 @@ namespace eval leaf {
     variable resistor_width 0.50       ;# Least rppd width (Rppd.a)
     variable resistor_length 0.50      ;# Least rppd length, that of its SalBlock (Rppd.e)
     variable resistor_to_contact 0.20  ;# rppd body to head Cont, exact (Rppd.c)
+}
+
+# Variants
+# Give each variant the script that draws it and the sizes that differ from
+# that script's defaults.
+namespace eval leaf {
+    variable folder [file dirname [file normalize [info script]]]
+    variable variants {
+        unit_pair_130 {script unit_pair sizes {length 0.13}}
+    }
+}
+
+# Give the script and sizes that draw a cell
+# A variant takes its row of the table. Any other name must have a script of
+# its own, which draws it at its defaults.
+proc leaf::recipe {cell} {
+    variable folder
+    variable variants
+    if {[dict exists $variants $cell]} {
+        return [dict get $variants $cell]
+    }
+    if {![file exists [file join $folder $cell.tcl]]} {
+        error "leaf: $cell is neither a variant nor a cell with a script"
+    }
+    return [dict create script $cell sizes {}]
 }
 
 # Merge a caller's sizes over a cell's defaults and check them

@@ -7,11 +7,26 @@ Every section of ifvga is tiled from hand-drawn leaf cells, so the unit sizes be
 | Cell | Devices | W | L | Fingers | Area | Why |
 |---|---|---|---|---|---|---|
 | unit_pair | two sg13_lv_nmos, two shorted dummies | 10 um a device | 0.5 um | 2 of 5 um a device | 89.8 um2 | fT of 3.0 GHz at gm/ID 12 keeps the sections' poles far above 70 MHz, 61 uA a unit, 5 um2 a device so that two units meet the 10 um2 floor of stages 3 and 4 |
+| unit_pair_130 | two sg13_lv_nmos, two shorted dummies | 10 um a device | 0.13 um | 2 of 5 um a device | 66.4 um2 | the pair that the structure study chooses (`doc/sizing_report.md`), since a shorter pair puts less Cgg on the section before it and so raises the sections' poles |
 | unit_res | one rppd, bar 0 | 1 um | 2 um | 1 | 9.1 um2 | 584 ohm, few enough segments for the loads in series and the degeneration in parallel, heads only 12 % of the value, 1.2 % sigma a segment |
 | tail_switch | sink sg13_lv_nmos | 20 um | 1 um | 4 of 5 um | 86.2 um2 | 66 uA at gm/ID 12, near one unit_pair device, Vdsat 0.167 V leaves 83 mV of margin at 0.25 V, 1.1 % current sigma |
 | | pass and clamp sg13_lv_nmos | 1 um each | 0.13 um | 1 | | DC switches on the gate line, which carry no current |
 
-The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make signoff`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
+The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make leaf` followed by `signoff run signoff/ifvga.toml`, the two steps of `make signoff`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
+
+## Variants
+
+A variant is a cell that another cell's script draws with some sizes changed, so that one script serves several lengths. unit_pair_130 is the unit_pair script with its length set to 0.13 um, and unit_pair itself stays at 0.5 um for the cells that use it, such as the cascodes. The table `leaf::variants` in `layout/leaf/draw.tcl` gives each variant its script and the sizes that differ from that script's defaults.
+
+```tcl
+variable variants {
+    unit_pair_130 {script unit_pair sizes {length 0.13}}
+}
+```
+
+`make leaf` passes each cell's name to `layout/leaf/build.tcl` in `LEAF_CELL`. The build looks the name up with `leaf::recipe`, sources the script that the table names, merges the sizes over its defaults and draws into a cell of the variant's own name. The GDS cell is therefore named `unit_pair_130` and carries the pins of unit_pair, and LVS matches it against `cells/unit_pair_130.spice`. A name that is neither in the table nor a script in `layout/leaf/` fails the build, and so does a variant size that the check procedure refuses, such as a length under 0.13 um.
+
+To add a variant, you add its row to the table, write its schematic in `cells/` by hand, and add its name to `LEAF` in the Makefile and to `cells` in `signoff/ifvga.toml`. `tests/leaf_units.test` checks that every variant in the table has a schematic.
 
 ## Ports
 
@@ -21,6 +36,7 @@ The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make e
 | | ga, gb | metal2 track | Gates of devices a and b |
 | | sa, sb | metal2 track | Sources of devices a and b |
 | | vss | metal1 tap | Substrate and dummies |
+| unit_pair_130 | da, db, ga, gb, sa, sb, vss | as in unit_pair | As in unit_pair |
 | unit_res | a, b | metal1 head | The two heads |
 | | vss | metal1 tap | Substrate |
 | tail_switch | d | metal2 track | Sink drain |
@@ -30,13 +46,13 @@ The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make e
 
 ## Tiling
 
-In unit_pair and tail_switch the tracks run the full width of the cell, so units placed side by side join in parallel without more wiring. unit_pair puts device a left of device b. A row flipped left to right puts b first, so rows that alternate give an AB over BA common centroid. unit_res has its heads at the top and bottom of a vertical body, so a tiler links neighbouring heads in metal1 for series segments and joins like heads for parallel ones. Each cell has a substrate tap along its bottom edge.
+In unit_pair, unit_pair_130 and tail_switch the tracks run the full width of the cell, so units placed side by side join in parallel without more wiring. unit_pair puts device a left of device b. A row flipped left to right puts b first, so rows that alternate give an AB over BA common centroid. unit_res has its heads at the top and bottom of a vertical body, so a tiler links neighbouring heads in metal1 for series segments and joins like heads for parallel ones. Each cell has a substrate tap along its bottom edge.
 
 Magic writes rppd without the EXTBlock layer that the kit's deck needs to see the resistor, so `layout/leaf/extblock.py` adds it over the resistor's pSD after Magic has written unit_res.
 
 ## Characterisation
 
-`make test` extracts each cell with `signoff extract` and holds the extracted netlist against a hand calculation in `tests/leaf.test`. The tolerances and bench currents are set once in `sizer/characterise.tcl`.
+`make test` extracts each cell with `signoff extract` and holds the extracted netlist against a hand calculation in `tests/leaf.test`. unit_pair_130 is extracted but has no bench yet, so its match is not measured. The exploration gives a length sigma of 2.57 % for each instance at L 0.13 um, against 0.06 % at L 0.5 um, and that spread does not shrink with area. The tolerances and bench currents are set once in `sizer/characterise.tcl`.
 
 Each bench is a deck file in `benches/leaf/` that runs by hand with its defaults. Its title line comes first, then the temperature and the bench values as `.param` lines, then the kit's model section on a `.lib` line and the cell's netlist by name. The Tcl fills one copy for each run folder under `build/tests/` with the corner and temperature it is given, copies the extracted netlist beside it and reads the deck's named figures. The curve or the samples behind each figure stay in the run folder.
 
