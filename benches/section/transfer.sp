@@ -1,0 +1,108 @@
+Section DC transfer
+* One section (xdut) in one gain state with open outputs, its differential
+* input swept around its input level. The bias is that of ac.sp: every sink
+* mirrors a tail_switch diode at the reference current, the cascode line is
+* set or solved as the state's tail VDS plus a cascode replica's VGS, and
+* the input level is set or follows the section's own output level. Both are
+* solved at zero input and held through the sweep. The curve is kept, and
+* the Tcl reads the slope and the compression point from it.
+* The Tcl sets the section cell of xdut.
+
+.param temp = 27
+.param supply = 1.17
+.param reference = 58.5u
+.param input_level = 0.9
+.param follow_input = 0
+.param cascode = 0.7
+.param solve_cascode = 1
+.param state = 1
+.param bleed_reference = 0
+.param bleed_length = 1u
+.param cascode_w = 10u
+.param cascode_l = 0.5u
+.param cascode_ng = 2
+.param sweep_limit = 0.6
+.param sweep_step = 1m
+.csparam state = {state}
+.csparam follow_input = {follow_input}
+.csparam sweep_limit = {sweep_limit}
+.csparam sweep_step = {sweep_step}
+
+* ngspice reads temp only through .temp, not as a .param alone
+.temp {temp}
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* the sections, which include tail_switch.spice
+.include section.spice
+
+* supplies, one for the section under test
+vdd vdd 0 {supply}
+vbias bsup 0 {supply}
+
+* sink reference, a tail_switch diode with its switch on
+iref bsup nbias {reference}
+xref nbias nbias bsup 0 0 tail_switch
+
+* cascode line, a cascode replica at the reference current with its source
+* at the state's tail VDS, or a set voltage
+icas bsup crep {reference}
+xcrep crep crep csrc 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng={cascode_ng}
+vcsrc csrc 0 0.3
+bcas ncas 0 v = {solve_cascode}*v(crep) + {(1-solve_cascode)*cascode}
+
+* bleed reference, a bleed finger as a diode
+* Without a bleed reference the tie resistor holds pbias at the supply, and
+* with one it is too large to matter.
+ibleed pbias 0 {bleed_reference}
+xbref pbias pbias bsup bsup sg13_lv_pmos w=10u l={bleed_length} ng=1
+rtie pbias bsup {bleed_reference > 0 ? 1e12 : 1}
+
+* state lines
+vgh gh 0 {state*supply}
+vgl gl 0 {(1-state)*supply}
+
+* differential input vd around the input level
+vcm cm 0 {input_level}
+vd d 0 0
+einp inp cm d 0 0.5
+einn inn cm d 0 -0.5
+
+* section under test
+xdut inp inn outp outn vdd 0 nbias ncas pbias gh gl section
+
+.control
+* solve the cascode line and the input level at zero input
+let pass = 0
+while pass < 6
+  op
+  let vtail = state*v(xdut.taphigh) + (1-state)*v(xdut.taplow)
+  alter vcsrc dc = $&vtail
+  if follow_input > 0.5
+    let level = (v(outp)+v(outn))/2
+    alter vcm dc = $&level
+  end
+  let pass = pass + 1
+end
+op
+
+* print the operating point
+let output_level = (v(outp)+v(outn))/2
+let input_level = v(cm)
+let cascode = v(ncas)
+let tail_vds = state*v(xdut.taphigh) + (1-state)*v(xdut.taplow)
+let tail_vdsat = state*@n.xdut.xtailhigh1.xsink.nsg13_lv_nmos[vdss] + (1-state)*@n.xdut.xtaillow1.xsink.nsg13_lv_nmos[vdss]
+let sink_margin = tail_vds - tail_vdsat - 0.05
+let pair_current = state*@n.xdut.xhighp1.nsg13_lv_nmos[ids] + (1-state)*@n.xdut.xlowp1.nsg13_lv_nmos[ids]
+let supply_current = -i(vdd)
+print output_level input_level cascode tail_vds tail_vdsat sink_margin pair_current supply_current
+
+* keep the transfer curve
+let start = -sweep_limit
+dc vd $&start $&sweep_limit $&sweep_step
+let vout = v(outp)-v(outn)
+set wr_vecnames
+wrdata transfer.data vout
+.endc
+.end
