@@ -10,7 +10,12 @@ LEAF = unit_pair unit_pair_130 unit_res tail_switch
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 
-.PHONY: all leaf extract test signoff pending lock explore histogram tables clean
+# Tables
+# One table stands for the whole sweep, which writes all of them at once.
+TABLES = build/gmid/sg13_lv_nmos_tt_27.table
+WORKERS ?= 4
+
+.PHONY: all leaf extract test signoff pending lock explore histogram tables study clean
 
 all: signoff
 
@@ -38,7 +43,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/ifvga.toml $*
 
 # Run the project's tests
-test: extract
+test: extract $(TABLES)
 	tclsh tests/run.tcl
 
 # Sign off what was built
@@ -61,9 +66,16 @@ explore:
 	tclsh benches/explore/run.tcl
 
 # Sweep the gm/ID tables
-WORKERS ?= 4
 tables:
 	bin/veestepsizer tables -workers $(WORKERS)
+
+$(TABLES): benches/gmid/sweep.sp sizer/gmid.tcl layout/leaf/unit_pair.tcl layout/leaf/tail_switch.tcl
+	bin/veestepsizer tables -workers $(WORKERS)
+
+# Run the structure study
+# It writes sizes/ifvga.tcl and doc/sizing_report.md.
+study: $(TABLES)
+	bin/veestepsizer structure
 
 # Plot the unit_pair samples that `make test` kept
 histogram:

@@ -62,8 +62,11 @@ Findings D1 to D15
        positive-feedback load was rejected, because its gain rests on a
        difference of conductances that moves with the corner.
      - Predicted gain of each section state against an AC run of the section
-       netlist with real sinks (MOS form and section comparisons). The gain
-       bench at codes 7, 8 and 15 at tt (top cell and benches). Not yet run.
+       netlist with real sinks (MOS form and section comparisons). Run by
+       tests/section.test on the chosen six and three sections: every state
+       at tt 27 C and ss_wcs 95 C within 0.03 dB of its AC run, against
+       0.3 dB. The gain bench at codes 7, 8 and 15 at tt (top cell and
+       benches). Not yet run.
    * - D2. Split tail sinks shunted Re
      - A sink at each source put its output resistance across Re in the
        differential half circuit, and at the replica's VDS the sinks sat at
@@ -77,14 +80,13 @@ Findings D1 to D15
        current, and make-up sinks at the drains keep the load current. The
        tables have VDS and VSB axes and fail outside their grid.
      - Each section state with mirrored sinks against the prediction at tt
-       27 C and at ss_wcs 1.14 V 95 C (MOS form and section comparisons). The
-       gain bench at code 0 (top cell and benches). The grid check comes with
-       the tables layer. Not yet run. In this landing tail_switch is the sink
-       with its gate switch, and tests/leaf.test checks its on and off
-       current against the mirror ratio at the test's own bias. The
-       centre-tap connection is made by the section tiling, which is not
-       built, so this landing shows neither the topology nor the sink's
-       output resistance in place.
+       27 C and at ss_wcs 1.14 V 95 C (MOS form and section comparisons). Run
+       by tests/section.test on the section netlists of sizer/emit.tcl, whose
+       tail_switch sinks sit on the centre taps: the 0 dB states read -0.10
+       to -0.06 dB and their predictions agree within 0.03 dB. tests/gmid.test
+       holds the grid check. The gain bench at code 0 (top cell and benches).
+       Not yet run. The tiled section layout is not built, so the topology is
+       shown in the schematic netlist only.
    * - D3. PTAT bias missed the resistor corners
      - gm = IC/VT holds for the thesis's bipolar devices but not for a MOS
        pair at gm/ID of 9 to 13, and an ideal PTAT reference ignores the 10 %
@@ -172,9 +174,13 @@ Findings D1 to D15
      - Droop at ss_wcs 27 C and 95 C on the extracted netlist (top cell and
        benches). The sizing report's summed roll-off at ss_wcs at most
        0.8 dB (chain). The predicted roll-off of each section against its AC
-       run (MOS form and section comparisons). Not yet run. The input
-       high-pass behind the driver's capacitor is outside this budget, see
-       the second reading's case 3 below.
+       run (MOS form and section comparisons), run by tests/section.test:
+       every state of the chosen sections within 0.013 dB of its AC run,
+       against 0.05 dB, each loaded by the next section's real input. The
+       structure study's chain droop is in doc/sizing_report.md. The droop
+       on the extracted netlist is not yet run. The input high-pass behind
+       the driver's capacitor is outside this budget, see the second
+       reading's case 3 below.
    * - D9. Offset budget without stages 3 and 4
      - Forty-seed runs of stand-in stages gave 7.9 mV sigma at the 6 dB
        stage's output (12 mV after stage 4) and 6.5 mV at the 3 dB stage's.
@@ -231,9 +237,14 @@ Findings D1 to D15
        droop budget. The lower x that D15 allows lowers the product.
      - An AC run of one 12 dB section with its real bleed, loaded and
        unloaded, against the predicted pole within 10 % at tt 27 C and ss_wcs
-       95 C (MOS form and section comparisons). The droop at code 15 on the
-       schematic before layout (top cell and benches). Not yet run. The bleed
-       cell is not drawn in this landing.
+       95 C (MOS form and section comparisons). tests/section.test sizes the
+       kit study's 12 dB bleed section (x 0.6, k 0.75, five units a side at
+       L 0.5 um) and holds its loaded pole at ss_wcs 95 C against its AC run:
+       119 MHz predicted, 112 MHz simulated. The chosen structure has no
+       bleed, so the highest-gain state's pole is held loaded and unloaded
+       at both points on the chosen 6 dB section instead, within 5.4 %. The
+       droop at code 15 on the schematic before layout (top cell and
+       benches). Not yet run.
    * - D13. Make-up sinks shifted the low state
      - With mirrored make-up sinks the 0 dB state read -1.63 dB at tt and
        -4.59 dB at ss_wcs 95 C. The sinks' 30 to 34 uS loaded an output of
@@ -248,10 +259,10 @@ Findings D1 to D15
        output level stays at or above its input level.
      - The low state of a section with real mirrors at ss_wcs 95 C and
        ff_bcs 95 C, within 0.3 dB of -25 C, printing the level step (MOS form
-       and section comparisons). The gain bench at code 0 at tt (top cell and
-       benches). Not yet run. tests/leaf.test checks one tail_switch against
-       its mirror ratio. It does not show a cascoded make-up sink at matched
-       VDS, which needs a tiled section.
+       and section comparisons). Run by tests/section.test with the cascoded
+       make-up sinks at matched VDS: the low states move 0.07 to 0.18 dB
+       between -25 C and 95 C, and the level steps are 0.5 mV and 3.1 mV.
+       The gain bench at code 0 at tt (top cell and benches). Not yet run.
    * - D14. Start-up branch ran in sleep
      - Clamping the core's gate lines holds it at zero current, which is the
        very state a start-up branch answers. Sleep current was 66.5 uA with a
@@ -419,3 +430,121 @@ concerns and with project rows in signoff/ifvga.toml. A case's status stays
        droop_coupling measures droop from the pins with the smallest and the
        largest allowed capacitor, and wake_corners runs at the largest.
      - not built yet
+
+Findings D19 to D27
+-------------------
+
+The kit studies beside the plan and one more review of the changed plan
+raised nine more findings, D19 to D27 in *Design Review of the Plan*. D16
+to D18 there are the second reading's cases 1 to 3 above. The structure
+study of sizer/structure.tcl answers D19, D20 and D24 to D27 in its choice,
+and tests/section.test holds its predictions against ngspice runs of the
+chosen sections. The figures below are from tests/section.test and from
+doc/sizing_report.md, which `make study` writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 27 8 26 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - D19. The 12 dB bleed section lost 0.8 dB at 70 MHz
+     - The kit study's best 12 dB section (x 0.6, k 0.75, 348 uA a side)
+       reached 12.0 dB at ss_wcs 95 C with its pole at 180 MHz, so three of
+       them lost about 2.4 dB against a 0.8 dB share. Without bleed a
+       section topped out at 6.8 dB DC-coupled.
+     - blocking
+     - The stage structure is the tool's first decision. The study sweeps
+       section gain and count, pair length and gm/ID, bleed, degeneration,
+       a capacitor across it and extra coupling pairs, and refuses any
+       state under the ceiling rule or any section over its share of the
+       droop.
+     - The structure table of doc/sizing_report.md, where no chain with a
+       12 dB section meets the binding checks. The tool's pole of the
+       study's 12 dB bleed section against its AC run at ss_wcs 95 C,
+       119 MHz against 112 MHz (tests/section.test). The chosen sections'
+       gain and poles against their AC runs, as for D1 and D12.
+   * - D20. Small, fast pairs broke the offset budget
+     - Pairs of two L 0.13 um units a side carry about 4 mV of input
+       offset each, so a DC-coupled run from stage 2 to the output gave
+       about 53 mV sigma against 14 mV (hand estimate).
+     - blocking
+     - The output offset sigma of the DC-coupled part that ends at the
+       output is a binding check of the study, with coupling pairs ahead of
+       stage 3 and inside stage 1 and larger pairs among the candidates. It
+       takes the place of D9's 10 um2 rule for the pairs of stages 3 and 4,
+       which the chosen L 0.13 um pairs do not meet.
+     - The tool's offset sigma of the chosen DC-coupled part, sections 7
+       and 8, against 40 seeds at tt 27 C (tests/section.test): 13.0 mV
+       predicted against 15.2 mV, within the 20 % tolerance. The seeds read
+       15 % above the prediction, so the 14 mV budget has no margin left,
+       and the offset bench over mismatch (top cell and benches) decides.
+   * - D21. A thin-oxide header leaked past the sleep limit
+     - A 370 um lv header leaks 1.61 uA at ff 1.26 V 95 C.
+     - blocking
+     - A thick-oxide sg13_hv_pmos header of about 2.7 mm at L 0.4 um.
+     - The sleep bench at ff_bcs 1.26 V 95 C against the tool's leakage sum
+       (bias, header and sleep). Not yet run.
+   * - D22. A plain DC step could not hold the replica's offset
+     - Sixteen L 0.5 um units with a 100 mV step still left 0.98 dB at
+       three sigma over six governed sections.
+     - blocking
+     - The step is reversed with the error amplifier's inputs swapped.
+     - gain_error_mismatch and gain_step_mismatch over 40 samples (gain
+       calibration). Not yet run.
+   * - D23. A chopped loop had no operating point for the benches
+     - An operating point holds a reversal clock still, so the loop settles
+       with its offset.
+     - blocking
+     - A calibration at every wake sets a latched trim DAC, which the
+       benches reach by a trim search on the operating point.
+     - The calibration row of the bias at every corner (gain calibration).
+       Not yet run.
+   * - D24. The gain budget left out the 70 MHz loss
+     - The study chain's code 15 gain was 0.55 to 0.59 dB under its DC value
+       at 70 MHz, with 0.27 to 0.49 dB more from the coupling pair.
+     - blocking
+     - The replica's target carries the mean roll-off and coupling loss, so
+       only their spread counts against the gain error. The study reports
+       each candidate's code 15 gain at 70 MHz against DC and refuses a
+       spread over the points above its 0.5 dB share.
+     - The chosen structure's gain at 70 MHz less DC and its spread over the
+       points in doc/sizing_report.md. The chain's predicted gain at 70 MHz
+       against the chain bench (chain). Not yet run.
+   * - D25. Offset inside stage 1 compressed its last section
+     - Four DC-coupled 6 dB sections put about 36 mV sigma at the fourth
+       one's input, and a section loses 0.3 to 1.1 dB at 80 to 110 mV.
+     - blocking
+     - Every section's three-sigma input offset stays inside its linear
+       range for a 0.1 dB loss, so the chosen structure has a coupling pair
+       inside stage 1.
+     - tests/structure.test refuses the study's four-section run in stage 1
+       and clears it with the pair inside. The predicted 0.1 dB linear range
+       of one low state against its DC transfer curve, 89.2 mV against
+       83.5 mV, and its 1 dB compression, 336.9 mV against 339.6 mV
+       (tests/section.test). gain_error_mismatch and gain_step_mismatch
+       over 40 samples (top cell and benches). Not yet run.
+   * - D26. Eight low states in cascade compressed at 0.2 Vpp
+     - A low state with one unit a side compresses 1 dB at 0.44 Vpp, so
+       eight in cascade reach 1 dB at about 0.20 Vpp at code 0.
+     - major
+     - The study reports code 0 and code 15 compression for every candidate
+       that meets the binding checks, and ranks by it. Where no candidate
+       meets 0.5 Vpp the row stays printed with the best reached.
+     - The compression stretch row at codes 0 and 15 (top cell and
+       benches). Not yet run. The study's figure for the chosen structure
+       is in doc/sizing_report.md, and one low state's compression is held
+       against its DC transfer as for D25.
+   * - D27. The first section set a noise figure near 15 dB
+     - One section of the chosen size gave about 2370 ohm of input noise
+       resistance, a noise figure near 15 dB at code 15.
+     - major
+     - The study sizes a first section for noise at two to four times the
+       units and ranks candidates by the noise stretch row.
+     - The first section's predicted input noise against an ngspice noise
+       run at tt 27 C, 2742 ohm against 2886 ohm, -0.22 dB, against 1 dB
+       (tests/section.test). The noise stretch rows (top cell and benches).
+       Not yet run.

@@ -17,3 +17,24 @@ dict set spec step_db 3
 # the offset sigma is the plan's 14 mV at the output from stages 2 to 4.
 dict set spec droop_allocation_db 0.8
 dict set spec offset_sigma_mv 14
+
+# Structure study
+# The sections are sized at ss_wcs 95 C, where the loop's current and the
+# rppd are highest, and weighed at both ends of ss_wcs and at tt 27 C, where
+# the stretch rows run. The gain error share is the part of the 1.5 dB that
+# the plan gives the spread of the code 15 gain at 70 MHz once the replica
+# target carries the mean roll-off (D24); the calibration and the low states
+# take the rest. The linear range is the input offset that costs a section
+# 0.1 dB of gain (D25). The sections take at most 4 mA of the 5 mA
+# supply_current row at any study point, which leaves 1 mA for the bias
+# core, the replica loop, its calibration and the input bias. The fast
+# point is where the plan expects the most current.
+dict set spec header_drop 0.03
+dict set spec design_point {ss_wcs 95}
+dict set spec study_points {cold {ss_wcs -25} hot {ss_wcs 95} typical {tt 27} fast {ff_bcs 95}}
+dict set spec section_current_ma 4.0
+dict set spec gain_error_share_db 0.5
+dict set spec linear_loss_db 0.1
+dict set spec coupling_capacitance 2e-12
+dict set spec coupling_resistance 1e6
+dict set spec coupling_parasitic 0.006

@@ -1,0 +1,5 @@
+# Specification with a broken line
+kind = "analog"
+[[corner]]
+name "tt"
+process = "tt"
