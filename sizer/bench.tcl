@@ -72,7 +72,7 @@ namespace eval bench {
 
 # Check a number
 proc bench::number {what value {low ""}} {
-    if {![string is double -strict $value] || [catch {expr {$value * 0.0 == 0.0}} finite] || !$finite} {
+    if {![spec::finite $value]} {
         error "bench: $what is not a number: $value"
     }
     if {$low ne "" && $value < $low} {
@@ -205,6 +205,38 @@ proc bench::explain {folder message} {
     return $message
 }
 
+# Read a section's load
+# The load is {} for open outputs, {capacitance C} for C from each output
+# to ground, or {section design state high|low} for a second section.
+# Returns the kind, none, capacitance or section, the capacitance or the
+# checked design, and the load section's state. The AC, offset and noise
+# benches all take their loads through here.
+proc bench::load_form {load} {
+    set usage "bench: load must be {}, {capacitance C} or {section design state high|low}, not: $load"
+    if {[catch {llength $load} count] || $count % 2 != 0} {
+        error $usage
+    }
+    if {$count == 0} {
+        return {none {} {}}
+    }
+    set kind [lindex $load 0]
+    if {$kind eq "capacitance" && $count == 2} {
+        set capacitance [number "load capacitance" [lindex $load 1] 0]
+        if {$capacitance <= 0} {
+            error "bench: load capacitance must be above 0, not $capacitance"
+        }
+        return [list capacitance $capacitance {}]
+    }
+    if {$kind eq "section" && $count == 4 && [lindex $load 2] eq "state"} {
+        set state [lindex $load 3]
+        if {$state ni {high low}} {
+            error "bench: load state must be high or low, not '$state'"
+        }
+        return [list section [emit::check [lindex $load 1]] $state]
+    }
+    error $usage
+}
+
 # AC bench of one section state
 proc bench::ac {design conditions load {folder ""}} {
     variable load_section_capacitance
@@ -220,28 +252,14 @@ proc bench::ac {design conditions load {folder ""}} {
     set load_cell $cell
 
     # Load
-    if {[catch {llength $load} count] || $count % 2 != 0} {
-        error "bench: load must be {}, {capacitance C} or {section design state high|low}, not: $load"
-    }
-    if {$count > 0} {
-        set kind [lindex $load 0]
-        if {$kind eq "capacitance" && $count == 2} {
-            dict set extra load_capacitance [number "load capacitance" [lindex $load 1] 0]
-        } elseif {$kind eq "section" && $count == 4 && [lindex $load 2] eq "state"} {
-            set other [lindex $load 1]
-            emit::check $other
-            set other_state [lindex $load 3]
-            if {$other_state ni {high low}} {
-                error "bench: load state must be high or low, not '$other_state'"
-            }
-            lappend designs $other
-            set load_cell section_[dict get $other name]
-            dict set extra load_section 1
-            dict set extra load_state [expr {$other_state eq "high" ? 1 : 0}]
-            dict set extra load_capacitance 0
-        } else {
-            error "bench: load must be {}, {capacitance C} or {section design state high|low}, not: $load"
-        }
+    lassign [load_form $load] kind value other_state
+    if {$kind eq "capacitance"} {
+        dict set extra load_capacitance $value
+    } elseif {$kind eq "section"} {
+        lappend designs $value
+        set load_cell section_[dict get $value name]
+        dict set extra load_section 1
+        dict set extra load_state [expr {$other_state eq "high" ? 1 : 0}]
     }
 
     # Fill and run

@@ -78,6 +78,7 @@
 # states.
 
 source [file join [file dirname [info script]] characterise.tcl]
+source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval emit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -136,7 +137,7 @@ proc emit::rppd_geometry {resistance {what resistance}} {
     variable rppd_min_length
     variable rppd_widening
     variable grid
-    if {![string is double -strict $resistance] || [catch {expr {$resistance * 0.0 == 0.0}} finite] || !$finite} {
+    if {![spec::finite $resistance]} {
         error "emit: $what is not a number: $resistance"
     }
     variable rppd_card
@@ -211,7 +212,7 @@ proc emit::check {design} {
     # Numbers
     foreach key [lrange $keys 1 end] {
         set value [dict get $design $key]
-        if {![string is double -strict $value] || [catch {expr {$value * 0.0 == 0.0}} finite] || !$finite} {
+        if {![spec::finite $value]} {
             error "emit: design $name has $key that is not a number: $value"
         }
     }
@@ -434,7 +435,7 @@ proc emit::sizes_file {path chain command} {
 
 # Format a figure or a dash for one that does not apply
 proc emit::figure {format value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+    if {![spec::finite $value]} {
         return "n/a"
     }
     return [format $format $value]

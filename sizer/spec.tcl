@@ -38,6 +38,12 @@ proc spec::read {path {name spec}} {
     return $spec
 }
 
+# Tell a finite number
+# Text, Inf and NaN are not.
+proc spec::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {$value * 0.0 == 0.0}} finite] && $finite}]
+}
+
 # Read one number out of a specification
 # The low bound is inclusive and the high bound exclusive, so a value must
 # lie in [low, high). An empty bound is no bound.
@@ -48,7 +54,7 @@ proc spec::number {spec key {low ""} {high ""}} {
     set value [dict get $spec $key]
 
     # Refuse text, Inf and NaN
-    if {![string is double -strict $value] || [catch {expr {$value * 0.0 == 0.0}} finite] || !$finite} {
+    if {![finite $value]} {
         error "spec: $key is not a number: $value"
     }
 

@@ -8,8 +8,7 @@
 #   spread::offset designs conditions samples seed_base workers ?folder?
 #   spread::noise design conditions load ?folder?
 
-source [file join [file dirname [info script]] ngspice.tcl]
-source [file join [file dirname [info script]] emit.tcl]
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval spread {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -41,14 +40,6 @@ namespace eval spread {
 proc spread::whole {what value least} {
     if {![string is integer -strict $value] || $value < $least} {
         error "spread: $what must be a whole number of at least $least, not '$value'"
-    }
-    return $value
-}
-
-# Check a figure that must be a number
-proc spread::number {what value} {
-    if {![string is double -strict $value]} {
-        error "spread: $what must be a number, not '$value'"
     }
     return $value
 }
@@ -88,14 +79,14 @@ proc spread::check_conditions {conditions} {
     }
 
     # Check the numbers
-    number temp [dict get $conditions temp]
+    bench::number temp [dict get $conditions temp]
     foreach key {supply reference} {
-        if {[number $key [dict get $conditions $key]] <= 0} {
+        if {[bench::number $key [dict get $conditions $key]] <= 0} {
             error "spread: $key must be above 0, not [dict get $conditions $key]"
         }
     }
     foreach key {cascode bleed_reference input_level} {
-        if {[number $key [dict get $conditions $key]] < 0} {
+        if {[bench::number $key [dict get $conditions $key]] < 0} {
             error "spread: $key must not be below 0, not [dict get $conditions $key]"
         }
     }
@@ -137,7 +128,7 @@ proc spread::bleed_length {designs conditions} {
         }
         incr bleeds
         if {[dict exists $design bleed_l]} {
-            set asked [number "bleed_l of $name" [dict get $design bleed_l]]
+            set asked [bench::number "bleed_l of $name" [dict get $design bleed_l]]
             if {abs($asked - $length) > 1e-12} {
                 error "spread: design $name asks for a bleed_l of $asked m, and emit.tcl draws the bleed at $length m"
             }
@@ -307,38 +298,20 @@ proc spread::offset {designs conditions samples seed_base workers {folder ""}} {
 # placement text and the designs it uses.
 proc spread::load {design load} {
     variable output_load
-    dictionary load $load
     set lines [list "* section under test and its load" \
         "xdut inp inn outp outn vdd 0 nbias ncas pbias gh gl section_[dict get $design name]"]
     set designs [list $design]
-    set keys [lsort [dict keys $load]]
-    if {$keys eq {}} {
-        return [list "[join $lines \n]\n" $designs]
+    lassign [bench::load_form $load] kind value state
+    if {$kind eq "capacitance"} {
+        lappend lines "cloadp outp 0 $value" "cloadn outn 0 $value"
+    } elseif {$kind eq "section"} {
+        lassign [dict get {high {{{supply}} 0} low {0 {{supply}}}} $state] high low
+        lappend lines \
+            "xload outp outn loadp loadn vdd 0 nbias ncas pbias loadgh loadgl section_[dict get $value name]" \
+            "vloadgh loadgh 0 $high" "vloadgl loadgl 0 $low" \
+            "cloadp loadp 0 $output_load" "cloadn loadn 0 $output_load"
+        lappend designs $value
     }
-    if {$keys eq {capacitance}} {
-        set capacitance [number "load capacitance" [dict get $load capacitance]]
-        if {$capacitance <= 0} {
-            error "spread: load capacitance must be above 0, not $capacitance"
-        }
-        lappend lines "cloadp outp 0 $capacitance" "cloadn outn 0 $capacitance"
-        return [list "[join $lines \n]\n" $designs]
-    }
-    if {$keys ne {section state}} {
-        error "spread: a load is {}, {capacitance C} or {section design state high|low}, not '$load'"
-    }
-
-    # Place a load section in its own state
-    set section [dictionary "load section" [dict get $load section]]
-    set state [dict get $load state]
-    if {$state ni {high low}} {
-        error "spread: the load section's state must be high or low, not '$state'"
-    }
-    lassign [dict get {high {{{supply}} 0} low {0 {{supply}}}} $state] high low
-    lappend lines \
-        "xload outp outn loadp loadn vdd 0 nbias ncas pbias loadgh loadgl section_[dict get $section name]" \
-        "vloadgh loadgh 0 $high" "vloadgl loadgl 0 $low" \
-        "cloadp loadp 0 $output_load" "cloadn loadn 0 $output_load"
-    lappend designs $section
     return [list "[join $lines \n]\n" $designs]
 }
 

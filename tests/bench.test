@@ -420,6 +420,10 @@ test bench-load {a load of another form is refused} -body {
     bench::ac $::good {} {resistance 1000} [run_folder bench_refused]
 } -returnCodes error -result {bench: load must be {}, {capacitance C} or {section design state high|low}, not: resistance 1000}
 
+test bench-load-zero {a load capacitance of zero is refused, as the noise bench refuses it} -body {
+    bench::ac $::good {} {capacitance 0} [run_folder bench_refused]
+} -returnCodes error -result {bench: load capacitance must be above 0, not 0}
+
 test bench-load-state {a section load in no state is refused} -body {
     bench::ac $::good {} [list section $::good state off] [run_folder bench_refused]
 } -returnCodes error -result {bench: load state must be high or low, not 'off'}

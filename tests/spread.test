@@ -220,7 +220,7 @@ test conditions-unknown {an unknown condition fails} -body {
 
 test conditions-garbled {a garbled supply fails} -body {
     spread::check_conditions [dict replace $conditions supply 1.1x7]
-} -returnCodes error -result {spread: supply must be a number, not '1.1x7'}
+} -returnCodes error -result {bench: supply is not a number: 1.1x7}
 
 test conditions-zero-reference {a reference of zero fails} -body {
     spread::check_conditions [dict replace $conditions reference 0]
@@ -277,15 +277,19 @@ cloadn loadn 0 150e-15
 
 test load-garbled {a load of an unknown kind fails} -body {
     spread::load $study {resistance 50}
-} -returnCodes error -result {spread: a load is {}, {capacitance C} or {section design state high|low}, not 'resistance 50'}
+} -returnCodes error -result {bench: load must be {}, {capacitance C} or {section design state high|low}, not: resistance 50}
+
+test conditions-infinite {an infinite supply fails} -body {
+    spread::check_conditions [dict replace $conditions supply Inf]
+} -returnCodes error -result {bench: supply is not a number: Inf}
 
 test load-zero-capacitance {a load capacitance of zero fails} -body {
     spread::load $study {capacitance 0}
-} -returnCodes error -result {spread: load capacitance must be above 0, not 0}
+} -returnCodes error -result {bench: load capacitance must be above 0, not 0}
 
 test load-bad-state {a load section in no known state fails} -body {
     spread::load $study [list section $study state middle]
-} -returnCodes error -result {spread: the load section's state must be high or low, not 'middle'}
+} -returnCodes error -result {bench: load state must be high or low, not 'middle'}
 
 test noise-self-load {the noise of a section loaded by itself sits within a factor of two of the hand figure} -body {
     set result [spread::noise $study $conditions [list section $study state high] \
