@@ -6,7 +6,7 @@ PYTHON = $(or $(PYTHON_EXE),python3)
 SIGNOFF = signoff
 
 # Cells
-LEAF = unit_pair unit_pair_130 unit_res tail_switch
+LEAF = unit_pair unit_pair_130 unit_res tail_switch tap_pullup
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 

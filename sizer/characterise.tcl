@@ -15,12 +15,19 @@ namespace eval characterise {
     source [file join $root specs ifvga.tcl]
     variable supply [dict get $spec supply]
 
-    # Tolerances of the three checks
+    # Tolerances of the checks
     variable tolerance [dict create \
         unit_res 0.03 \
         tail_switch_on 0.02 \
         tail_switch_off 0.001 \
         unit_pair_sigma 0.12]
+
+    # Tolerance of the tap_pullup on current
+    # The extracted device has the schematic's sizes and the junction areas
+    # that the kit's subcircuit gives one finger, and the wiring capacitance
+    # does not act at DC, so the two currents differ only by the solver. The
+    # tolerance is ngspice's default reltol of 0.1 %.
+    dict set tolerance tap_pullup_on 0.001
 
     # Bench conditions
     # The hand figures hold at the kit's nominal 27 C only.
@@ -30,6 +37,12 @@ namespace eval characterise {
     variable pair_current 61e-6
     variable pair_samples 400
     variable pair_seed 7
+
+    # Pull-up bench
+    # The section supply is the nominal supply behind the header, and the
+    # drain is held at 1.0 V in both states.
+    variable section_supply [expr {$supply - [dict get $spec header_drop]}]
+    variable pullup_drain 1.0
 }
 
 # Read one parameter out of a kit model file
@@ -263,4 +276,26 @@ proc characterise::write_samples {path values} {
         puts $handle [format "%d,%.6f" $index [expr {1e3 * $value}]]
     }
     close $handle
+}
+
+# Measure tap_pullup on and off against its schematic device
+# The hand figure of the on current is an operating point of a bare
+# sg13_lv_pmos of the schematic's sizes in the same deck, at the same drain
+# and gate voltages.
+proc characterise::tap_pullup {netlist folder {given {}}} {
+    variable section_supply
+    variable pullup_drain
+    set conditions [merge $given]
+    set sizes [schematic_sizes tap_pullup xpull]
+    set log [bench tap_pullup $netlist $folder \
+        [dict create temp [dict get $conditions temp] supply $section_supply drain $pullup_drain \
+            width [dict get $sizes w] length [dict get $sizes l] fingers [dict get $sizes ng]] \
+        [dict create cornerMOSlv.lib mos_[dict get $conditions mos]]]
+    set figures [ngspice::figures $log {on_current schematic_current off_current}]
+    return [dict create \
+        on [dict get $figures on_current] \
+        off [dict get $figures off_current] \
+        hand [dict get $figures schematic_current] \
+        supply $section_supply \
+        drain $pullup_drain]
 }

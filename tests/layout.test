@@ -52,6 +52,10 @@ test unit_pair-built {unit_pair stays at 0.5 um beside its variant} -body {
     built unit_pair
 } -result {unit_pair pins da db ga gb sa sb vss lengths 0.5}
 
+test tap_pullup-built {tap_pullup has its four pins and a gate at 0.13 um} -body {
+    built tap_pullup
+} -result {tap_pullup pins d g vdd vss lengths 0.13}
+
 test built-missing {reading a cell that was never built fails} -body {
     built unit_pair_013
 } -returnCodes error -match glob -result {*unit_pair_013.gds*}

@@ -78,6 +78,54 @@ test tail_switch-missing {tail_switch without its netlist fails} -body {
     characterise::tail_switch [file join $extracted nowhere tail_switch.spice] [run_folder tail_switch_missing]
 } -returnCodes error -match glob -result {ngspice: no netlist at *}
 
+test tap_pullup-on {tap_pullup on current matches its schematic device} -body {
+    set ::pullup [characterise::tap_pullup [file join $extracted tap_pullup.spice] [run_folder tap_pullup]]
+    report tap_pullup "on current at [dict get $::pullup drain] V" [dict get $::pullup on] \
+        [dict get $::pullup hand] A
+    characterise::within [dict get $::pullup on] [dict get $::pullup hand] \
+        [dict get $tolerance tap_pullup_on] "tap_pullup on current"
+    return ok
+} -result ok
+
+test tap_pullup-off {tap_pullup off current is reported} -body {
+    puts [format "tap_pullup: off current %.3g A with g at %.2f V and d at %.2f V" \
+        [dict get $::pullup off] [dict get $::pullup supply] [dict get $::pullup drain]]
+    string is double -strict [dict get $::pullup off]
+} -result 1
+
+# Give a hand figure that puts the measured one a share of the tolerance off
+# The step of just_past is as large as this tolerance, so the pull-up's
+# cases step by a share of it instead.
+proc pullup_hand {share} {
+    set measured [dict get $::pullup on]
+    set tolerance_on [dict get $::tolerance tap_pullup_on]
+    return [expr {$measured / (1.0 + $share * $tolerance_on)}]
+}
+
+test tap_pullup-on-past {tap_pullup on current just above its tolerance fails} -body {
+    characterise::within [dict get $::pullup on] [pullup_hand 1.05] \
+        [dict get $tolerance tap_pullup_on] "tap_pullup on current"
+} -returnCodes error -match glob -result {characterise: tap_pullup on current is * +0.1[01] % past the 0.10 % tolerance}
+
+test tap_pullup-on-below {tap_pullup on current just below its tolerance fails} -body {
+    characterise::within [dict get $::pullup on] [pullup_hand -1.05] \
+        [dict get $tolerance tap_pullup_on] "tap_pullup on current"
+} -returnCodes error -match glob -result {characterise: tap_pullup on current is * -0.1[01] % past the 0.10 % tolerance}
+
+test tap_pullup-on-inside {tap_pullup on current just inside its tolerance passes} -body {
+    set relative [characterise::within [dict get $::pullup on] [pullup_hand -0.95] \
+        [dict get $tolerance tap_pullup_on] "tap_pullup on current"]
+    format %.5f $relative
+} -result -0.00095
+
+test tap_pullup-missing {tap_pullup without its netlist fails} -body {
+    characterise::tap_pullup [file join $extracted nowhere tap_pullup.spice] [run_folder tap_pullup_missing]
+} -returnCodes error -match glob -result {ngspice: no netlist at *}
+
+test tap_pullup-garbled {tap_pullup with a netlist that holds no subcircuit fails} -body {
+    characterise::tap_pullup [file join $root tests cases no_subcircuit.spice] [run_folder tap_pullup_garbled]
+} -returnCodes error -match glob -result {ngspice: * holds no subcircuit}
+
 test unit_pair-sigma {unit_pair VGS match agrees with the kit's mismatch sigma} -body {
     set ::pair [characterise::unit_pair [file join $extracted unit_pair.spice] [run_folder unit_pair]]
     report unit_pair "VGS sigma over [dict get $::pair samples] samples" \

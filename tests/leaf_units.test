@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] common.tcl]
 foreach cell {unit_pair tail_switch unit_res} {
     source [file join $root layout leaf $cell.tcl]
 }
+source [file join $root layout leaf tap_pullup.tcl]
 
 test leaf-contract {each cell supplies its defaults, check and draw} -body {
     lmap cell {unit_pair tail_switch unit_res} {
@@ -148,5 +149,27 @@ test unit_res-length-inside {a resistor of 0.5 um length passes} -body {
 test unit_res-garbled {a garbled resistor length fails} -body {
     leaf::parameters unit_res {length 2.0um}
 } -returnCodes error -result {leaf: unit_res length is not a number: 2.0um}
+
+test tap_pullup-contract {tap_pullup supplies its defaults, check and draw} -body {
+    lmap step {defaults check draw} {
+        llength [info procs ::leaf::tap_pullup_$step]
+    }
+} -result {1 1 1}
+
+test tap_pullup-defaults {tap_pullup gives its unit sizes, which pass their check} -body {
+    list [leaf::tap_pullup_defaults] [expr {[leaf::parameters tap_pullup {}] eq [leaf::tap_pullup_defaults]}]
+} -result {{width 1.0 length 0.13} 1}
+
+test tap_pullup-length-past {a pull-up length just under 0.13 um fails} -body {
+    leaf::parameters tap_pullup {length 0.125}
+} -returnCodes error -result {leaf: tap_pullup length is under the kit's 0.13 um minimum (Gat.a1): 0.125}
+
+test tap_pullup-width-garbled {a garbled pull-up width fails} -body {
+    leaf::parameters tap_pullup {width 1.0u}
+} -returnCodes error -result {leaf: tap_pullup width is not a number: 1.0u}
+
+test tap_pullup-width-past {a pull-up just too narrow for its contacts fails} -body {
+    leaf::parameters tap_pullup {width 0.295}
+} -returnCodes error -result {leaf: tap_pullup width is under the kit's 0.30 um minimum (Cnt.c): 0.295}
 
 cleanupTests

@@ -39,6 +39,9 @@ namespace eval leaf {
     variable resistor_width 0.50       ;# Least rppd width (Rppd.a)
     variable resistor_length 0.50      ;# Least rppd length, that of its SalBlock (Rppd.e)
     variable resistor_to_contact 0.20  ;# rppd body to head Cont, exact (Rppd.c)
+    variable well_enclosure 0.31       ;# NWell enclosure of P+Activ (NW.c)
+    variable well_tie_enclosure 0.24   ;# NWell enclosure of its N+Activ tie (NW.e)
+    variable well_tie_gap 0.21         ;# P+Activ to N+Activ in NWell, pSD.c 0.18 plus pSD.d1 0.03
 }
 
 # Variants

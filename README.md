@@ -33,7 +33,7 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 
 | Part | Where | State |
 |---|---|---|
-| Leaf cells unit_pair, unit_res, tail_switch | `layout/leaf/*.tcl`, `cells/*.spice` | Drawn, clean in DRC and LVS, extracted |
+| Leaf cells unit_pair, unit_res, tail_switch, tap_pullup | `layout/leaf/*.tcl`, `cells/*.spice` | Drawn, clean in DRC and LVS, extracted |
 | Leaf characterisation | `benches/leaf/*.sp`, `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation, with its samples and curves kept and the match histogram drawn by `make histogram` |
 | Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
 | gm/ID tables | `sizer/gmid.tcl`, `benches/gmid/`, `tests/gmid.test` | Swept by `make tables`, with a lookup checked against direct ngspice runs |

@@ -11,8 +11,9 @@ Every section of ifvga is tiled from hand-drawn leaf cells, so the unit sizes be
 | unit_res | one rppd, bar 0 | 1 um | 2 um | 1 | 9.1 um2 | 584 ohm, few enough segments for the loads in series and the degeneration in parallel, heads only 12 % of the value, 1.2 % sigma a segment |
 | tail_switch | sink sg13_lv_nmos | 20 um | 1 um | 4 of 5 um | 86.2 um2 | 66 uA at gm/ID 12, near one unit_pair device, Vdsat 0.167 V leaves 83 mV of margin at 0.25 V, 1.1 % current sigma |
 | | pass and clamp sg13_lv_nmos | 1 um each | 0.13 um | 1 | | DC switches on the gate line, which carry no current |
+| tap_pullup | one sg13_lv_pmos in its own n-well | 1 um | 0.13 um | 1 | 7.74 um2 | pulls an off sub-pair's centre tap to the section supply, so its devices see a negative VGS while their sinks leak 3 to 4.5 uA at ff and 95 C (D6 in `doc/design_review.rst`), with 75 uA at tt and 27 C when the tap sits 0.17 V under the supply |
 
-The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make leaf` followed by `signoff run signoff/ifvga.toml`, the two steps of `make signoff`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
+The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. tap_pullup keeps the size of the bare pull-up device that the section writer placed before the cell existed. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make leaf` followed by `signoff run signoff/ifvga.toml`, the two steps of `make signoff`. The tap_pullup area is the same figure from `signoff run signoff/ifvga.toml --only drc,lvs,pex -v`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
 
 ## Variants
 
@@ -43,10 +44,18 @@ To add a variant, you add its row to the table, write its schematic in `cells/` 
 | | bias | metal2 track | Bias line |
 | | en, enb | metal2 track | Switch gates, en high to turn the sink on |
 | | vss | metal1 tap | Sink source and substrate |
+| tap_pullup | d | metal2 track | Drain, on the centre tap |
+| | g | metal2 track | Gate, the state line, low to turn the pull-up on |
+| | vdd | metal2 track | Source and n-well tie, the section supply |
+| | vss | metal2 track | Substrate, reached through one via to the tap below the track |
 
 ## Tiling
 
-In unit_pair, unit_pair_130 and tail_switch the tracks run the full width of the cell, so units placed side by side join in parallel without more wiring. unit_pair puts device a left of device b. A row flipped left to right puts b first, so rows that alternate give an AB over BA common centroid. unit_res has its heads at the top and bottom of a vertical body, so a tiler links neighbouring heads in metal1 for series segments and joins like heads for parallel ones. Each cell has a substrate tap along its bottom edge.
+In unit_pair, unit_pair_130, tail_switch and tap_pullup the tracks run the full width of the cell, so units placed side by side join in parallel without more wiring. unit_pair puts device a left of device b. A row flipped left to right puts b first, so rows that alternate give an AB over BA common centroid. unit_res has its heads at the top and bottom of a vertical body, so a tiler links neighbouring heads in metal1 for series segments and joins like heads for parallel ones. Each cell has a substrate tap along its bottom edge.
+
+tap_pullup carries its n-well to both side edges, so pull-ups placed side by side share one well. Its d track is at the height of tail_switch's d track, but its vdd track is at the height of tail_switch's bias track, so you never abut the two cells. Keep any NMOS cell 0.06 um clear of a pull-up as well, because the kit wants 0.31 um from the well to n diffusion (NW.d) and the NMOS cells keep only 0.25 um from their edges.
+
+The pull-up ties its n-well through plain n diffusion (Magic's nsd), not through Magic's ntap. Magic writes an ntap with nBuLay under the whole well, and when it reads a well under 2.28 um wide back from the GDS it turns the well and its p diffusion into a pnpMPA, which fails LVS.
 
 Magic writes rppd without the EXTBlock layer that the kit's deck needs to see the resistor, so `layout/leaf/extblock.py` adds it over the resistor's pSD after Magic has written unit_res.
 
@@ -62,6 +71,7 @@ Each bench is a deck file in `benches/leaf/` that runs by hand with its defaults
 | tail_switch.sp | on_current, off_current | mirror.data, the on current against the reference current |
 | unit_pair_match.sp | sample_count, match_sigma | samples.data, the 400 gate voltage differences, and samples.csv in mV |
 | unit_pair_bias.sp | overdrive | bias.data, the gate voltage of device a against its current |
+| tap_pullup.sp | on_current, schematic_current, off_current | leak.data, the off current against the drain voltage from 0 V to the section supply |
 
 ![Histogram of the 400 unit_pair match samples](unit_pair_match.png)
 
@@ -73,5 +83,7 @@ The histogram shows the 400 unit_pair samples at tt and 27 C with the normal cur
 | tail_switch | On current with en high, drain at the diode's voltage | Half of the reference current, since the reference diode has twice the sink's fingers | 66.0 uA against 66.0 uA, 0.00 % |
 | tail_switch | Off current with enb high | A leak under 0.1 % of the on current | 5.8 nA against a limit of 66 nA |
 | unit_pair | Sigma of the gate voltage difference over 400 seeded samples at 61 uA a device | Pelgrom's law with the kit's delvto, factuo, dw and dl coefficients | 2.47 mV against 2.50 mV, -1.23 % |
+| tap_pullup | On current with g at 0 V, d at 1.0 V and vdd at the section supply of 1.17 V | A bare sg13_lv_pmos of the schematic's sizes at the same voltages, in the same deck | 74.76 uA against 74.76 uA, 0.00 % |
+| tap_pullup | Off current with g at vdd, the leak that the tap sees | Reported only | 17.2 pA |
 
-The results are from `make test` on the cells as committed. The unit_res figure is 1 % under the hand figure because the kit's model widens the drawn width by 12 nm, which the hand figure of drawn squares leaves out. The tail_switch ratio is checked at its own bias with its source on vss, not at a section's centre tap. The hand figures hold at 27 C only, so the tests run every check at tt and 27 C. One more test runs unit_res at res_wcs and 95 C to show that the corner and temperature reach the deck.
+The results are from `make test` on the cells as committed, except the tap_pullup rows, which are from `make extract` followed by `tclsh tests/leaf.test`. The unit_res figure is 1 % under the hand figure because the kit's model widens the drawn width by 12 nm, which the hand figure of drawn squares leaves out. The tail_switch ratio is checked at its own bias with its source on vss, not at a section's centre tap. The tap_pullup currents agree to the printed digits because the extracted device carries the source and drain areas that the kit's subcircuit gives one finger, and wiring capacitance does not act at DC, so the solver alone separates the two. The off current is read with d at 1.0 V. While its sub-pair is on the tap sits lower, and leak.data gives the leak there, 45 pA with d at 0 V. The hand figures hold at 27 C only, so the tests run every check at tt and 27 C. One more test runs unit_res at res_wcs and 95 C to show that the corner and temperature reach the deck.
