@@ -105,11 +105,74 @@ proc gmid::length_steps {} {
     return $steps
 }
 
+# List the cells of a sweep
+# A cell is one length in um and one VSB in V, named cell_<index> in grid
+# order with L slowest, as the table rows run.
+proc gmid::cells {lengths vsb} {
+    set cells {}
+    foreach length $lengths {
+        foreach value $vsb {
+            lappend cells [dict create name cell_[llength $cells] length $length vsb $value]
+        }
+    }
+    return $cells
+}
+
+# Write each cell block of a deck once for every cell
+# A block runs from a line "* begin cell" to the next "* end cell". Each
+# copy renames cell_0 to its own cell and sets {length} in um and {vsb} in V.
+# The marker lines themselves are left out.
+proc gmid::expand {text cells path} {
+    set lines {}
+    set block {}
+    set inside 0
+    set blocks 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set marker [string trim $line]
+        if {$marker eq "* begin cell"} {
+            if {$inside} {
+                error "gmid: $path line $number begins a cell block inside another"
+            }
+            set inside 1
+            set block {}
+        } elseif {$marker eq "* end cell"} {
+            if {!$inside} {
+                error "gmid: $path line $number ends a cell block that never began"
+            }
+            if {![string match *cell_0* [join $block \n]]} {
+                error "gmid: the cell block that ends at $path line $number never names cell_0"
+            }
+            foreach cell $cells {
+                set names [list cell_0 [dict get $cell name] \
+                    "{length}" [dict get $cell length]u "{vsb}" [dict get $cell vsb]]
+                foreach copy $block {
+                    lappend lines [string map $names $copy]
+                }
+            }
+            set inside 0
+            incr blocks
+        } elseif {$inside} {
+            lappend block $line
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$inside} {
+        error "gmid: $path has a cell block without its end"
+    }
+    if {$blocks == 0} {
+        error "gmid: $path has no cell block"
+    }
+    return [join $lines \n]
+}
+
 # List the runs of a sweep
-# Each run is one corner, temperature and length in its own folder, with
-# the finger width in um and the finger count of the leaf cells. The
-# longer copy of each device takes its length step from steps, a dict of
-# device to metres.
+# Each run is one corner and temperature in its own folder and holds every
+# cell of the grid, with the finger width in um and the finger count of the
+# leaf cells. The longer copy of each device takes its length step from
+# steps, a dict of device to metres.
 proc gmid::runs {settings folder finger fingers steps} {
     variable deck
     variable corners
@@ -120,47 +183,57 @@ proc gmid::runs {settings folder finger fingers steps} {
     dict for {device prefix} $devices {
         dict set parameters dl_$prefix [dict get $steps $device]
     }
-    foreach axis {vgs vds vsb} {
+    foreach axis {vgs vds} {
         set range [dict get $settings $axis]
         axis_values $axis $range
         foreach part {start stop step} value $range {
             dict set parameters ${axis}_$part $value
         }
     }
+    set vsb [axis_values vsb [dict get $settings vsb]]
     foreach key {corners temperatures l} {
         set values [dict get $settings $key]
         if {[llength [lsort -unique $values]] != [llength $values]} {
             error "gmid: $key '$values' names a value twice"
         }
     }
-    set runs {}
+
+    # Check the corners, temperatures and lengths
     foreach corner [dict get $settings corners] {
         if {$corner ni $corners} {
             error "gmid: corner $corner is not one of [join $corners {, }]"
         }
+    }
+    foreach temperature [dict get $settings temperatures] {
+        if {![string is double -strict $temperature]} {
+            error "gmid: temperature '$temperature' is no number"
+        }
+    }
+    foreach length [dict get $settings l] {
+        if {![string is double -strict $length] || $length <= 0} {
+            error "gmid: length '$length' is no positive number of um"
+        }
+    }
+
+    # Fill one deck for each corner and temperature
+    set cells [cells [dict get $settings l] $vsb]
+    set runs {}
+    foreach corner [dict get $settings corners] {
         foreach temperature [dict get $settings temperatures] {
-            if {![string is double -strict $temperature]} {
-                error "gmid: temperature '$temperature' is no number"
-            }
-            foreach length [dict get $settings l] {
-                if {![string is double -strict $length] || $length <= 0} {
-                    error "gmid: length '$length' is no positive number of um"
-                }
-                dict set parameters temp $temperature
-                dict set parameters length ${length}u
-                set name [run_name $corner $temperature $length]
-                lappend runs [dict create name $name folder [file join $folder runs $name] \
-                    deck [ngspice::fill $deck $parameters [dict create cornerMOSlv.lib mos_$corner]] \
-                    corner $corner temperature $temperature length $length]
-            }
+            dict set parameters temp $temperature
+            set text [ngspice::fill $deck $parameters [dict create cornerMOSlv.lib mos_$corner]]
+            set name [run_name $corner $temperature]
+            lappend runs [dict create name $name folder [file join $folder runs $name] \
+                deck [expand $text $cells $deck] \
+                corner $corner temperature $temperature cells $cells]
         }
     }
     return $runs
 }
 
-# Name a run by its corner, temperature and length
-proc gmid::run_name {corner temperature length} {
-    return [string map {. p - m} "${corner}_${temperature}_$length"]
+# Name a run by its corner and temperature
+proc gmid::run_name {corner temperature} {
+    return [string map {. p - m} "${corner}_$temperature"]
 }
 
 # Name a table file
@@ -170,59 +243,180 @@ proc gmid::table_name {device corner temperature} {
 
 # Read the quantities of one run
 # Returns a dict of device to the table lines of the run, one row a line of
-# the axes and the quantities. Text keeps a whole sweep's rows small.
-# A quantity that is not a finite number, a point with no drain current, or
-# a noise figure that is not positive is an error.
-proc gmid::read_run {folder length} {
+# the axes and the quantities, with the cells in grid order. Text keeps a
+# whole sweep's rows small. Each cell's file must hold points rows, one for
+# each VGS and VDS. A missing or garbled file, a quantity that is not a
+# finite number, a point with no drain current, or a noise figure that is
+# not positive is an error.
+proc gmid::read_run {folder cells points} {
     variable devices
-    variable quantities
-    set steps [lsort -dictionary [glob -nocomplain -directory $folder sweep_*]]
-    if {[llength $steps] == 0} {
-        error "gmid: run in $folder wrote no sweep data"
-    }
-    set names {v-sweep v(d) v(b)}
+    set names [sweep_names]
+    set patterns [dict create]
     dict for {device prefix} $devices {
-        foreach quantity $quantities {
-            lappend names ${prefix}_$quantity
-        }
+        dict set patterns $device [row_pattern $names $prefix $points]
     }
-    set l [format %.6g [expr {$length * 1e-6}]]
     set rows [dict create]
-    foreach path $steps {
-        set columns [ngspice::columns $path $names]
-        set axes [lmap vgs [dict get $columns v-sweep] vds [dict get $columns v(d)] vbs [dict get $columns v(b)] {
-            list $l [format %.6g [expr {abs($vbs)}]] [format %.6g $vds] [format %.6g $vgs]
-        }]
-        dict for {device prefix} $devices {
-            set lists [lmap quantity $quantities {dict get $columns ${prefix}_$quantity}]
-            foreach point $axes {*}[interleave $quantities $lists] {
-                if {!($id_w > 0 && $id_w < Inf) || $gm_id != $gm_id || abs($gm_id) == Inf} {
-                    error "gmid: $path has a $device point at $point with no drain current"
-                }
-                set values [lmap quantity $quantities {set $quantity}]
-                foreach value $values {
-                    if {$value != $value || abs($value) == Inf} {
-                        error "gmid: $path has a $device point at $point whose quantities are not finite"
-                    }
-                }
-                if {!($gamma > 0 && $flicker_hz > 0)} {
-                    error "gmid: $path has a $device point at $point with a noise figure that is\
-                        not positive: gamma $gamma, flicker_hz $flicker_hz"
-                }
-                dict append rows $device "[concat $point [lmap value $values {format %.6g $value}]]\n"
+    foreach cell $cells {
+        set path [file join $folder sweep_[dict get $cell name]]
+        set where "[dict get $cell name] at L [dict get $cell length] um and VSB [dict get $cell vsb] V"
+        if {![file exists $path]} {
+            error "gmid: run in $folder wrote no sweep data for $where"
+        }
+        set values [read_cell $path $names $points]
+        set l [format %.6g [expr {[dict get $cell length] * 1e-6}]]
+        set vsb [format %.6g [dict get $cell vsb]]
+
+        # Format the rows of both devices
+        # One format call turns the file's rows into table rows, and a
+        # value that is no number makes it fail.
+        set texts [dict create]
+        set clean [expr {![regexp -nocase {nan|inf} $values]}]
+        dict for {device pattern} $patterns {
+            if {!$clean || [catch {format $pattern $l $vsb {*}$values} text]
+                || ![positive $values $names [dict get $devices $device]]} {
+                check_points $path $values $names $l $vsb
+                error "gmid: $path failed a check that the point by point check did not find"
             }
+            dict set texts $device $text
+        }
+        dict for {device text} $texts {
+            dict append rows $device $text
         }
     }
     return $rows
 }
 
-# Pair each name with its list for a foreach
-proc gmid::interleave {names lists} {
-    set pairs {}
-    foreach name $names list $lists {
-        lappend pairs $name $list
+# Name the columns of a sweep file
+proc gmid::sweep_names {} {
+    variable devices
+    variable quantities
+    set names {v-sweep v(d)}
+    dict for {device prefix} $devices {
+        foreach quantity $quantities {
+            lappend names ${prefix}_$quantity
+        }
     }
-    return $pairs
+    return $names
+}
+
+# Write the format pattern of one device's table rows
+# The pattern takes L, VSB and then the values of a sweep file row by row,
+# and picks each table column's value by its position.
+proc gmid::row_pattern {names prefix points} {
+    variable quantities
+    set width [llength $names]
+    set positions [list [lsearch -exact $names v(d)] [lsearch -exact $names v-sweep]]
+    foreach quantity $quantities {
+        lappend positions [lsearch -exact $names ${prefix}_$quantity]
+    }
+    set pattern ""
+    for {set row 0} {$row < $points} {incr row} {
+        append pattern {%1$s %2$s}
+        foreach position $positions {
+            append pattern " %[expr {3 + $row * $width + $position}]\$.6g"
+        }
+        append pattern \n
+    }
+    return $pattern
+}
+
+# Read one cell's sweep file
+# Returns the values row by row as one list. The header must name the
+# columns in order, and the file must hold points rows of one value a
+# column.
+proc gmid::read_cell {path names points} {
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    if {$text eq ""} {
+        error "gmid: $path is empty"
+    }
+    set end [string first \n $text]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    set header [string range $text 0 [expr {$end - 1}]]
+    if {[catch {lrange $header 0 end} header]} {
+        error "gmid: $path has a header that is no list of column names"
+    }
+    foreach name $names column $header {
+        if {$name eq ""} {
+            error "gmid: $path has a column $column that the sweep does not write"
+        }
+        if {$column ne $name} {
+            if {$name ni $header} {
+                error "gmid: $path has no column $name"
+            }
+            error "gmid: $path has the column $column where $name belongs"
+        }
+    }
+    set values [string range $text [expr {$end + 1}] end]
+    set count [regexp -all {\n} $values]
+    if {$values ne ""} {
+        incr count
+    }
+    if {$count != $points} {
+        error "gmid: $path has $count of the $points rows of the VGS and VDS grid"
+    }
+    if {[catch {llength $values} length]} {
+        error "gmid: $path holds rows that are no lists of values"
+    }
+    if {$length != $points * [llength $names]} {
+        error "gmid: $path holds $length values for $points rows of [llength $names] columns"
+    }
+    return $values
+}
+
+# Tell whether a device's current and noise figures are all above zero
+proc gmid::positive {values names prefix} {
+    set width [llength $names]
+    foreach quantity {id_w gamma flicker_hz} {
+        set position [lsearch -exact $names ${prefix}_$quantity]
+        set least [lindex [lsort -real -stride $width -index $position $values] $position]
+        if {!($least > 0)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Check a cell's points one by one
+# Raises the first error in the order of the checks. This is the slow way,
+# taken only when the fast checks of read_run find a fault.
+proc gmid::check_points {path values names l vsb} {
+    variable devices
+    variable quantities
+    set width [llength $names]
+    set index 0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "gmid: $path line [expr {$index / $width + 2}] has a value that is no number: $value"
+        }
+        incr index
+    }
+    dict for {device prefix} $devices {
+        for {set start 0} {$start < [llength $values]} {incr start $width} {
+            set row [lrange $values $start [expr {$start + $width - 1}]]
+            set point [list $l $vsb [format %.6g [lindex $row [lsearch -exact $names v(d)]]] \
+                [format %.6g [lindex $row [lsearch -exact $names v-sweep]]]]
+            foreach quantity $quantities {
+                set $quantity [lindex $row [lsearch -exact $names ${prefix}_$quantity]]
+            }
+            if {!($id_w > 0 && $id_w < Inf) || $gm_id != $gm_id || abs($gm_id) == Inf} {
+                error "gmid: $path has a $device point at $point with no drain current"
+            }
+            foreach quantity $quantities {
+                set value [set $quantity]
+                if {$value != $value || abs($value) == Inf} {
+                    error "gmid: $path has a $device point at $point whose quantities are not finite"
+                }
+            }
+            if {!($gamma > 0 && $flicker_hz > 0)} {
+                error "gmid: $path has a $device point at $point with a noise figure that is\
+                    not positive: gamma $gamma, flicker_hz $flicker_hz"
+            }
+        }
+    }
 }
 
 # Write one table
@@ -253,52 +447,80 @@ proc gmid::write_table {path device corner temperature finger fingers step rows 
 }
 
 # Sweep the tables
-# Returns the paths of the tables written. Each run's data is read as soon
-# as it finishes, while the other runs go on. A failed run stops the sweep
-# before any table is written.
+# Returns the paths of the tables written. Each run's data is read once
+# ngspice has finished it, while the next runs go on. A failed run stops
+# the sweep before any table is written.
 proc gmid::sweep {settings folder workers command} {
     variable collected [dict create]
-    variable lengths [dict create]
+    variable unread {}
+    variable unreadable [dict create]
+    variable cells_of [dict create]
+    variable points [expr {[llength [axis_values vgs [dict get $settings vgs]]] \
+        * [llength [axis_values vds [dict get $settings vds]]]}]
     lassign [leaf_finger] finger fingers
     set steps [length_steps]
     set runs [runs $settings $folder $finger $fingers $steps]
     puts "tables: [llength $runs] runs on $workers workers into $folder"
     foreach run $runs {
-        dict set lengths [dict get $run name] [dict get $run length]
+        dict set cells_of [dict get $run name] [dict get $run cells]
     }
     file mkdir $folder
     set failed [ngspice::run_all $runs $workers [namespace current]::collect]
+
+    # Read the runs that are still unread
+    after cancel [namespace current]::read_unread
+    read_unread
+    set failed [concat $failed [dict keys $unreadable]]
     if {[llength $failed] > 0} {
         error "gmid: [llength $failed] of [llength $runs] runs failed: [join $failed {, }];\
             their logs are in [file join $folder runs]"
     }
 
-    # Gather the runs of each device, corner and temperature
-    # Each run's rows come in grid order, so the runs go in order of length.
-    set tables [dict create]
-    foreach run [lsort -real -index 1 [lmap run $runs {list $run [dict get $run length]}]] {
-        set run [lindex $run 0]
-        dict for {device rows} [dict get $collected [dict get $run name]] {
-            set key [list $device [dict get $run corner] [dict get $run temperature]]
-            dict append tables $key $rows
-        }
-    }
+    # Write the tables of each run
     set paths {}
-    dict for {key rows} $tables {
-        lassign $key device corner temperature
-        set path [file join $folder [table_name $device $corner $temperature]]
-        write_table $path $device $corner $temperature $finger $fingers \
-            [dict get $steps $device] $rows $command
-        lappend paths $path
+    foreach run $runs {
+        dict for {device rows} [dict get $collected [dict get $run name]] {
+            set corner [dict get $run corner]
+            set temperature [dict get $run temperature]
+            set path [file join $folder [table_name $device $corner $temperature]]
+            write_table $path $device $corner $temperature $finger $fingers \
+                [dict get $steps $device] $rows $command
+            lappend paths $path
+        }
     }
     return $paths
 }
 
-# Read a finished run for the sweep
+# Take a finished run for the sweep
+# Reading a run's data takes seconds, so the run is only noted here and
+# read once the runner has started the next run and waits again. Reading
+# here would hold the worker until the data was read.
 proc gmid::collect {name folder log} {
+    variable unread
+    lappend unread $name $folder
+    after cancel [namespace current]::read_unread
+    after idle [namespace current]::read_unread
+}
+
+# Read the noted runs
+# A run whose data fails a check is printed and kept as unreadable, and
+# the sweep fails it once every run has finished.
+proc gmid::read_unread {} {
+    variable unread
+    variable unreadable
     variable collected
-    variable lengths
-    dict set collected $name [read_run $folder [dict get $lengths $name]]
+    variable cells_of
+    variable points
+    while {[llength $unread] > 0} {
+        set unread [lassign $unread name folder]
+        if {[catch {read_run $folder [dict get $cells_of $name] $points} rows]} {
+            puts "tables: $name failed: $rows"
+            flush stdout
+            dict set unreadable $name $rows
+        } else {
+            dict set collected $name $rows
+        }
+    }
 }
 
 # Load one table

@@ -397,13 +397,13 @@ test runs-twice {a length named twice fails} -body {
     gmid::runs [dict merge [gmid::options {}] {l {0.13 0.5 0.13}}] [run_folder gmid_runs] 5.0 2 $steps
 } -returnCodes error -result {gmid: l '0.13 0.5 0.13' names a value twice}
 
-test runs-count {the full sweep is one run a corner, temperature and length} -body {
+test runs-count {the full sweep is one run a corner and temperature} -body {
     set runs [gmid::runs [gmid::options {}] [run_folder gmid_runs] 5.0 2 $steps]
     list [llength $runs] [dict get [lindex $runs end] name] \
         [regexp -line {^\.lib cornerMOSlv\.lib mos_ff$} [dict get [lindex $runs end] deck]] \
         [regexp -line {^\.param temp = 95$} [dict get [lindex $runs end] deck]] \
         [regexp -line {^\.param dl_pmos = 2e-9$} [dict get [lindex $runs end] deck]]
-} -result {45 ff_95_2 1 1 1}
+} -result {9 ff_95 1 1 1}
 
 test options-workers {a worker count that is no whole number fails} -body {
     gmid::options {-workers 2.5}
@@ -427,7 +427,7 @@ proc sweep_case {name text} {
     file delete -force $folder
     file mkdir $folder
     if {$text ne ""} {
-        set handle [open [file join $folder sweep_0] w]
+        set handle [open [file join $folder sweep_cell_0] w]
         puts $handle $text
         close $handle
     }
@@ -438,8 +438,8 @@ proc sweep_case {name text} {
 # Every nmos quantity is 1.0 but ID/W, which is 2.5, and those that
 # changes, a dict of quantity to value, sets.
 proc sweep_row {{changes {}}} {
-    set names {v-sweep v(d) v(b)}
-    set values {0.5 0.5 -0.1}
+    set names {v-sweep v(d)}
+    set values {0.5 0.5}
     set nmos [dict merge [dict create id_w 2.5] $changes]
     foreach device {nmos pmos} {
         foreach quantity $gmid::quantities {
@@ -454,53 +454,175 @@ proc sweep_row {{changes {}}} {
     return "$names\n$values"
 }
 
-test read-run {a run's rows come out with its length and the VSB as a magnitude} -body {
-    dict get [gmid::read_run [sweep_case good [sweep_row {gamma 0.8 dl_id -0.02}]] 0.13] sg13_lv_nmos
+# Read the one cell of a sweep case, at L 0.13 um and VSB 0.1 V
+proc read_case {folder {points 1}} {
+    return [gmid::read_run $folder [list [dict create name cell_0 length 0.13 vsb 0.1]] $points]
+}
+
+test read-run {a run's rows come out with the cell's length and VSB} -body {
+    dict get [read_case [sweep_case good [sweep_row {gamma 0.8 dl_id -0.02}]]] sg13_lv_nmos
 } -result "1.3e-07 0.1 0.5 0.5 1 2.5 1 1 1 1 1 1 0.8 1 -0.02\n"
 
 test read-no-data {a run that wrote no sweep data fails} -body {
-    gmid::read_run [sweep_case empty ""] 0.13
-} -returnCodes error -match glob -result {gmid: run in *gmid_read_empty wrote no sweep data}
+    read_case [sweep_case empty ""]
+} -returnCodes error -match glob -result {gmid: run in *gmid_read_empty wrote no sweep data for cell_0 at L 0.13 um and VSB 0.1 V}
 
 test read-no-current {a point with no drain current fails} -body {
-    gmid::read_run [sweep_case zero [sweep_row {id_w 0.0}]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with no drain current}
+    read_case [sweep_case zero [sweep_row {id_w 0.0}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with no drain current}
 
 test read-infinite {a quantity that is not finite fails} -body {
-    gmid::read_run [sweep_case infinite [sweep_row {cgg_w Inf}]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at * whose quantities are not finite}
+    read_case [sweep_case infinite [sweep_row {cgg_w Inf}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a sg13_lv_nmos point at * whose quantities are not finite}
 
 test read-length-step-infinite {a dl_id that is not finite fails} -body {
-    gmid::read_run [sweep_case length_step [sweep_row {dl_id -Inf}]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at * whose quantities are not finite}
+    read_case [sweep_case length_step [sweep_row {dl_id -Inf}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a sg13_lv_nmos point at * whose quantities are not finite}
 
 test read-vdsat-nan {a Vdsat that is no number at all fails} -body {
-    gmid::read_run [sweep_case vdsat [sweep_row {vdsat NaN}]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at * whose quantities are not finite}
+    read_case [sweep_case vdsat [sweep_row {vdsat NaN}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a sg13_lv_nmos point at * whose quantities are not finite}
 
 test read-gamma-zero {a gamma of zero fails} -body {
-    gmid::read_run [sweep_case gamma [sweep_row {gamma 0.0}]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with a noise figure that is not positive: gamma 0.0, flicker_hz 1.0}
+    read_case [sweep_case gamma [sweep_row {gamma 0.0}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with a noise figure that is not positive: gamma 0.0, flicker_hz 1.0}
 
 test read-flicker-negative {a negative flicker corner fails} -body {
-    gmid::read_run [sweep_case flicker [sweep_row {flicker_hz -3e5}]] 0.13
-} -returnCodes error -match glob -result {gmid: *sweep_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with a noise figure that is not positive: gamma 1.0, flicker_hz -3e5}
+    read_case [sweep_case flicker [sweep_row {flicker_hz -3e5}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a sg13_lv_nmos point at 1.3e-07 0.1 0.5 0.5 with a noise figure that is not positive: gamma 1.0, flicker_hz -3e5}
 
 test read-no-gamma {a sweep file without the pmos gamma column fails} -body {
-    file copy -force [file join $root tests cases gmid_sweep_no_gamma.data] \
-        [file join [sweep_case no_gamma ""] sweep_0]
-    gmid::read_run [run_folder gmid_read_no_gamma] 0.13
-} -returnCodes error -match glob -result {ngspice: *sweep_0 has no column pmos_gamma}
+    file copy -force [file join $root tests cases gmid_cell_no_gamma.data] \
+        [file join [sweep_case no_gamma ""] sweep_cell_0]
+    read_case [run_folder gmid_read_no_gamma] 2
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has no column pmos_gamma}
 
 test read-garbled-flicker {a sweep file whose flicker corner is no number fails} -body {
-    file copy -force [file join $root tests cases gmid_sweep_garbled_flicker.data] \
-        [file join [sweep_case garbled_flicker ""] sweep_0]
-    gmid::read_run [run_folder gmid_read_garbled_flicker] 0.13
-} -returnCodes error -match glob -result {ngspice: *sweep_0 line 2 has a value that is no number: 1.2e+06x}
+    file copy -force [file join $root tests cases gmid_cell_garbled_flicker.data] \
+        [file join [sweep_case garbled_flicker ""] sweep_cell_0]
+    read_case [run_folder gmid_read_garbled_flicker] 2
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 line 2 has a value that is no number: 1.2e+06x}
 
 test read-garbled {a sweep value that is no number fails} -body {
-    gmid::read_run [sweep_case garbled [string map {2.5 2.5q} [sweep_row]]] 0.13
-} -returnCodes error -match glob -result {ngspice: *sweep_0 line 2 has a value that is no number: 2.5q}
+    read_case [sweep_case garbled [string map {2.5 2.5q} [sweep_row]]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 line 2 has a value that is no number: 2.5q}
+
+test read-empty-file {an empty sweep file fails} -body {
+    read_case [sweep_case empty_file " "]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 is empty}
+
+test read-short-file {a sweep file that stops a row early fails} -body {
+    read_case [sweep_case short_file [sweep_row]] 2
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has 1 of the 2 rows of the VGS and VDS grid}
+
+test read-missing-value {a sweep row with a value missing fails} -body {
+    read_case [sweep_case missing_value [regsub { 1\.0$} [sweep_row] {}]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 holds 23 values for 1 rows of 24 columns}
+
+test read-column-order {a sweep file with two columns swapped fails} -body {
+    read_case [sweep_case column_order [string map {{nmos_gm_id nmos_id_w} {nmos_id_w nmos_gm_id}} [sweep_row]]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has the column nmos_id_w where nmos_gm_id belongs}
+
+test read-extra-column {a sweep file with a column the sweep does not write fails} -body {
+    set text [sweep_row]
+    read_case [sweep_case extra_column [string map [list pmos_dl_id "pmos_dl_id v(b)" "\n0.5 " "\n-0.1 0.5 "] $text]]
+} -returnCodes error -match glob -result {gmid: *sweep_cell_0 has a column v(b) that the sweep does not write}
+
+test read-cells {the rows of two cells come out in grid order, each with its own length and VSB} -body {
+    set folder [sweep_case cells [sweep_row]]
+    file copy [file join $folder sweep_cell_0] [file join $folder sweep_cell_1]
+    set cells [list [dict create name cell_0 length 0.13 vsb 0] [dict create name cell_1 length 0.5 vsb 0.2]]
+    lmap row [split [string trim [dict get [gmid::read_run $folder $cells 1] sg13_lv_pmos]] \n] {
+        lrange $row 0 1
+    }
+} -result {{1.3e-07 0} {5e-07 0.2}}
+
+test read-cell-missing {a run without the file of its second cell fails and names the cell} -body {
+    set folder [sweep_case cell_missing [sweep_row]]
+    set cells [list [dict create name cell_0 length 0.13 vsb 0] [dict create name cell_1 length 0.13 vsb 0.1]]
+    gmid::read_run $folder $cells 1
+} -returnCodes error -match glob -result {gmid: run in *gmid_read_cell_missing wrote no sweep data for cell_1 at L 0.13 um and VSB 0.1 V}
+
+test collect-later {a finished run is read once the runner waits again} -setup {
+    set gmid::unread {}
+    set gmid::unreadable [dict create]
+    set gmid::collected [dict create]
+    set gmid::cells_of [dict create good [list [dict create name cell_0 length 0.13 vsb 0.1]]]
+    set gmid::points 1
+} -body {
+    gmid::collect good [sweep_case later [sweep_row]] {}
+    set before [dict size $gmid::collected]
+    update idletasks
+    list $before [dict keys $gmid::collected] $gmid::unread
+} -result {0 good {}}
+
+test collect-unreadable {a run whose data fails a check is kept as unreadable} -setup {
+    set gmid::unread {}
+    set gmid::unreadable [dict create]
+    set gmid::collected [dict create]
+    set gmid::cells_of [dict create bad [list [dict create name cell_0 length 0.13 vsb 0.1]]]
+    set gmid::points 1
+} -body {
+    gmid::collect bad [sweep_case unreadable [sweep_row {id_w 0.0}]] {}
+    after cancel gmid::read_unread
+    gmid::read_unread
+    list [dict keys $gmid::unreadable] [dict keys $gmid::collected]
+} -result {bad {}}
+
+# Count what a deck holds for each cell
+# Returns the cell instances, their distinct pairs of length and VSB, for
+# each device kind the cells whose ID the deck names, and the cells whose
+# data the deck writes.
+proc deck_counts {deck} {
+    set lines [regexp -all -inline -line {^xcell_\d+ d g dp gp cell length=\S+ vsb=\S+$} $deck]
+    set pairs [lsort -unique [lmap line $lines {lrange $line 6 7}]]
+    set counts [list [llength $lines] [llength $pairs]]
+    foreach device {xn.nsg13_lv_nmos xnl.nsg13_lv_nmos xp.nsg13_lv_pmos xpl.nsg13_lv_pmos} {
+        set pattern "@n\\.xcell_\\d+\\.[string map {. \\.} $device]\\\[ids\\\]"
+        lappend counts [llength [lsort -unique [regexp -all -inline $pattern $deck]]]
+    }
+    lappend counts [regexp -all -line {^wrdata sweep_cell_\d+ v\(d\)$} $deck]
+    return $counts
+}
+
+test deck-cells {a run's deck holds one cell for each length and VSB, with every device kind in each} -body {
+    set run [lindex [gmid::runs [gmid::options {}] [run_folder gmid_runs] 5.0 2 $steps] 0]
+    set deck [dict get $run deck]
+    list [deck_counts $deck] [regexp -all -line {^\* (begin|end) cell$} $deck] \
+        [regexp -all -line {^x(n|nl|p|pl) \S+ \S+ 0 b[np] sg13_lv_[np]mos } $deck]
+} -result {{45 45 45 45 45 45 45} 0 4}
+
+test deck-by-hand {the sweep deck as written holds its one cell} -body {
+    set handle [open [file join $root benches gmid sweep.sp]]
+    set deck [read $handle]
+    close $handle
+    deck_counts [string map {{length={length} vsb={vsb}} {length=0.5u vsb=0.1}} $deck]
+} -result {1 1 1 1 1 1 1}
+
+test expand-cells {each cell block is written once for each cell} -body {
+    gmid::expand "title\n* begin cell\nx_cell_0 {length} {vsb}\n* end cell\n.end" \
+        [gmid::cells {0.13 2} {0 0.1}] case.sp
+} -result "title\nx_cell_0 0.13u 0\nx_cell_1 0.13u 0.1\nx_cell_2 2u 0\nx_cell_3 2u 0.1\n.end"
+
+test expand-no-block {a deck without a cell block fails} -body {
+    gmid::expand "title\n.end" [gmid::cells 0.13 0] case.sp
+} -returnCodes error -result {gmid: case.sp has no cell block}
+
+test expand-open {a cell block without its end fails} -body {
+    gmid::expand "title\n* begin cell\nxcell_0\n.end" [gmid::cells 0.13 0] case.sp
+} -returnCodes error -result {gmid: case.sp has a cell block without its end}
+
+test expand-end-first {an end of a cell block that never began fails} -body {
+    gmid::expand "title\n* end cell\n.end" [gmid::cells 0.13 0] case.sp
+} -returnCodes error -result {gmid: case.sp line 2 ends a cell block that never began}
+
+test expand-nested {a cell block inside another fails} -body {
+    gmid::expand "title\n* begin cell\n* begin cell\n.end" [gmid::cells 0.13 0] case.sp
+} -returnCodes error -result {gmid: case.sp line 3 begins a cell block inside another}
+
+test expand-unnamed {a cell block that never names cell_0 fails} -body {
+    gmid::expand "title\n* begin cell\nxn d g 0 0 nmos\n* end cell\n.end" [gmid::cells 0.13 0] case.sp
+} -returnCodes error -result {gmid: the cell block that ends at case.sp line 4 never names cell_0}
 
 test command-usage {the command line without a command prints its usage} -body {
     list [catch {exec tclsh [file join $root bin veestepsizer]} message] [lindex [split $message \n] 0]
