@@ -15,7 +15,12 @@ LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 TABLES = build/gmid/sg13_lv_nmos_tt_27.table
 WORKERS ?= 4
 
-.PHONY: all leaf extract test signoff pending lock explore histogram tables study clean
+# Sizes
+# One sizes file stands for the size command's outputs, the section
+# schematics in build/cells and doc/sizing_report.md among them.
+SIZES = build/sizes/ifvga.tcl
+
+.PHONY: all leaf extract test signoff pending lock explore histogram tables study size bench clean
 
 all: signoff
 
@@ -42,12 +47,21 @@ extract: $(LEAF_NETLISTS)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/ifvga.toml $*
 
+# Size the chain and write the section schematics
+size: $(SIZES)
+
+$(SIZES): specs/ifvga.tcl sizes/ifvga.tcl signoff/ifvga.limits.toml $(wildcard sizer/*.tcl) \
+		$(wildcard cells/*.spice) $(TABLES)
+	bin/veestepsizer size specs/ifvga.tcl -workers $(WORKERS)
+
 # Run the project's tests
-test: extract $(TABLES)
+test: extract $(TABLES) $(SIZES)
 	tclsh tests/run.tcl
 
 # Sign off what was built
-signoff: leaf
+# signoff holds the committed section schematics equal to the ones that the
+# size command has just written.
+signoff: leaf $(SIZES)
 	$(SIGNOFF) run signoff/ifvga.toml
 	@$(MAKE) --no-print-directory pending
 
@@ -73,9 +87,14 @@ $(TABLES): benches/gmid/sweep.sp sizer/gmid.tcl layout/leaf/unit_pair.tcl layout
 	bin/veestepsizer tables -workers $(WORKERS)
 
 # Run the structure study
-# It writes sizes/ifvga.tcl and doc/sizing_report.md.
+# It writes sizes/ifvga.tcl and doc/structure_study.md.
 study: $(TABLES)
 	bin/veestepsizer structure
+
+# Time the sweeps and the sizing
+# It writes sizes/speed.tcl.
+bench:
+	bin/veestepsizer bench -workers $(WORKERS)
 
 # Plot the unit_pair samples that `make test` kept
 histogram:

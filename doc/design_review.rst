@@ -101,21 +101,33 @@ Findings D1 to D15
        trims the core.
      - The gain bench at code 15 at tt -25, 27 and 95 C, at ss_wcs -25 C, at
        ff_bcs 95 C, and at the crossings ss with res_bcs and ff with res_wcs
-       (top cell and benches). Not yet run.
+       (top cell and benches). Not yet run. The chain bench on the written
+       section schematics, with the replica loop closed by an ideal error
+       amplifier (chain), reads code 15 at 70 MHz between 44.73 dB (ff with
+       res_wcs, -25 C) and 45.22 dB (ss with res_bcs, 95 C) over the five
+       locked points and the four crossings, recorded in
+       sizes/chain_bench.tcl by ``bin/veestepsizer chain-bench -points all``.
    * - D4. Headroom checked cold, short when hot
      - The Rc drop grew from 0.36 V at ss_wcs -25 C to 0.535 V at 95 C while
        VGS hardly fell. The next stage's sink VDS went from 0.227 V to
        0.117 V, into triode, and the sink carried 115 uA instead of 178 uA.
        The review did not carry this to a gain figure.
-     - major
+     - blocking, since a sink in triode at 95 C drops its current and so
+       fails the gain rows
      - Headroom is checked at ss_wcs 1.14 V at both -25 C and 95 C and at the
        crossings, with every sink VDS at least Vdsat + 50 mV. D11 replaced
        the fixed drop limit that came with this fix by one computed at each
        corner.
      - A DC operating point printing VDS - Vdsat of every active sink at the
-       nine locked points and the crossings (top cell and benches). A chain
-       test in which a design 10 mV past the limit fails at 95 C and passes
-       at -25 C (chain). Not yet run.
+       nine locked points and the crossings (top cell and benches). Not yet
+       run on the extracted netlist. tests/chain.test raises section 7's
+       load until its drop is 10 mV past what section 8 may take at ss_wcs
+       95 C: the chain is refused there, and the same boundary keeps about
+       110 mV at -25 C (chain). The chain bench prints VDS - Vdsat of every
+       active sink on the schematic. The least is 57.5 mV at ss_wcs 95 C,
+       but 8.7 mV at the ss with res_bcs crossing at 95 C, 41 mV short of
+       the 50 mV, in section 8's low tail, so the crossing stays a miss
+       (doc/sizing_report.md).
    * - D5. Sleep current of hundreds of microamps
      - With every mirror gate pulled to vss, the PMOS bleed diode drew 130 to
        600 uA through its pull-down. In sleep the loads also pulled the
@@ -173,11 +185,16 @@ Findings D1 to D15
        2 pF a side with about 1 Mohm).
      - Droop at ss_wcs 27 C and 95 C on the extracted netlist (top cell and
        benches). The sizing report's summed roll-off at ss_wcs at most
-       0.8 dB (chain). The predicted roll-off of each section against its AC
+       0.8 dB (chain): the chain's droop at code 15 is 0.58 dB at ss_wcs
+       -25 C and 0.49 dB at 95 C, with the input coupling and the rhigh ends,
+       and the chain bench reads 0.51 and 0.43 dB on the schematic
+       (doc/sizing_report.md). tests/chainsim.test holds the predicted droop
+       within 0.1 dB of the chain bench at tt 27 C and ss_wcs 95 C. The
+       predicted roll-off of each section against its AC
        run (MOS form and section comparisons), run by tests/section.test:
        every state of the chosen sections within 0.013 dB of its AC run,
        against 0.05 dB, each loaded by the next section's real input. The
-       structure study's chain droop is in doc/sizing_report.md. The droop
+       structure study's chain droop is in doc/structure_study.md. The droop
        on the extracted netlist is not yet run. The input high-pass behind
        the driver's capacitor is outside this budget, see the second
        reading's case 3 below.
@@ -193,8 +210,15 @@ Findings D1 to D15
        total sigma of at most 14 mV. The pairs of stages 3 and 4 are at least
        10 um2 a device.
      - The offset bench, 40 samples at tt 27 C, on the schematic before
-       layout (top cell and benches). The predicted sigma against a short
-       Monte Carlo of stages 2 to 4 (chain). Not yet run. tests/leaf.test
+       layout (top cell and benches). Not yet run. The predicted sigma against
+       a short Monte Carlo of the DC-coupled part behind the last coupling
+       pair, sections 7 and 8, over 40 seeds at tt 27 C, written from leaf
+       cells (chain), run by tests/chainsim.test: 13.4 mV predicted against
+       11.0 mV over seeds 1 to 40, 20.9 % apart and so a listed miss in
+       tests/misses, and against 13.7 mV over seeds 1 to 200, -2.6 %. The
+       chain refuses the chosen structure at tt 95 C and ff_bcs 95 C,
+       where its predicted sigma reaches 14.1 mV and 14.0 mV against the
+       14 mV budget. tests/leaf.test
        compares the VGS match of the extracted unit_pair with the kit's
        mismatch sigma, which checks the unit of one contributor and not the
        stage sigma.
@@ -222,9 +246,13 @@ Findings D1 to D15
        with the header and the centre-tap drop. The degeneration is chosen
        for headroom, because the gain loop of D15 sets the gain.
      - A chain test that refuses a 6 dB high state at x = 1.86 without bleed
-       at tt (chain). A DC operating point printing VDS - Vdsat of every sink
-       at tt and at ss_wcs -25 C and 95 C (top cell and benches). Not yet
-       run.
+       at tt (chain), run by tests/chain.test: with the load that equation
+       3.13 needs for 6 dB, the section takes about 480 mV across its load
+       where the 3 dB section after it leaves about 430 mV at tt 27 C, and
+       the chain is refused with that margin. A DC operating point printing
+       VDS - Vdsat of every sink at tt and at ss_wcs -25 C and 95 C (top
+       cell and benches). Not yet run on the extracted netlist. The chain
+       bench prints it on the schematic, as for D4.
    * - D12. Bleed drain capacitance set the pole
      - An unloaded 12 dB section had its -3 dB point at 2.13 GHz with an
        ideal bleed. A real bleed at k = 0.85 pulled it to 261 MHz at
@@ -262,7 +290,16 @@ Findings D1 to D15
        and section comparisons). Run by tests/section.test with the cascoded
        make-up sinks at matched VDS: the low states move 0.07 to 0.18 dB
        between -25 C and 95 C, and the level steps are 0.5 mV and 3.1 mV.
-       The gain bench at code 0 at tt (top cell and benches). Not yet run.
+       The chain refuses any section whose output is under its input or
+       steps more than 20 mV at any locked point, and the chosen chain
+       holds both (chain, doc/sizing_report.md). The gain bench at code 0
+       at tt (top cell and benches). Not yet run. The chain bench reads code
+       0 at 0.09 dB at tt 27 C on the schematic, but eight low states in
+       cascade carry their temperature move eight times: code 0 reads
+       -1.07 dB at ss_wcs -25 C and +1.07 dB at ff_bcs 95 C, inside the
+       1.5 dB limit alone, and the chain refuses codes 0 to 5 at those
+       points once the three-sigma mismatch and the calibration share are
+       added.
    * - D14. Start-up branch ran in sleep
      - Clamping the core's gate lines holds it at zero current, which is the
        very state a start-up branch answers. Sleep current was 66.5 uA with a
@@ -440,7 +477,9 @@ to D18 there are the second reading's cases 1 to 3 above. The structure
 study of sizer/structure.tcl answers D19, D20 and D24 to D27 in its choice,
 and tests/section.test holds its predictions against ngspice runs of the
 chosen sections. The figures below are from tests/section.test and from
-doc/sizing_report.md, which `make study` writes.
+doc/structure_study.md, which `make study` writes, and for the chain from
+tests/chain.test, tests/chainsim.test and doc/sizing_report.md, which
+`bin/veestepsizer size specs/ifvga.tcl` writes with the chain bench's record.
 
 .. list-table::
    :header-rows: 1
@@ -462,8 +501,10 @@ doc/sizing_report.md, which `make study` writes.
        a capacitor across it and extra coupling pairs, and refuses any
        state under the ceiling rule or any section over its share of the
        droop.
-     - The structure table of doc/sizing_report.md, where no chain with a
-       12 dB section meets the binding checks. The tool's pole of the
+     - The structure table of doc/structure_study.md, where no chain with a
+       12 dB section meets the binding checks. The chosen chain of 6 dB
+       sections sized over the corners and written from leaf cells droops
+       at most 0.51 dB at code 15 in the chain bench (chain). The tool's pole of the
        study's 12 dB bleed section against its AC run at ss_wcs 95 C,
        119 MHz against 112 MHz (tests/section.test). The chosen sections'
        gain and poles against their AC runs, as for D1 and D12.
@@ -512,8 +553,13 @@ doc/sizing_report.md, which `make study` writes.
        each candidate's code 15 gain at 70 MHz against DC and refuses a
        spread over the points above its 0.5 dB share.
      - The chosen structure's gain at 70 MHz less DC and its spread over the
-       points in doc/sizing_report.md. The chain's predicted gain at 70 MHz
-       against the chain bench (chain). Not yet run.
+       points in doc/structure_study.md. The chain raises the replica's
+       target by the mean loss, 0.21 dB a section, so that code 15 averages
+       45 dB over the nine locked points (chain, doc/sizing_report.md).
+       tests/chainsim.test holds the chain's predicted gain at 70 MHz of
+       every code within 0.3 dB of the chain bench at tt 27 C and ss_wcs
+       95 C, and the chain bench's record agrees with the tool within
+       0.06 dB at all five locked points.
    * - D25. Offset inside stage 1 compressed its last section
      - Four DC-coupled 6 dB sections put about 36 mV sigma at the fourth
        one's input, and a section loses 0.3 to 1.1 dB at 80 to 110 mV.
@@ -522,7 +568,10 @@ doc/sizing_report.md, which `make study` writes.
        range for a 0.1 dB loss, so the chosen structure has a coupling pair
        inside stage 1.
      - tests/structure.test refuses the study's four-section run in stage 1
-       and clears it with the pair inside. The predicted 0.1 dB linear range
+       and clears it with the pair inside. tests/chain.test refuses the
+       chosen chain once the loss that sets the linear range is 5 % under
+       the one at which section 2's three-sigma input offset meets its
+       range, and passes it 5 % over (chain). The predicted 0.1 dB linear range
        of one low state against its DC transfer curve, 89.2 mV against
        83.5 mV, and its 1 dB compression, 336.9 mV against 339.6 mV
        (tests/section.test). gain_error_mismatch and gain_step_mismatch
@@ -536,7 +585,7 @@ doc/sizing_report.md, which `make study` writes.
        meets 0.5 Vpp the row stays printed with the best reached.
      - The compression stretch row at codes 0 and 15 (top cell and
        benches). Not yet run. The study's figure for the chosen structure
-       is in doc/sizing_report.md, and one low state's compression is held
+       is in doc/structure_study.md, and one low state's compression is held
        against its DC transfer as for D25.
    * - D27. The first section set a noise figure near 15 dB
      - One section of the chosen size gave about 2370 ohm of input noise

@@ -5,7 +5,7 @@
 # a deck in benches/section that runs by hand with its defaults; the Tcl
 # fills a copy for each run folder with the conditions, writes the section
 # netlist with emit::section_file, puts it into the run folder as
-# section.spice beside a copy of cells/tail_switch.spice, and reads the
+# section.spice beside copies of the leaf cells' schematics, and reads the
 # deck's named figures. Without a folder a run goes to
 # build/bench/<bench>_<name>_<state>.
 #
@@ -46,7 +46,6 @@ source [file join [file dirname [info script]] emit.tcl]
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable benches [file join $root benches section]
-    variable tail_switch [file join $root cells tail_switch.spice]
 
     # Default conditions
     # tt, 27 C, the nominal supply behind a 30 mV header, and the structure
@@ -164,14 +163,14 @@ proc bench::folder {kind design conditions} {
 
 # Write the netlist and run a filled deck
 # The runner clears the run folder before it copies its inputs in, so the
-# netlist is written beside the folder and goes in with tail_switch.spice.
+# netlist is written beside the folder and goes in with the leaf cells'
+# schematics.
 proc bench::run {folder deck designs} {
-    variable tail_switch
     set staging [file join [file dirname $folder] [file tail $folder].staging]
     file delete -force $staging
     set status [catch {
         set netlist [emit::section_file [file join $staging section.spice] $designs]
-        ngspice::run $folder $deck 1 [list $tail_switch $netlist]
+        ngspice::run $folder $deck 1 [concat [emit::leaf_files] [list $netlist]]
     } result]
     file delete -force $staging
     if {$status} {

@@ -31,9 +31,34 @@
 #
 #   emit::section_file path designs
 #       Writes the sections of a list of designs into one file, which
-#       includes tail_switch.spice by its bare name, so a run folder holds
-#       both. A name given twice with the same design is written once, and
-#       with different designs is an error. Returns the path.
+#       includes tail_switch.spice and the leaf cells of any design in leaf
+#       form by their bare names, so a run folder holds them beside it. A
+#       name given twice with the same design is written once, and with
+#       different designs is an error. Returns the path.
+#
+#   emit::cell_file path design source
+#       Writes one section cell in leaf form, whose first line says that
+#       this writer wrote it from source. Returns the path.
+#
+#   emit::leaf_files
+#       The schematics of every leaf cell in cells/, for a run folder.
+#
+#   emit::rhigh_geometry resistance, emit::rhigh_at geometry corner temp,
+#   emit::rhigh_capacitance geometry
+#       The rhigh of bar 0 for a bias resistance, its value at a resistor
+#       corner and temperature, and the capacitance of one of its ends.
+#
+#   emit::chain_sizes_file, emit::chain_predictions, emit::chain_report
+#       The sizes file, the predictions and the sizing report of a chain
+#       that chain::size returned.
+#
+# A design rounded by sizer/units.tcl carries a resistors key and is written
+# in leaf form, from leaf-cell subcircuits only. Each high or low pair unit
+# is then one unit_pair cell x<sub><i> holding both sides, each resistor a
+# unit_res network x<name>_<group>_<segment>, each make-up sink pair's
+# cascodes one unit_pair xcascode<i>, and each pull-up a tap_pullup
+# xpull<sub>. The sinks keep the names below. A design in leaf form may have
+# no bleed and no degeneration capacitor, which no leaf cell holds.
 #
 # Design keys, all numbers in SI units but name:
 #
@@ -114,6 +139,14 @@ namespace eval emit {
     variable cmim_perimeter 40e-12
     variable cmim_min_side 2e-6
 
+    # rhigh, bar 0
+    # The kit's narrowest body keeps the bias resistors' area and
+    # capacitance least. The model narrows the drawn width by 80 nm, 40 nm
+    # in its subcircuit and its card's xw of -0.04 um. Lengths go on the
+    # 5 nm grid, and the kit draws no body shorter than 0.5 um.
+    variable rhigh_width 0.5e-6
+    variable rhigh_min_length 0.5e-6
+
     # Devices that no leaf cell fixes yet
     # The bleed finger is the studies' 10 um at L 1 um, and the pull-up only
     # holds a centre tap against the off sinks' leakage.
@@ -174,6 +207,102 @@ proc emit::rppd_geometry {resistance {what resistance}} {
         $what $resistance $least [microns $width]]
 }
 
+# Read the rhigh card of the kit
+# Returns the sheet resistance at res_typ, the head's rzspec and the
+# narrowing of the drawn width, all in SI units.
+proc emit::rhigh_card {} {
+    variable rhigh_card
+    if {[info exists rhigh_card]} {
+        return $rhigh_card
+    }
+    set sheet [characterise::kit_value cornerRES.lib rsh_rhigh {lib res_typ}]
+    set head [characterise::kit_value resistors_mod.lib rzspec {subckt rhigh}]
+    set card_offset [expr {[characterise::kit_value resistors_mod.lib xw {subckt rhigh}] * 1e-6}]
+
+    # Read the subcircuit's own width offset
+    set path [file join $characterise::models resistors_mod.lib]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase {\.subckt\s+rhigh\s.*?\.ends} $text body]
+            || ![regexp -nocase {weff\s*=\s*w\s*([-+])\s*([0-9.eE+-]+)} $body -> sign size]
+            || ![string is double -strict $size]} {
+        error "emit: $path has no weff offset in its rhigh subcircuit"
+    }
+    set subckt_offset [expr {$sign eq "-" ? -$size : $size}]
+    set rhigh_card [list $sheet $head [expr {$subckt_offset + $card_offset}]]
+    return $rhigh_card
+}
+
+# Geometry of one rhigh of bar 0
+# R = rsh l / (w + widening) + 2 rzspec / w at res_typ, 27 C, where the
+# widening is the card's narrowing and so below 0.
+proc emit::rhigh_geometry {resistance {what resistance}} {
+    variable rhigh_width
+    variable rhigh_min_length
+    variable grid
+    if {![spec::finite $resistance] || $resistance <= 0} {
+        error "emit: $what is not a resistance above 0: $resistance"
+    }
+    lassign [rhigh_card] sheet head widening
+    set width $rhigh_width
+    set length [expr {($resistance - 2.0 * $head / $width) * ($width + $widening) / $sheet}]
+    set length [expr {$grid * round($length / $grid)}]
+    if {$length < $rhigh_min_length - $grid / 2} {
+        set least [expr {$sheet * $rhigh_min_length / ($width + $widening) + 2.0 * $head / $width}]
+        error [format "emit: %s of %.6g ohm is too small for rhigh, whose least is %.4g ohm at w %s" \
+            $what $resistance $least [emit::microns $width]]
+    }
+    set realised [expr {$sheet * $length / ($width + $widening) + 2.0 * $head / $width}]
+    return [dict create w $width l $length resistance $realised]
+}
+
+# Value of an rhigh at a resistor corner and temperature
+# The body follows the corner's sheet and the card's tc1 and tc2, and the
+# heads tc1rc and tc2rc.
+proc emit::rhigh_at {geometry corner temperature} {
+    variable rhigh_temperature
+    if {![info exists rhigh_temperature]} {
+        set path [file join $characterise::models resistors_mod.lib]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regexp -nocase {\.model\s+rmod_rhigh\s.*?(?=\.model|\.subckt|$)} $text card]} {
+            error "emit: $path has no model rmod_rhigh"
+        }
+        set rhigh_temperature [dict create]
+        foreach name {tc1 tc2 tc1rc tc2rc} {
+            if {![regexp -nocase "\\m$name\\s*=\\s*(\[-+0-9.eE\]+)" $card -> value]} {
+                error "emit: model rmod_rhigh in $path has no $name"
+            }
+            dict set rhigh_temperature $name $value
+        }
+    }
+    lassign [rhigh_card] - head widening
+    set sheet [characterise::kit_value cornerRES.lib rsh_rhigh [list lib res_$corner]]
+    set rise [expr {$temperature - 27.0}]
+    dict with rhigh_temperature {}
+    set width [dict get $geometry w]
+    set body [expr {$sheet * [dict get $geometry l] / ($width + $widening) * (1.0 + $tc1 * $rise + $tc2 * $rise ** 2)}]
+    set heads [expr {2.0 * $head / $width * (1.0 + $tc1rc * $rise + $tc2rc * $rise ** 2)}]
+    return [expr {$body + $heads}]
+}
+
+# Capacitance that one end of an rhigh puts on its node
+# The kit's rhigh subcircuit hangs half the body's area, with its head, and
+# its whole perimeter on each terminal at cax and cpx, so a 1 Mohm bias
+# resistor adds about 15 fF to a coupling pair's far side.
+proc emit::rhigh_capacitance {geometry} {
+    set area [characterise::kit_value resistors_mod.lib cax {subckt rhigh}]
+    set perimeter [characterise::kit_value resistors_mod.lib cpx {subckt rhigh}]
+    set head [characterise::kit_value resistors_mod.lib lhead {subckt rhigh}]
+    set width [dict get $geometry w]
+    set length [dict get $geometry l]
+    set microns [expr {0.5 * ($length + $head) * $width * 1e12}]
+    set edge [expr {($length + $head + $width) * 1e6}]
+    return [expr {$area * $microns + $perimeter * $edge}]
+}
+
 # Side of the square cap_cmim plate that has a capacitance
 # C = area s^2 + perimeter 4 s at cap_typ.
 proc emit::cmim_side {capacitance} {
@@ -205,8 +334,8 @@ proc emit::check {design} {
         }
     }
     set name [dict get $design name]
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "emit: name must be lower-case letters, digits and _, starting with a letter, not '$name'"
+    if {![regexp {^[a-z0-9][a-z0-9_]*$} $name]} {
+        error "emit: name must be lower-case letters, digits and _, not '$name'"
     }
 
     # Numbers
@@ -282,11 +411,15 @@ proc emit::rppd_line {instance a b resistance} {
 }
 
 # Write one section subcircuit
+# A design rounded to leaf cells is written from leaf cells only.
 proc emit::section {design} {
     variable bleed_finger
     variable pullup
     variable keys
     set design [check $design]
+    if {[dict exists $design resistors]} {
+        return [leaf_section $design]
+    }
     foreach key $keys {
         set $key [dict get $design $key]
     }
@@ -368,6 +501,186 @@ proc emit::section {design} {
     return [join $lines \n]
 }
 
+# Write a file of lines
+# Makes its folder first. Returns the path.
+proc emit::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# Ports of a leaf cell, from its schematic
+proc emit::leaf_ports {cell} {
+    variable root
+    variable ports
+    if {![info exists ports] || ![dict exists $ports $cell]} {
+        set path [file join $root cells $cell.spice]
+        set text [ngspice::netlist $path]
+        if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> names]} {
+            error "emit: $path does not define $cell"
+        }
+        dict set ports $cell [string trim $names]
+    }
+    return [dict get $ports $cell]
+}
+
+# Write one leaf cell instance
+# The connections are a dict of port to net, and every port of the cell
+# must be given.
+proc emit::leaf_line {instance cell connections} {
+    set nets {}
+    foreach port [leaf_ports $cell] {
+        if {![dict exists $connections $port]} {
+            error "emit: instance $instance of $cell has no net for port $port"
+        }
+        lappend nets [dict get $connections $port]
+    }
+    if {[llength $nets] != [dict size $connections]} {
+        error "emit: instance $instance names a port that $cell lacks"
+    }
+    return "$instance [join $nets] $cell"
+}
+
+# Write one unit_res network
+# The groups run in series from a to b, each its segments in parallel.
+proc emit::network_lines {instance a b network} {
+    set lines {}
+    set groups [dict get $network groups]
+    set count [llength $groups]
+    set from $a
+    set index 0
+    foreach parallel $groups {
+        incr index
+        set to [expr {$index == $count ? $b : "${instance}_$index"}]
+        for {set segment 1} {$segment <= $parallel} {incr segment} {
+            lappend lines [leaf_line ${instance}_${index}_$segment unit_res [dict create a $from b $to vss vss]]
+        }
+        set from $to
+    }
+    return $lines
+}
+
+# Leaf cells that a leaf-form section uses
+proc emit::leaf_cells {design} {
+    set cells [list [pair_cell [dict get $design length]] unit_res tail_switch tap_pullup]
+    if {[dict get $design units] > [dict get $design low_units]} {
+        lappend cells unit_pair
+    }
+    return [lsort -unique $cells]
+}
+
+# Pair cell of a length
+proc emit::pair_cell {length} {
+    foreach {drawn cell} {1.3e-7 unit_pair_130 5e-7 unit_pair} {
+        if {abs($length - $drawn) < 1e-12} {
+            return $cell
+        }
+    }
+    error [format "emit: no unit_pair cell is drawn at L %s" [microns $length]]
+}
+
+# Write one section from leaf cells only
+# Each unit_pair holds one pair unit a side, device a on the inp side. Each
+# make-up sink pair shares one unit_pair as its two cascodes. The bleed and
+# the degeneration capacitor have no leaf cell, so a design with either is
+# refused.
+proc emit::leaf_section {design} {
+    foreach key {name length units low_units bleed cs} {
+        set $key [dict get $design $key]
+    }
+    if {$bleed != 0 || $cs != 0} {
+        error "emit: design $name has a bleed or a degeneration capacitor, which no leaf cell holds"
+    }
+    foreach key {rc re re_low} {
+        if {![dict exists $design resistors $key groups]} {
+            error "emit: design $name has no unit_res network for $key"
+        }
+    }
+    set pair [pair_cell $length]
+    set units [expr {int(round($units))}]
+    set low_units [expr {int(round($low_units))}]
+    set makeup [expr {$units - $low_units}]
+    set networks [dict get $design resistors]
+
+    set lines {}
+    lappend lines "* section $name from leaf cells"
+    lappend lines [format "* length %s, units %d, low_units %d, rc %s, re %s, re_low %s unit_res groups" \
+        [microns $length] $units $low_units [join [dict get $networks rc groups] +] \
+        [join [dict get $networks re groups] +] [join [dict get $networks re_low groups] +]]
+    lappend lines ".subckt section_$name inp inn outp outn vdd vss nbias ncas pbias gh gl"
+
+    # Sub-pairs with their degeneration and tails
+    foreach {sub count degeneration on off} [list high $units re gh gl low $low_units re_low gl gh] {
+        lappend lines "* $sub sub-pair, $count unit[expr {$count == 1 ? {} : {s}}] a side"
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend lines [leaf_line x$sub$i $pair [dict create da outp ga inp sa source${sub}p \
+                db outn gb inn sb source${sub}n vss vss]]
+        }
+        foreach side {p n} {
+            lappend lines {*}[network_lines xdegen$sub$side source$sub$side tap$sub \
+                [dict get $networks $degeneration]]
+        }
+        lappend lines "* $sub tail, [expr {2 * $count}] sink units"
+        for {set i 1} {$i <= 2 * $count} {incr i} {
+            lappend lines [leaf_line xtail$sub$i tail_switch [dict create d tap$sub bias nbias en $on enb $off vss vss]]
+        }
+        lappend lines [leaf_line xpull$sub tap_pullup [dict create d tap$sub g $on vdd vdd vss vss]]
+        lappend lines ""
+    }
+
+    # Make-up sinks, on in the low state
+    if {$makeup > 0} {
+        lappend lines "* make-up sinks with their cascodes, $makeup unit[expr {$makeup == 1 ? {} : {s}}] a side"
+        for {set i 1} {$i <= $makeup} {incr i} {
+            foreach side {p n} {
+                lappend lines [leaf_line xmakeup$side$i tail_switch [dict create d makeup$side$i bias nbias \
+                    en gl enb gh vss vss]]
+            }
+            lappend lines [leaf_line xcascode$i unit_pair [dict create da outp ga ncas sa makeupp$i \
+                db outn gb ncas sb makeupn$i vss vss]]
+        }
+        lappend lines ""
+    }
+
+    # Loads
+    lappend lines "* loads"
+    foreach side {p n} {
+        lappend lines {*}[network_lines xload$side vdd out$side [dict get $networks rc]]
+    }
+    lappend lines ".ends section_$name"
+    return [join $lines \n]
+}
+
+# Write one leaf-form section cell
+# The file holds one subcircuit and includes the leaf cells it uses by bare
+# name, so a run folder or an LVS run holds them beside it.
+proc emit::cell_file {path design source} {
+    set text [section $design]
+    if {![dict exists $design resistors]} {
+        error "emit: design [dict get $design name] is not rounded to leaf cells"
+    }
+    set lines [list "* section_[dict get $design name], written by sizer/emit.tcl from $source; do not edit"]
+    foreach cell [leaf_cells $design] {
+        lappend lines ".include $cell.spice"
+    }
+    return [write_lines $path [concat $lines [list "" $text]]]
+}
+
+# Schematics of every leaf cell
+# Every cells/*.spice but the section cells that the writer puts there.
+proc emit::leaf_files {} {
+    variable root
+    set files [lsort [lmap path [glob -directory [file join $root cells] *.spice] {
+        expr {[string match section_* [file tail $path]] ? [continue] : $path}
+    }]]
+    if {[llength $files] == 0} {
+        error "emit: no leaf cell schematics in [file join $root cells]"
+    }
+    return $files
+}
+
 # Write the sections of several designs into one file
 proc emit::section_file {path designs} {
     set written [dict create]
@@ -387,10 +700,18 @@ proc emit::section_file {path designs} {
     if {[llength $texts] == 0} {
         error "emit: no designs to write to $path"
     }
+    set cells {tail_switch}
+    foreach design $designs {
+        if {[dict exists $design resistors]} {
+            lappend cells {*}[leaf_cells $design]
+        }
+    }
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle "* Sections written by sizer/emit.tcl"
-    puts $handle ".include tail_switch.spice"
+    foreach cell [lsort -unique $cells] {
+        puts $handle ".include $cell.spice"
+    }
     puts $handle ""
     puts $handle [join $texts "\n\n"]
     close $handle
@@ -447,7 +768,7 @@ proc emit::report {path data} {
     set inputs_frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
     set passing [expr {[llength [dict get $chosen binding]] == 0}]
     set lines {}
-    lappend lines "# Sizing report of ifvga" ""
+    lappend lines "# Structure study of ifvga" ""
     lappend lines "This report is generated by sizer/emit.tcl. Do not edit it by hand; \`$command\` writes it again, from specs/ifvga.tcl and the gm/ID tables in build/gmid. The run took $seconds s." ""
 
     # Chosen structure
@@ -747,4 +1068,366 @@ proc emit::notes {} {
         "Each section is sized at ss_wcs 95 C, with the reference that the gain loop sets there from the gm/ID label at tt 27 C. The load rises until the high state reaches its gain or its sink or bleed margin runs out, so the drop limit comes from the tables. The low sub-pair takes the fewest units whose ceiling is 5 % over the 1.3 rule, or all units, and its Re comes from equation 3.13 at 0 dB. A chain is then weighed at each study point of the specification, ss_wcs -25 C, ss_wcs 95 C, tt 27 C and ff_bcs 95 C, each with the reference at which the highest-gain section's replica holds its DC gain. Levels run forward from each bias, which is the section's own level in a chain of equal sections, and loads run backward from the block's load, each the next input's admittance with its own complex gain." "" \
         "The binding checks are the ceiling rule and the sink, cascode and bleed margins of every section in both states, each output level at or above its input level, each section's roll-off within an equal share of the droop allocation, the droop at code 15, the spread of the code 15 gain at 70 MHz, the output offset sigma of the DC-coupled part that ends at the output, each section's three-sigma input offset within its 0.1 dB linear range and the sections' current within their share of the supply current. The compression and noise figures are stretch rows. They rank only chains that meet every binding check, with the compression read from the sections' static transfers in cascade, so without memory." "" \
         "The area is an estimate from the leaf cells' signoff areas, the resistors' bodies and cmim at 1.5 fF/um2, before any tiling. The supply current counts the sections only, without the bias core, the replica, the header and the input bias." ""]
+}
+
+# Write the sizes file of a sized chain
+# The file is Tcl that sets one sizes dict, read back by spec::read with the
+# name sizes. The chain bench reads each section's name, stage and coupling
+# and the replica's name and target from it.
+proc emit::chain_sizes_file {path result command} {
+    set chain [dict get $result chain]
+    set centre [dict get $result centre]
+    set lines [list "# Chain sizes" "" \
+        "# Generated by sizer/emit.tcl. Do not edit it by hand; \`$command\` writes it" \
+        "# again. Resistances are in ohm at res_typ and 27 C, each with its unit_res" \
+        "# network." \
+        "dict set sizes form [list [dict get $chain form]]" \
+        "dict set sizes length [dict get $chain length]" \
+        "dict set sizes gm_id [dict get $chain gm_id]" \
+        "dict set sizes coupling [dict get $chain coupling]" \
+        "dict set sizes reference [format %.6g [dict get $chain reference]]" \
+        "dict set sizes replica [dict get $centre replica]" \
+        "dict set sizes target_db [format %.6f [dict get $centre target_db]]" \
+        "dict set sizes raise_db [format %.9g [dict get $centre raises high]]" \
+        "dict set sizes raise_low_db [format %.9g [dict get $centre raises low]]" \
+        "" "# Sections in signal order"]
+    set index 0
+    foreach design [dict get $chain sections] {
+        incr index
+        set section [dict create]
+        foreach key {name stage coupled gain_db length units low_units rc re re_low bleed cs k x low} {
+            set value [dict get $design $key]
+            dict set section $key [expr {$key in {rc re re_low} ? [format %.6g $value] : $value}]
+        }
+        foreach key {rc re re_low} {
+            dict set section resistors $key [dict filter [dict get $design resistors $key] key groups segments w l]
+        }
+        lappend lines "dict set sizes section$index [list $section]"
+    }
+    return [write_lines $path $lines]
+}
+
+# Read a generated record, or nothing where it is missing
+proc emit::record {path name} {
+    if {![file exists $path]} {
+        return {}
+    }
+    return [spec::read $path $name]
+}
+
+# Write the chain's sizing report
+proc emit::chain_report {path result data} {
+    variable root
+    dict with data {}
+    set inputs [dict get $result inputs]
+    set chain [dict get $result chain]
+    set ideal [dict get $result ideal]
+    set centre [dict get $result centre]
+    set results [dict get $result results]
+    set refusals [dict get $result refusals]
+    set frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
+    set lines {}
+    lappend lines "# Sizing report of ifvga" ""
+    lappend lines "This report is generated by sizer/emit.tcl. Do not edit it by hand; \`$command\` writes it again from $spec, the structure in $sizes and the gm/ID tables in build/gmid. The run took [format %.0f $seconds] s[expr {$sweep > 0 ? [format {, of which the table sweep took %.0f s} $sweep] : {, with the tables already swept}}]." ""
+
+    # Design
+    lappend lines "## Design" ""
+    lappend lines "The chain is [structure::describe $chain]. Its section types are sized again from the tables at [dict get $inputs design_point], rounded to leaf cells and checked at every locked corner at -25, 27 and 95 C with the reference that the gain loop sets at each. The loop's replica is the [dict get $centre replica] section's high state, held at [format %.3f [dict get $centre target_db]] dB, its gain raised by [format %.3f [dict get $centre raises high]] dB so that the code 15 gain at $frequency MHz averages 45 dB over the points (D24). Each low state is raised by [format %.3f [dict get $centre raises low]] dB so that code 0 averages 0 dB. The raises settled in [dict get $centre passes] passes." ""
+    if {[llength $refusals] == 0} {
+        lappend lines "The chain meets every check at every point." ""
+    } else {
+        lappend lines "The chain is refused on [llength $refusals] checks. Each names the point, the code or section and the margin." ""
+        foreach refusal $refusals {
+            lappend lines "- [string map {| /} $refusal]"
+        }
+        lappend lines ""
+    }
+
+    # Section types
+    lappend lines "## Section types" ""
+    lappend lines "Each resistor is a chain of unit_res groups in series, each group its segments in parallel, written as the parallel counts of the groups. A 2 um segment is [format %.1f [dict get [units::segment] resistance]] ohm at res_typ and 27 C. The rounding error of a state is its gain after rounding less its gain before, both at [dict get $inputs design_point] with the loop's reference, and each state's share is [format %.3f [dict get $result rounding share]] dB, the rounding share over the sections of a code's path." ""
+    lappend lines "| Type | x | Units a side, high and low | Rc (ohm) | Re (ohm) | Re low (ohm) | Rc groups | Re groups | Re low groups | Rounding error, high and low (dB) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    dict for {name design} [chain::types $chain] {
+        set errors [dict get $result rounding errors $name]
+        lappend lines [format "| %s | %.1f | %d and %d | %.1f | %.1f | %.1f | %s | %s | %s | %+.4f and %+.4f |" $name \
+            [dict get $design x] [dict get $design units] [dict get $design low_units] \
+            [dict get $design rc] [dict get $design re] [dict get $design re_low] \
+            [join [dict get $design resistors rc groups] +] [join [dict get $design resistors re groups] +] \
+            [join [dict get $design resistors re_low groups] +] [dict get $errors high] [dict get $errors low]]
+    }
+    lappend lines ""
+    lappend lines "The study chose these types in $sizes. The table gives the study's values beside the ones sized again here, before rounding." ""
+    lappend lines "| Type | Study x, Rc, Re, Re low (ohm) | Sized here |" "|---|---|---|"
+    dict for {name study} [dict get $ideal study] {
+        set design [dict get [chain::types $ideal] $name]
+        lappend lines [format "| %s | %.1f, %.1f, %.1f, %.1f | %.1f, %.1f, %.1f, %.1f |" $name \
+            [dict get $study x] [dict get $study rc] [dict get $study re] [dict get $study re_low] \
+            [dict get $design x] [dict get $design rc] [dict get $design re] [dict get $design re_low]]
+    }
+    lappend lines ""
+
+    lappend lines {*}[chain_points $inputs $results]
+    lappend lines {*}[chain_codes $inputs $results]
+    lappend lines {*}[chain_budgets $inputs $chain $results]
+    lappend lines {*}[chain_headroom $chain $results]
+    lappend lines {*}[chain_bench_lines $inputs $results [record [file join $root sizes chain_bench.tcl] bench]]
+    lappend lines {*}[speed_lines [record [file join $root sizes speed.tcl] speed]]
+
+    return [write_lines $path $lines]
+}
+
+# Reason a point has no full figures, or nothing
+proc emit::point_failure {result} {
+    if {[dict exists $result failed]} {
+        return [dict get $result failed]
+    }
+    dict for {code figures} [dict get $result codes] {
+        if {[dict exists $figures failed]} {
+            return "code $code: [dict get $figures failed]"
+        }
+    }
+    return ""
+}
+
+# Figures of each point
+proc emit::chain_points {inputs results} {
+    set frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
+    set lines [list "## Points" "" \
+        "Each point is a locked corner at one temperature, with the section supply [format %.0f [expr {[dict get $inputs header_drop] * 1e3}]] mV under the corner's supply for the header. The gain error adds the worst code's error at $frequency MHz, its three-sigma mismatch from equation 3.15 over the sections of its path and the calibration share of [dict get $inputs calibration_share_db] dB, against [dict get $inputs gain_error_db] dB. The droop is at code 15, 1 MHz against $frequency MHz, from the driver's source, with the input coupling of [format %.1f [expr {[dict get $inputs input_capacitance] * 1e12}]] pF. The offset is the output sigma of the DC-coupled part behind the last coupling pair. The headroom is the least margin of any active sink over Vdsat and [format %.0f [expr {$mosform::margin * 1e3}]] mV." "" \
+        "| Point | Reference (uA) | Worst gain error and its code (dB) | With mismatch and calibration (dB) | Steps, least and greatest (dB) | Droop (dB) | Sections' current, greatest (mA) | Output offset sigma (mV) | Least sink margin (mV) | Largest level step between states (mV) |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+    dict for {label result} $results {
+        set failure [point_failure $result]
+        if {$failure ne ""} {
+            lappend lines "| $label C | [string map {| /} $failure] | | | | | | | | |"
+            continue
+        }
+        set errors {}
+        set totals {}
+        set steps {}
+        set currents {}
+        set margins {}
+        dict for {code figures} [dict get $result codes] {
+            set error [expr {[dict get $figures gain_70_db] - $code * [dict get $inputs step_db]}]
+            lappend errors [list [expr {-abs($error)}] $error $code]
+            lappend totals [expr {abs($error) + [dict get $figures mismatch_db] + [dict get $inputs calibration_share_db]}]
+            if {$code > 0} {
+                lappend steps [expr {[dict get $figures gain_70_db] - [dict get $result codes [expr {$code - 1}] gain_70_db]}]
+            }
+            lappend currents [dict get $figures current]
+            foreach section [dict get $figures sections] {
+                lappend margins [dict get $section margin]
+            }
+        }
+        lassign [chain::worst $errors] - error code
+        set figures [dict get $result codes 15]
+        set steps_mv [lmap step [dict get $result level_steps] {expr {abs($step) * 1e3}}]
+        lappend lines [format "| %s C | %.1f | %+.2f at code %d | %.2f | %.2f and %.2f | %.2f | %.2f | %.1f | %.0f | %.1f |" $label \
+            [expr {[dict get $result reference] * 1e6}] $error $code [tcl::mathfunc::max {*}$totals] \
+            [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps] \
+            [expr {[dict get $figures gain_1_db] - [dict get $figures gain_70_db]}] \
+            [expr {[tcl::mathfunc::max {*}$currents] * 1e3}] [expr {[dict get $result offsets output] * 1e3}] \
+            [expr {[tcl::mathfunc::min {*}$margins] * 1e3}] [tcl::mathfunc::max {*}$steps_mv]]
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Gain of every code at every point
+proc emit::chain_codes {inputs results} {
+    set frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
+    set labels [dict keys $results]
+    set lines [list "## Gain of every code" "" \
+        "The tool's gain at $frequency MHz in dB from the driver's source, at every code and point." "" \
+        "| Code | [join [lmap label $labels {string cat $label " C"}] { | }] |" \
+        "|---|[string repeat ---| [llength $labels]]"]
+    for {set code 0} {$code < $chain::codes} {incr code} {
+        set cells {}
+        foreach label $labels {
+            if {[point_failure [dict get $results $label]] ne ""} {
+                lappend cells n/a
+            } else {
+                lappend cells [format %.2f [dict get $results $label codes $code gain_70_db]]
+            }
+        }
+        lappend lines "| $code | [join $cells { | }] |"
+    }
+    lappend lines ""
+    return $lines
+}
+
+# How the budgets split over the sections
+proc emit::chain_budgets {inputs chain results} {
+    set frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
+    set point [join [dict get $inputs design_point]]
+    set lines [list "## Budgets over the sections" "" \
+        "The table splits the code 15 figures at $point C over the sections. The gain is each section's at $frequency MHz with the coupling pair ahead of it, against its nominal gain, so the column sums to the code's gain error less the input coupling's loss. The roll-off is each section's loss from 1 MHz to $frequency MHz and its coupling loss, which together make the droop. The offset columns give each section's own input offset sigma and the sigma at its input from its DC-coupled run against its linear range (D25). The sections sit behind the header, so in sleep they draw only what the header leaks, which the bias's sleep budget carries." "" \
+        "| Section | Stage | Gain less nominal (dB) | Roll-off and coupling loss (dB) | Current (uA) | Own offset sigma (mV) | Three-sigma at its input (mV) | Linear range (mV) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    if {![dict exists $results $point] || [point_failure [dict get $results $point]] ne ""} {
+        return [concat $lines [list "" "The design point has no figures." ""]]
+    }
+    set result [dict get $results $point]
+    set figures [dict get $result codes 15]
+    set offsets [dict get $result offsets]
+    set index 0
+    foreach design [dict get $chain sections] section [dict get $figures sections] \
+            own [dict get $offsets own] accumulated [dict get $offsets accumulated] range [dict get $offsets ranges] {
+        incr index
+        set nominal [dict get $design gain_db]
+        set signal [expr {[dict get $section gain_signal_db] - [dict get $section coupling_loss_db]}]
+        lappend lines [format "| %d, %s | %d | %+.3f | %.3f | %.1f | %.2f | %.1f | %.1f |" $index [dict get $design name] \
+            [dict get $design stage] [expr {$signal - $nominal}] \
+            [expr {[dict get $section gain_db] - $signal}] [expr {[dict get $section current] * 1e6}] \
+            [expr {$own * 1e3}] [expr {3e3 * $accumulated}] [expr {$range * 1e3}]]
+    }
+    lappend lines "| input coupling | | [format %+.3f [expr {-[dict get $figures input_loss_db]}]] | | | | | |"
+    lappend lines ""
+    return $lines
+}
+
+# Headroom of every DC-coupled boundary
+proc emit::chain_headroom {chain results} {
+    set lines [list "## Headroom" "" \
+        "The drop that a section may take across its load is the section supply less what the next section needs under its input: its VGS at its VSB, its centre-tap drop and its sink's Vdsat with 50 mV. The table gives each DC-coupled boundary at the code and point where its margin is least." "" \
+        "| Driving section | Point | Code | Drop (mV) | Allowed (mV) | Margin (mV) |" "|---|---|---|---|---|---|"]
+    set boundaries [dict create]
+    dict for {label result} $results {
+        if {[dict exists $result failed]} {
+            continue
+        }
+        dict for {code figures} [dict get $result codes] {
+            foreach boundary [dict get $figures headroom] {
+                dict lappend boundaries [dict get $boundary index] [list [dict get $boundary margin] $label $code $boundary]
+            }
+        }
+    }
+    dict for {index items} $boundaries {
+        lassign [chain::worst $items] margin label code boundary
+        lappend lines [format "| %s | %s C | %d | %.0f | %.0f | %+.0f |" [chain::where $chain $index] $label $code \
+            [expr {[dict get $boundary drop] * 1e3}] [expr {[dict get $boundary allowed] * 1e3}] [expr {$margin * 1e3}]]
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Chain bench figures against the tool's
+# The record is what `bin/veestepsizer chain-bench` wrote into
+# sizes/chain_bench.tcl. Each of its points is held against the locked
+# limits, and against the tool where the tool has the same point.
+proc emit::chain_bench_lines {inputs results bench} {
+    set frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
+    set lines [list "## Chain bench" ""]
+    if {[dict size $bench] == 0} {
+        return [concat $lines [list "No chain bench record is in sizes/chain_bench.tcl, so the schematic chain is not shown here." ""]]
+    }
+    lappend lines "The chain bench benches/chain/ runs the four stages from the written section netlists with the real cmim and rhigh coupling, the locked load and the sinks' reference set by an ideal error amplifier around the replica, at the target above. Its figures are recorded in sizes/chain_bench.tcl with the command that ran each point. The gain error is the bench's gain at $frequency MHz less 3 dB times the code, the sink margin is VDS less Vdsat of the worst active sink, which must be at least [format %.0f [expr {$mosform::margin * 1e3}]] mV, and the last column is the largest gap between the bench's gain and the tool's at the same point, where the tool has one. The tool's droop carries the cmim's bottom plate and 10 fF of wiring at each section's output, which the schematic lacks, so it reads a little above the bench's." ""
+    lappend lines "| Point | Command | Worst gain error and its code (dB) | Steps, least and greatest (dB) | Droop (dB) | Current, greatest code (mA) | Worst sink VDS less Vdsat (mV) | Largest gap to the tool (dB) |" \
+        "|---|---|---|---|---|---|---|---|"
+    set misses {}
+    dict for {label figures} $bench {
+        set errors {}
+        set currents {}
+        set gaps {}
+        set key ""
+        if {[regexp {^(.*)_(m?[0-9]+)$} $label -> corner temperature]} {
+            set key "$corner [string map {m -} $temperature]"
+        }
+        dict for {code values} [dict get $figures codes] {
+            set error [expr {[dict get $values gain_70mhz_db] - $code * [dict get $inputs step_db]}]
+            lappend errors [list [expr {-abs($error)}] $error $code]
+            lappend currents [dict get $values idd_ma]
+            if {[dict exists $results $key codes $code]} {
+                lappend gaps [expr {abs([dict get $values gain_70mhz_db] - [dict get $results $key codes $code gain_70_db])}]
+            }
+        }
+        lassign [chain::worst $errors] - error code
+        set steps [dict get $figures steps]
+        set least [tcl::mathfunc::min {*}$steps]
+        set greatest [tcl::mathfunc::max {*}$steps]
+        set current [tcl::mathfunc::max {*}$currents]
+        set margin [dict get $figures worst_margin]
+        lappend lines [format "| %s | `%s` | %+.2f at code %d | %.2f and %.2f | %.2f | %.2f | %.0f (%s) | %s |" $label \
+            [dict get $figures command] $error $code \
+            $least $greatest [dict get $figures droop_db] $current [expr {$margin * 1e3}] [dict get $figures worst_sink] \
+            [expr {[llength $gaps] ? [format %.2f [tcl::mathfunc::max {*}$gaps]] : "no tool point"}]]
+        if {abs($error) > [dict get $inputs gain_error_db]} {
+            lappend misses [format "gain_error at %s, code %d: %+.2f dB, %.2f dB past %.1f dB" $label $code $error \
+                [expr {abs($error) - [dict get $inputs gain_error_db]}] [dict get $inputs gain_error_db]]
+        }
+        if {$least < [dict get $inputs step_min_db] || $greatest > [dict get $inputs step_max_db]} {
+            lappend misses [format "gain_step at %s: %.2f to %.2f dB against %.1f to %.1f dB" $label $least $greatest \
+                [dict get $inputs step_min_db] [dict get $inputs step_max_db]]
+        }
+        if {[dict get $figures droop_db] > [dict get $inputs droop_db]} {
+            lappend misses [format "droop at %s: %.2f dB, %.2f dB past %.1f dB" $label [dict get $figures droop_db] \
+                [expr {[dict get $figures droop_db] - [dict get $inputs droop_db]}] [dict get $inputs droop_db]]
+        }
+        if {$current > [dict get $inputs supply_current_ma]} {
+            lappend misses [format "supply_current at %s: %.2f mA past %.1f mA" $label $current [dict get $inputs supply_current_ma]]
+        }
+        if {$margin < $mosform::margin} {
+            lappend misses [format "headroom at %s: %s has %.0f mV of VDS over Vdsat, %.0f mV short of %.0f mV" $label \
+                [dict get $figures worst_sink] [expr {$margin * 1e3}] [expr {($mosform::margin - $margin) * 1e3}] \
+                [expr {$mosform::margin * 1e3}]]
+        }
+    }
+    lappend lines ""
+    if {[llength $misses] == 0} {
+        lappend lines "The schematic chain meets the gain_error, gain_step, droop and supply_current limits and every sink's headroom at every recorded point. The current counts the sections only, without the bias, the replica and the header." ""
+    } else {
+        lappend lines "The schematic chain misses these limits at the recorded points. The current counts the sections only." ""
+        foreach miss $misses {
+            lappend lines "- $miss"
+        }
+        lappend lines ""
+    }
+    return $lines
+}
+
+# Speed figures of `make bench`
+proc emit::speed_lines {speed} {
+    set lines [list "## Speed" ""]
+    if {[dict size $speed] == 0} {
+        return [concat $lines [list "No speed record is in sizes/speed.tcl, so the tool's speed is not shown here." ""]]
+    }
+    lappend lines "These benchmarks come from `[dict get $speed command]`, recorded in sizes/speed.tcl[expr {[dict exists $speed machine] ? " on [dict get $speed machine]" : ""}]. They are figures to watch, not timed tests." ""
+    lappend lines "| Figure | Value |" "|---|---|"
+    dict for {key value} $speed {
+        if {$key in {command machine}} {
+            continue
+        }
+        lappend lines "| [string map {_ { }} $key] | [string map {| /} $value] |"
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Write the chain's predictions at every point
+# The tests hold them against the chain bench. Each point gives the gain
+# of every code at the signal frequency and at 1 MHz in dB, the droop in
+# dB, the current of every code in A, the output offset sigma in V and the
+# loop's reference in A.
+proc emit::chain_predictions {path result command} {
+    set lines [list "# Chain predictions" "" \
+        "# Generated by sizer/emit.tcl. Do not edit it by hand; \`$command\` writes it" \
+        "# again."]
+    dict for {label point} [dict get $result results] {
+        set failure [point_failure $point]
+        if {$failure ne ""} {
+            lappend lines "dict set predicted [list $label] [list [dict create failed $failure]]"
+            continue
+        }
+        set codes [dict get $point codes]
+        set figures [dict create \
+            gain_70 [lmap code [dict keys $codes] {format %.4f [dict get $codes $code gain_70_db]}] \
+            gain_1 [lmap code [dict keys $codes] {format %.4f [dict get $codes $code gain_1_db]}] \
+            droop_db [format %.4f [expr {[dict get $codes 15 gain_1_db] - [dict get $codes 15 gain_70_db]}]] \
+            current [lmap code [dict keys $codes] {format %.6g [dict get $codes $code current]}] \
+            offset [format %.6g [dict get $point offsets output]] \
+            reference [format %.6g [dict get $point reference]]]
+        lappend lines "dict set predicted [list $label] [list $figures]"
+    }
+    return [write_lines $path $lines]
 }

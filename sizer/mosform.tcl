@@ -75,6 +75,44 @@ proc mosform::resistor_at {resistance corner temperature} {
     return [resistance [dict get $geometry w] [dict get $geometry l] $corner $temperature]
 }
 
+# Value of a unit_res network at a corner and temperature
+# The network is a series chain of groups of equal segments in parallel,
+# as sizer/units.tcl builds it.
+proc mosform::network_at {network corner temperature} {
+    set sum 0.0
+    foreach count [dict get $network groups] {
+        set sum [expr {$sum + 1.0 / $count}]
+    }
+    return [expr {$sum * [resistance [dict get $network w] [dict get $network l] $corner $temperature]}]
+}
+
+# Value of one of a design's resistors
+# A design rounded to leaf cells reads each resistor from its network.
+proc mosform::design_resistor {design key corner temperature} {
+    if {[dict exists $design resistors $key]} {
+        return [network_at [dict get $design resistors $key] $corner $temperature]
+    }
+    return [resistor_at [dict get $design $key] $corner $temperature]
+}
+
+# Mismatch sigma of one of a design's resistors, relative
+# Each segment of a network carries the unit_res sigma, and a group of k in
+# parallel weighs each of its segments by 1/k.
+proc mosform::design_sigma {design key} {
+    if {![dict exists $design resistors $key]} {
+        return [resistor_sigma [dict get $design $key]]
+    }
+    set network [dict get $design resistors $key]
+    set unit [area_sigma [dict get $network w] [dict get $network l]]
+    set sum 0.0
+    set variance 0.0
+    foreach count [dict get $network groups] {
+        set sum [expr {$sum + 1.0 / $count}]
+        set variance [expr {$variance + 1.0 / $count ** 3}]
+    }
+    return [expr {$unit * sqrt($variance) / $sum}]
+}
+
 # Nominal resistance that reads a value at a corner
 # The writer puts lengths on the 5 nm grid, so the value is met to a grid
 # step, about 1.3 ohm at 1 um width, and not closer.
@@ -92,11 +130,16 @@ proc mosform::nominal_for {value corner temperature} {
 }
 
 # Mismatch sigma of one rppd, relative
-# Scale the 1.22 % that 512 samples gave for the unit_res segment, w 1 um
-# and l 2 um (doc/leaf_exploration.md, table 6), by the square root of area.
 proc mosform::resistor_sigma {resistance} {
     set geometry [emit::rppd_geometry $resistance]
-    return [expr {0.0122 * sqrt(2e-12 / ([dict get $geometry w] * [dict get $geometry l]))}]
+    return [area_sigma [dict get $geometry w] [dict get $geometry l]]
+}
+
+# Mismatch sigma of an rppd body, relative
+# Scale the 1.22 % that 512 samples gave for the unit_res segment, w 1 um
+# and l 2 um (doc/leaf_exploration.md, table 6), by the square root of area.
+proc mosform::area_sigma {width length} {
+    return [expr {0.0122 * sqrt(2e-12 / ($width * $length))}]
 }
 
 # Give the conditions of one corner and temperature
@@ -114,10 +157,14 @@ proc mosform::point {corner temperature spec} {
         supply [spec::number $locked vdd 0] corner $corner temp $temperature]
     dict set conditions vdd [expr {[dict get $conditions supply] - [spec::number $spec header_drop 0 0.2]}]
     dict set conditions frequency [spec::number $spec frequency 0]
-    foreach device {sg13_lv_nmos sg13_lv_pmos} {
-        dict set conditions $device [table $device [dict get $conditions mos] $temperature]
-    }
+    dict set conditions sg13_lv_nmos [table sg13_lv_nmos [dict get $conditions mos] $temperature]
     return $conditions
+}
+
+# PMOS table of a point
+# Only the bleed reads it, so it loads the first time a bleed asks.
+proc mosform::pmos {conditions} {
+    return [table sg13_lv_pmos [dict get $conditions mos] [dict get $conditions temp]]
 }
 
 # Load a table once
@@ -260,7 +307,6 @@ proc mosform::operate {design conditions state reference input} {
     variable bleed_length
     variable margin
     set nmos [dict get $conditions sg13_lv_nmos]
-    set pmos [dict get $conditions sg13_lv_pmos]
     set vdd [dict get $conditions vdd]
     set res [dict get $conditions res]
     set temp [dict get $conditions temp]
@@ -269,14 +315,14 @@ proc mosform::operate {design conditions state reference input} {
     set low_units [dict get $design low_units]
     if {$state eq "high"} {
         set on $units
-        set degeneration [resistor_at [dict get $design re] $res $temp]
+        set degeneration [design_resistor $design re $res $temp]
     } elseif {$state eq "low"} {
         set on $low_units
-        set degeneration [resistor_at [dict get $design re_low] $res $temp]
+        set degeneration [design_resistor $design re_low $res $temp]
     } else {
         error "mosform: state $state is neither high nor low"
     }
-    set load [resistor_at [dict get $design rc] $res $temp]
+    set load [design_resistor $design rc $res $temp]
     set bleed_fraction [dict get $design k]
 
     # Solve the levels
@@ -360,6 +406,7 @@ proc mosform::operate {design conditions state reference input} {
     set fingers [dict get $design bleed]
     if {$fingers > 0} {
         set drop [expr {$vdd - $output}]
+        set pmos [pmos $conditions]
         set bleed [device $pmos $bleed_length [expr {$bleed_finger * $fingers}] \
             $bleed_current $drop 0]
         dict set result bleed $bleed
@@ -566,11 +613,11 @@ proc mosform::degeneration_for {gain gm gmb gds conductance} {
 # Equation 3.15 in MOS form, gain error from Rc and Re tracking
 # The gain moves with Rc / Re as far as the degeneration holds it, so the
 # error takes the resistors' own mismatch for their areas, both sides.
-proc mosform::tracking_error_db {design view} {
+proc mosform::tracking_error_db {design view {degeneration re}} {
     set x [expr {([dict get $view gm] + [dict get $view gmb]) * [dict get $view degeneration]}]
     set share [expr {$x / (1.0 + $x)}]
-    set load_sigma [resistor_sigma [dict get $design rc]]
-    set degeneration_sigma [resistor_sigma [dict get $design re]]
+    set load_sigma [design_sigma $design rc]
+    set degeneration_sigma [design_sigma $design $degeneration]
     set sigma [expr {sqrt(($load_sigma ** 2 + ($share * $degeneration_sigma) ** 2) / 2.0)}]
     return [expr {20.0 * log10(1.0 + $sigma)}]
 }
@@ -632,7 +679,7 @@ proc mosform::bleed_fingers {conditions current drop} {
     if {$current <= 0} {
         return 0
     }
-    set table [dict get $conditions sg13_lv_pmos]
+    set table [pmos $conditions]
     set room [expr {$drop - $margin}]
     set vds [expr {max($drop, 0.05)}]
     if {$room <= [gmid::lookup $table vdsat [dict create l $bleed_length vgs 0.0 vds $vds vsb 0.0]]} {
@@ -682,11 +729,13 @@ proc mosform::trial {design conditions reference load gm} {
 # Size the high state at the design point
 # The load rises until the high state reaches its gain or its sink or bleed
 # margin runs out, which is the drop limit of D11 read from the tables.
-# Returns the design with the gain it reached and what limited it.
+# The gain is gain_db raised by raise_db where the request gives one, the
+# chain's loss at the signal frequency (D24). Returns the design with the
+# gain it reached and what limited it.
 proc mosform::size_high {request conditions reference} {
     variable pair_width
-    set design [dict merge {bleed 0 cs 0 k 0} $request]
-    set target [expr {pow(10.0, [dict get $design gain_db] / 20.0)}]
+    set design [dict merge {bleed 0 cs 0 k 0 raise_db 0 raise_low_db 0} $request]
+    set target [expr {pow(10.0, ([dict get $design gain_db] + [dict get $design raise_db]) / 20.0)}]
     set units [dict get $design units]
     dict set design low_units $units
     dict set design re_low 1000.0
@@ -746,7 +795,7 @@ proc mosform::size_high {request conditions reference} {
     }
     set reached [expr {20.0 * log10([dict get $view gain])}]
     dict set sized reached_db $reached
-    dict set sized limit [expr {$reached < [dict get $design gain_db] - 0.01 ? "drop" : "gain"}]
+    dict set sized limit [expr {$reached < [dict get $design gain_db] + [dict get $design raise_db] - 0.01 ? "drop" : "gain"}]
     dict set sized re_low [dict get $sized re]
     return $sized
 }
@@ -754,7 +803,7 @@ proc mosform::size_high {request conditions reference} {
 # Size the low state at the design point
 # The low sub-pair takes the fewest units whose ceiling is at least the
 # target, or all units when asked, and Re_low comes from equation 3.13 at
-# 0 dB.
+# 0 dB raised by raise_low_db.
 proc mosform::size_low {design conditions reference target choice} {
     set units [dict get $design units]
     set res [dict get $conditions res]
@@ -771,12 +820,31 @@ proc mosform::size_low {design conditions reference target choice} {
             break
         }
     }
-    for {set step 0} {$step < 5} {incr step} {
+    # Settle Re_low with the levels it moves
+    # Each step reads gm at the tap level that the last Re_low left. The
+    # resistor's length lies on the 5 nm grid, so the steps can swing
+    # between two grid values, and they stop when Re_low moves less than
+    # 1 mohm or comes back to a value it had.
+    set gain [expr {pow(10.0, [dict get $design raise_low_db] / 20.0)}]
+    set settled 0
+    set seen {}
+    for {set step 0} {$step < 60} {incr step} {
         set operating [operate $design $conditions low $reference follow]
         set view [small_signal $design $operating]
-        set wanted [degeneration_for 1.0 [dict get $view gm] [dict get $view gmb] [dict get $view gds] \
+        set wanted [degeneration_for $gain [dict get $view gm] [dict get $view gmb] [dict get $view gds] \
             [dict get $view conductance]]
-        dict set design re_low [nominal_for $wanted $res $temp]
+        set next [nominal_for $wanted $res $temp]
+        set change [expr {abs($next - [dict get $design re_low])}]
+        dict set design re_low $next
+        if {$change < 1e-3 || [format %.6g $next] in $seen} {
+            set settled 1
+            break
+        }
+        lappend seen [format %.6g $next]
+    }
+    if {!$settled} {
+        error [format "mosform: Re_low of the %s dB section did not settle, last step %.3g ohm" \
+            [dict get $design gain_db] $change]
     }
     dict set design low $choice
     return $design
@@ -813,11 +881,11 @@ proc mosform::offset_sigma {design operating view} {
     set side [expr {$units * [dict get $operating unit]}]
     set degeneration_name [expr {[dict get $operating state] eq "high" ? "re" : "re_low"}]
     set degeneration_term [expr {sqrt(2.0) * $side * [dict get $operating degeneration]
-        * [resistor_sigma [dict get $design $degeneration_name]]}]
+        * [design_sigma $design $degeneration_name]}]
     set gain [dict get $view gain]
     set load_current [expr {[dict get $design units] * [dict get $operating unit] - [dict get $operating bleed_current]}]
     set load_term [expr {sqrt(2.0) * $load_current * [dict get $operating load]
-        * [resistor_sigma [dict get $design rc]] / $gain}]
+        * [design_sigma $design rc] / $gain}]
     set bleed_term 0.0
     if {[dict get $design bleed] > 0} {
         set bleed [dict get $operating bleed]

@@ -13,7 +13,6 @@ source [file join [file dirname [info script]] bench.tcl]
 namespace eval spread {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [file join $root build spread]
-    variable tail_switch [file join $root cells tail_switch.spice]
     variable decks [dict create \
         offset [file join $root benches section offset.sp] \
         noise [file join $root benches section noise.sp]]
@@ -163,16 +162,15 @@ proc spread::parameters {conditions bleed_length} {
 }
 
 # Write the shared inputs of a bench
-# The section netlist includes tail_switch.spice by its bare name, so the
-# cell goes into each run folder beside it. Returns the input paths.
+# The section netlist includes the leaf cells by their bare names, so their
+# schematics go into each run folder beside it. Returns the input paths.
 proc spread::inputs {folder designs instances name} {
-    variable tail_switch
     file mkdir $folder
     set netlist [file join $folder section.spice]
     emit::section_file $netlist $designs
     ngspice::netlist $netlist
     set placement [write [file join $folder $name] $instances]
-    return [list $netlist $placement $tail_switch]
+    return [concat [list $netlist $placement] [emit::leaf_files]]
 }
 
 # Place a chain of sections

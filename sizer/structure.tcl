@@ -177,6 +177,9 @@ proc structure::key {design} {
     foreach name {gain_db length units low_units rc re re_low bleed cs k} {
         lappend parts [format %.6g [dict get $design $name]]
     }
+    if {[dict exists $design resistors]} {
+        lappend parts units
+    }
     return [join $parts /]
 }
 
@@ -214,38 +217,82 @@ proc structure::replica_gain {replica conditions reference} {
     return [expr {20.0 * log10([dict get [mosform::small_signal $replica $operating] gain])}]
 }
 
-# Reference that the gain loop sets at a point
-# The replica is the highest-gain section's high state, in a chain of its
-# own, and the loop holds its DC gain at the section's target.
-proc structure::loop_reference {chain conditions} {
-    variable references
+# Highest-gain section of a chain, the loop's replica
+proc structure::replica {chain} {
     set replica ""
     foreach design [dict get $chain sections] {
         if {$replica eq "" || [dict get $design gain_db] > [dict get $replica gain_db]} {
             set replica $design
         }
     }
-    set key [list [key $replica] [dict get $conditions corner] [dict get $conditions temp]]
+    return $replica
+}
+
+# Reference that the gain loop sets at a point
+# The replica is the highest-gain section's high state, in a chain of its
+# own, and the loop holds its DC gain at the section's target, or at a
+# target in dB that is given.
+proc structure::loop_reference {chain conditions {target ""}} {
+    variable references
+    set replica [replica $chain]
+    if {$target eq ""} {
+        set target [expr {[dict get $replica gain_db] + ([dict exists $replica raise_db] ? [dict get $replica raise_db] : 0.0)}]
+    }
+    set key [list [key $replica] [dict get $conditions corner] [dict get $conditions temp] [format %.6f $target]]
     if {[info exists references] && [dict exists $references $key]} {
         return [dict get $references $key]
     }
-    set target [dict get $replica gain_db]
+    # Bracket the reference
+    # A reference whose replica has no operating point counts as too high,
+    # since its taps fall as the current rises.
     set start [dict get $chain reference]
-    set low [expr {0.4 * $start}]
-    set high [expr {2.5 * $start}]
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[catch {replica_gain $replica $conditions $middle} gain]} {
+    set low [expr {log(0.4 * $start)}]
+    set high [expr {log(2.5 * $start)}]
+    set low_error [expr {[replica_gain $replica $conditions [expr {exp($low)}]] - $target}]
+    set high_error Inf
+
+    # Narrow it by false position
+    # Each step takes the straight line through the bracket's ends in log
+    # reference, or the middle where an end has no gain yet, and halves the
+    # error kept at an end that stays twice (the Illinois rule), so a few
+    # replica solutions reach 10 udB where halving took forty.
+    set reference ""
+    set kept ""
+    for {set step 0} {$step < 60} {incr step} {
+        if {$high_error == Inf} {
+            set middle [expr {($low + $high) / 2.0}]
+        } else {
+            set middle [expr {$high - $high_error * ($high - $low) / ($high_error - $low_error)}]
+        }
+        if {[catch {replica_gain $replica $conditions [expr {exp($middle)}]} gain]} {
             set high $middle
+            set high_error Inf
             continue
         }
-        if {$gain < $target} {
+        set error [expr {$gain - $target}]
+        if {abs($error) < 1e-5 || $high - $low < 1e-12} {
+            set reference [expr {exp($middle)}]
+            break
+        }
+        if {$error < 0} {
             set low $middle
+            set low_error $error
+            if {$kept eq "high" && $high_error != Inf} {
+                set high_error [expr {$high_error / 2.0}]
+            }
+            set kept high
         } else {
             set high $middle
+            set high_error $error
+            if {$kept eq "low"} {
+                set low_error [expr {$low_error / 2.0}]
+            }
+            set kept low
         }
     }
-    set reference [expr {sqrt($low * $high)}]
+    if {$reference eq ""} {
+        set reference [expr {exp(($low + $high) / 2.0)}]
+    }
     set reached [replica_gain $replica $conditions $reference]
     if {abs($reached - $target) > 0.01} {
         error [format "structure: the loop reaches %.2f dB of the replica's %.2f dB at %s %s C" \
@@ -256,14 +303,17 @@ proc structure::loop_reference {chain conditions} {
 }
 
 # Coupling network at one frequency
-# The cmim pair in series with the rhigh bias and the next input to ground.
-# Returns the admittance that the pair puts on the driving node, bottom
-# plate included, and the voltage ratio across it, both complex.
+# The cmim pair in series with the rhigh bias and the next input to ground,
+# with coupling_shunt in F on the far side where the inputs give it, such
+# as the rhigh's own end. Returns the admittance that the pair puts on the
+# driving node, bottom plate included, and the voltage ratio across it,
+# both complex.
 proc structure::coupling {inputs admittance frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set capacitance [dict get $inputs coupling_capacitance]
+    set far [expr {[dict exists $inputs coupling_shunt] ? [dict get $inputs coupling_shunt] : 0.0}]
     set shunt [list [expr {[lindex $admittance 0] + 1.0 / [dict get $inputs coupling_resistance]}] \
-        [lindex $admittance 1]]
+        [expr {[lindex $admittance 1] + $omega * $far}]]
     set series [list 0.0 [expr {$omega * $capacitance}]]
     set sum [list [expr {[lindex $shunt 0] + [lindex $series 0]}] [expr {[lindex $shunt 1] + [lindex $series 1]}]]
     set ratio [mosform::divide $series $sum]
@@ -276,8 +326,9 @@ proc structure::coupling {inputs admittance frequency} {
 # Runs backward from the block's load. Each section's load is the next
 # section's input admittance with its own complex gain, through a coupling
 # pair where there is one. Returns each section's complex gain and the
-# complex ratio of the coupling ahead of it, 1 where there is none, and the
-# admittance that each section drives.
+# complex ratio of the coupling ahead of it, 1 where there is none, the
+# admittance that each section drives and the admittance that the chain puts
+# on its source.
 proc structure::response {chain views inputs frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set load [list 0.0 [expr {$omega * [dict get $inputs load_capacitance]}]]
@@ -298,7 +349,7 @@ proc structure::response {chain views inputs frequency} {
         set ratios [linsert $ratios 0 $ratio]
         set load $admittance
     }
-    return [list $gains $ratios $loads]
+    return [list $gains $ratios $loads $load]
 }
 
 # Magnitude of a complex number
@@ -352,8 +403,8 @@ proc structure::evaluate {chain inputs conditions reference code} {
 
     # Read the chain at DC, 1 MHz and the signal frequency
     lassign [response $chain $views $inputs 0.0] dc_gains
-    lassign [response $chain $views $inputs 1e6] reference_gains reference_ratios
-    lassign [response $chain $views $inputs $frequency] signal_gains signal_ratios signal_loads
+    lassign [response $chain $views $inputs 1e6] reference_gains reference_ratios - reference_input
+    lassign [response $chain $views $inputs $frequency] signal_gains signal_ratios signal_loads signal_input
     set omega [expr {2.0 * acos(-1) * $frequency}]
 
     # Read each section
@@ -399,7 +450,8 @@ proc structure::evaluate {chain inputs conditions reference code} {
     }
     return [dict create sections $figures views $views reasons $reasons gain_db $total_dc \
         gain_reference_db $total_reference gain_signal_db $total_signal \
-        droop_db [expr {$total_reference - $total_signal}] current $current reference $reference]
+        droop_db [expr {$total_reference - $total_signal}] current $current reference $reference \
+        input_reference $reference_input input_signal $signal_input]
 }
 
 # Transfer of a state, kept
@@ -1081,7 +1133,7 @@ proc structure::name_sections {chain} {
 # Options of the study command
 proc structure::options {arguments} {
     variable root
-    set options [dict create -spec specs/ifvga.tcl -sizes sizes/ifvga.tcl -report doc/sizing_report.md -quick 0]
+    set options [dict create -spec specs/ifvga.tcl -sizes sizes/ifvga.tcl -report doc/structure_study.md -quick 0]
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
             error "structure: unknown option $name; the options are [join [dict keys $options] {, }]"

@@ -38,3 +38,22 @@ dict set spec linear_loss_db 0.1
 dict set spec coupling_capacitance 2e-12
 dict set spec coupling_resistance 1e6
 dict set spec coupling_parasitic 0.006
+
+# Chain
+# The input is driven through the smallest capacitor of the port table,
+# which costs the most gain at 70 MHz, and biased through 500 kohm of rhigh
+# a side. Of the 1.5 dB gain error, the wake calibration's residual and
+# quantisation take 0.4 dB and the rounding of resistors to unit_res
+# segments 0.2 dB over the sections of a code's path. The sections'
+# mismatch takes its three-sigma figure from the tables. The output level
+# of a section may step by at most 20 mV between its states (D13).
+dict set spec input_capacitance 4.7e-12
+dict set spec input_resistance 5e5
+dict set spec calibration_share_db 0.4
+dict set spec rounding_share_db 0.2
+dict set spec level_step 0.02
+
+# Chosen structure
+# The structure study writes it, and `bin/veestepsizer size` sizes the
+# chain in it.
+dict set spec structure sizes/ifvga.tcl

@@ -107,7 +107,7 @@ test emit-bleed-length {a bleed length that is no length is refused} -body {
 
 test emit-name {a name that is no netlist name is refused} -body {
     emit::section [dict replace $::good name "Good one"]
-} -returnCodes error -result {emit: name must be lower-case letters, digits and _, starting with a letter, not 'Good one'}
+} -returnCodes error -result {emit: name must be lower-case letters, digits and _, not 'Good one'}
 
 test emit-twice {two different designs under one name are refused} -body {
     emit::section_file [file join [run_folder bench_twice] section.spice] \
@@ -148,7 +148,7 @@ test emit-parses {a section with every part runs to an operating point in ngspic
     set staging [run_folder bench_parse.staging]
     set netlist [emit::section_file [file join $staging section.spice] [list $design]]
     set deck [bench::place [case_text bench_parse.sp] xdut section_full]
-    set log [ngspice::run $folder $deck 1 [list $bench::tail_switch $netlist]]
+    set log [ngspice::run $folder $deck 1 [concat [emit::leaf_files] [list $netlist]]]
     set text [slurp $netlist]
     set figures [ngspice::figures $log {output_level supply_current}]
     list [regexp -all -line {^xtailhigh\d+ } $text] [regexp -all -line {^xmakeup[pn]\d+ } $text] \

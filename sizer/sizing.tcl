@@ -1,0 +1,133 @@
+# Size command
+
+# Runs the whole tool from a cold start: sweeps the gm/ID tables where they
+# are missing, sizes the chain in the structure that the study chose,
+# checks it over the corners, and writes the sizes file, the section
+# schematics and the sizing report. `bin/veestepsizer size` and `make`
+# call it. Everything is read and checked before anything is written, so a
+# bad input stops with one line and leaves no partial output.
+
+source [file join [file dirname [info script]] chain.tcl]
+
+namespace eval sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Read the command's options
+proc sizing::options {arguments} {
+    set options [dict create -out build -report doc/sizing_report.md -workers 2]
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "size: the first argument names the specification, such as specs/ifvga.tcl"
+    }
+    dict set options spec [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    if {[llength $rest] % 2} {
+        error "size: option [lindex $rest end] has no value"
+    }
+    foreach {name value} $rest {
+        if {![dict exists $options $name]} {
+            error "size: unknown option $name; the options are -out, -report and -workers"
+        }
+        dict set options $name $value
+    }
+    ngspice::workers [dict get $options -workers]
+    return $options
+}
+
+# Sweep the tables where any is missing
+proc sizing::tables {workers} {
+    set missing 0
+    foreach device [dict keys $gmid::devices] {
+        foreach corner $gmid::corners {
+            foreach temperature $gmid::temperatures {
+                if {![file exists [file join $gmid::build [gmid::table_name $device $corner $temperature]]]} {
+                    set missing 1
+                }
+            }
+        }
+    }
+    if {!$missing} {
+        puts "size: gm/ID tables found in $gmid::build"
+        return 0
+    }
+    set settings [dict merge $gmid::grid [dict create corners $gmid::corners temperatures $gmid::temperatures]]
+    set started [clock milliseconds]
+    gmid::sweep $settings $gmid::build $workers "bin/veestepsizer tables -workers $workers"
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Read the specification and the chosen structure
+# Both are checked in full here, so that nothing runs on a bad input.
+proc sizing::inputs {path} {
+    variable root
+    set spec [spec::read $path]
+    foreach key {name structure} {
+        if {![dict exists $spec $key] || [dict get $spec $key] eq ""} {
+            error "size: $path sets no $key"
+        }
+    }
+    if {![regexp {^[a-z][a-z0-9_]*$} [dict get $spec name]]} {
+        error "size: $path names the block '[dict get $spec name]', not a lower-case name"
+    }
+    set sizes [spec::read [file join $root [dict get $spec structure]] sizes]
+    chain::inputs $spec
+    chain::chosen $sizes
+    return [list $spec $sizes]
+}
+
+# Size from the command line
+proc sizing::main {arguments} {
+    variable root
+    set started [clock milliseconds]
+    if {[catch {
+        set options [options $arguments]
+        lassign [inputs [dict get $options spec]] spec sizes
+    } message]} {
+        puts stderr [lindex [split $message \n] 0]
+        return 2
+    }
+    set command [string trim "bin/veestepsizer size [join $arguments { }]"]
+    if {[catch {
+        set sweep [tables [dict get $options -workers]]
+        set result [chain::size $spec $sizes]
+    } message]} {
+        puts stderr "size: [lindex [split $message \n] 0]"
+        return 1
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # Write the sizes, the cells and the report
+    set name [dict get $spec name]
+    set out [file join $root [dict get $options -out]]
+    set sizes_path [file join $out sizes $name.tcl]
+    set predicted_path [file join $out sizes ${name}_predicted.tcl]
+    emit::chain_sizes_file $sizes_path $result $command
+    emit::chain_predictions $predicted_path $result $command
+    set cells {}
+    dict for {type design} [chain::types [dict get $result chain]] {
+        lappend cells [emit::cell_file [file join $out cells section_$type.spice] $design \
+            [dict get $options spec]]
+    }
+    emit::chain_report [file join $root [dict get $options -report]] $result [dict create command $command \
+        seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure]]
+    foreach path [concat [list $sizes_path $predicted_path] $cells] {
+        puts "size: wrote [file join [dict get $options -out] [file tail [file dirname $path]] [file tail $path]]"
+    }
+    puts "size: wrote [dict get $options -report]"
+
+    # Say what the chain misses
+    set refusals [dict get $result refusals]
+    if {[llength $refusals] > 0} {
+        puts "size: the chain is refused on [llength $refusals] checks, listed in [dict get $options -report]"
+        foreach refusal [lrange $refusals 0 9] {
+            puts "size:   $refusal"
+        }
+        if {[llength $refusals] > 10} {
+            puts "size:   and [expr {[llength $refusals] - 10}] more"
+        }
+    } else {
+        puts "size: the chain meets every check at every point"
+    }
+    puts [format "size: finished in %.0f s" $seconds]
+    return 0
+}

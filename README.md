@@ -10,8 +10,9 @@ You set up a fresh machine and run the main job with one command, and run the te
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the leaf cells, signs off the block with `signoff run signoff/ifvga.toml` and prints the open items |
-| `make test` | Draws and extracts the leaf cells, then runs the project's tests with a line for each test |
+| `make` | Draws the leaf cells, sizes the chain and writes the section schematics, signs off the block with `signoff run signoff/ifvga.toml` and prints the open items |
+| `make test` | Draws and extracts the leaf cells, sweeps the tables, sizes the chain, then runs the project's tests with a line for each test |
+| `make bench` | Times the benchmark grid, the table sweep and the sizing with `bin/veestepsizer bench` and writes the figures to `sizes/speed.tcl` |
 
 Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, gnuplot, patch, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
 
@@ -21,7 +22,9 @@ The tool's own command line is `bin/veestepsizer`.
 |---|---|
 | `bin/veestepsizer tables ?options?` | Sweeps the gm/ID tables into `build/gmid`, a line for each ngspice run (`make tables` runs it on 4 workers) |
 | `bin/veestepsizer thesis-example ?spec?` | Prints the thesis's worked 24/0 dB example, computed from its stated inputs |
-| `bin/veestepsizer structure ?options?` | Runs the structure study, writes `sizes/ifvga.tcl` and `doc/sizing_report.md` (`make study` runs it) |
+| `bin/veestepsizer structure ?options?` | Runs the structure study, writes `sizes/ifvga.tcl` and `doc/structure_study.md` (`make study` runs it) |
+| `bin/veestepsizer size spec ?options?` | Sizes the chain over the corners from a cold start, tables included, and writes `build/sizes`, the section schematics in `build/cells` and `doc/sizing_report.md` (`make size` runs it) |
+| `bin/veestepsizer chain-bench ?options?` | Runs the chain bench on the written sections at the `ci` or `crossings` points and records its figures in `sizes/chain_bench.tcl` |
 
 ## Sign-off
 
@@ -38,19 +41,22 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
 | gm/ID tables | `sizer/gmid.tcl`, `benches/gmid/`, `tests/gmid.test` | Swept by `make tables`, with a lookup checked against direct ngspice runs |
 | Thesis layer | `sizer/thesis.tcl`, `specs/thesis_example.tcl`, `tests/thesis.test` | Reproduces the worked 24/0 dB example and the Re column of Table 3.1 |
-| MOS form and structure study | `sizer/mosform.tcl`, `sizer/structure.tcl`, `sizer/study.tcl`, `tests/mosform.test`, `tests/structure.test` | Chooses the sections of each stage, reported in `doc/sizing_report.md` |
+| MOS form and structure study | `sizer/mosform.tcl`, `sizer/structure.tcl`, `sizer/study.tcl`, `tests/mosform.test`, `tests/structure.test` | Chooses the sections of each stage, reported in `doc/structure_study.md` |
 | Section netlists and benches | `sizer/emit.tcl`, `sizer/bench.tcl`, `sizer/spread.tcl`, `sizer/compare.tcl`, `benches/section/`, `tests/section.test` | Each chosen section's predicted gain, roll-off, pole, offset, noise and compression against ngspice |
 | Pair unit at L 0.13 um | `unit_pair_130`, drawn by `layout/leaf/unit_pair.tcl`, `cells/unit_pair_130.spice` | Drawn, clean in DRC and LVS, extracted |
-| Sections, bias, top cell, block benches | | Open, listed in `signoff/pending` |
+| Chain and leaf cell rounding | `sizer/chain.tcl`, `sizer/units.tcl`, `sizer/sizing.tcl`, `tests/chain.test`, `tests/units.test` | Sizes the chosen structure over the corners, rounds it to leaf cells and checks it, reported in `doc/sizing_report.md` |
+| Section schematics | `cells/section_6db.spice`, `cells/section_3db.spice`, written by `sizer/emit.tcl` | Written from leaf cells only and held equal to a fresh `make` by sign-off, not tiled yet |
+| Chain bench | `benches/chain/`, `sizer/chainbench.tcl`, `tests/chainbench.test`, `tests/chainsim.test` | The four stages from the written netlists at every code, against the tool's gain, droop and offset |
+| Sections' layout, bias, top cell, block benches | | Open, listed in `signoff/pending` |
 
-The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md`, the thesis layer in `doc/thesis_layer.md`, and the MOS form with the structure study in `doc/mosform.md`. The review findings and what answers each are in `doc/design_review.rst`.
+The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md`, the thesis layer in `doc/thesis_layer.md`, the MOS form with the structure study in `doc/mosform.md`, and the chain, its rounding and the chain bench in `doc/chain.md`. The review findings and what answers each are in `doc/design_review.rst`.
 
 ## Folders
 
 | Folder | Holds |
 |---|---|
 | `specs/` | The chip specifications that the tool sizes from |
-| `sizes/` | The sizes of the chosen structure, generated by the structure study |
+| `sizes/` | The chosen structure, generated by the structure study, and the records of the chain bench and the speed bench |
 | `bin/` | The `veestepsizer` command line |
 | `sizer/` | The tool's Tcl layers |
 | `layout/leaf/` | Magic Tcl scripts of the hand-drawn leaf cells |

@@ -11,7 +11,7 @@ make tables
 bin/veestepsizer tables -workers 4
 ```
 
-Each run is one corner, temperature and length in its own folder under `build/gmid/runs`, and ngspice runs with one thread. The command prints a line for each finished run and then the tables it wrote, 18 of them in `build/gmid`. One run sweeps both devices, since the PMOS sees the same voltage magnitudes through inverting sources. Each device has a copy one length step longer on the same sources. The full sweep of 45 runs, with VSB to 0.8 V, took 100 s on 6 workers (`time bin/veestepsizer tables -workers 6` on this machine, an 8-core host that other jobs shared).
+Each run is one corner and temperature in its own folder under `build/gmid/runs`, 9 runs in all, and ngspice runs with one thread. A run holds one cell for each length and VSB of the grid, 45 cells. A cell holds one sg13_lv_nmos and one sg13_lv_pmos, each on its own bulk source, and a copy of each device one length step longer on the same sources. The PMOS sees the same voltage magnitudes through inverting sources. One `dc` run sweeps VGS and VDS for every cell at once, and each cell writes its table quantities to its own file with one `wrdata`. The command prints a line for each finished run and then the tables it wrote, 18 of them in `build/gmid`.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -24,7 +24,17 @@ Each run is one corner, temperature and length in its own folder under `build/gm
 | `-vsb` | `0 0.8 0.1` | Start, stop and step of VSB in V |
 | `-out` | `build/gmid` | Folder of the tables and of their runs |
 
-All voltages are magnitudes, so a PMOS table reads like an NMOS one. The sweep stops when the unit pair and the tail sink leaf cells give different finger widths, when the kit's mismatch file lacks a length step, or when a run fails. A run fails when ngspice reports an error, when it writes no data, or when a point has no drain current, a figure that is not a finite number, or a gamma or flicker corner that is not positive.
+All voltages are magnitudes, so a PMOS table reads like an NMOS one. The sweep stops when the unit pair and the tail sink leaf cells give different finger widths, when the kit's mismatch file lacks a length step, or when a run fails. A run fails when ngspice reports an error, when a cell's file is missing, garbled or short of a row of the VGS and VDS grid, or when a point has no drain current, a figure that is not a finite number, or a gamma or flicker corner that is not positive.
+
+### How a run is built
+
+`sizer/gmid.tcl` writes each run's deck from `benches/gmid/sweep.sp`. It sets the deck's `.param` lines and writes each block from a line `* begin cell` to the next `* end cell` once for every cell, with `cell_0` renamed and `{length}` and `{vsb}` set to the cell's values. Run by hand, the deck sweeps its one cell at its own `length` and `vsb`. The deck saves only the operating point figures that the tables need.
+
+A run writes one `wrdata` for each cell, not one for the whole run. In a probe of a tt 27 C deck with every cell, one `wrdata` of all 990 columns took 4.3 s of the run, and one for each cell took 1.8 s in all.
+
+Reading a run's data in Tcl took 3.3 to 3.9 s in probes of the tt 27 C run, so the sweep reads each finished run while the next one runs. The sweep of one run per corner, temperature and length that this one replaced took 111 s on four workers (`bin/veestepsizer tables -workers 4` on this machine, an 8-core host that other jobs shared). The times of this sweep are under "Timing the sweep and the sizing" below.
+
+The tables of that earlier sweep and of this one were compared row by row over all 18 tables. Cgg, Cgd, Cdd and Vdsat agree at every point. The other figures differ only at VGS of 0.225 V and below, where ID is below 0.2 nA and the solver settles the currents less tightly than larger ones. There gm/ID, ID/W, gds/ID, gmb/gm, gamma and the flicker corner differ by at most 4.4e-5 relative, and dl_id by at most 2.8e-5 absolute, up to 6 % of its small value there. Elsewhere dl_id differs by 1e-8 at most, its last printed digit. A rerun of the three worst points with vntol 1e-9 and abstol 1e-16 gave this sweep's figures to every printed digit, so the one-run sweep is the closer of the two.
 
 ## What a table holds
 
@@ -79,3 +89,22 @@ The flicker corner grows with the drain current, so a straight line along VGS re
 The same deck runs an ngspice `noise` analysis of each device's drain current at 1 kHz and 100 MHz. A zero-volt source in each drain feeds a current-controlled voltage source of 1 ohm, and the noise run reads that source's output. The tests `noise-nmos` and `noise-pmos` hold the result within 1 % of sid (1 + sfl / sid / f) with sid and sfl from the same run's operating point, which confirms that sfl is the flicker noise at 1 Hz. At 1 kHz, where flicker noise is about 1800 times sid for the nmos, both devices agree to better than 0.001 %. At 100 MHz the nmos drain noise is 0.54 % above the formula and the pmos 0.02 %. The nmos excess is the thermal noise of the model's gate resistance, 4 k T rg gm^2, which the formula leaves out. A `show` of the L 0.13 um nmos's operating point, run once by hand, gives rg as 10 ohm, which puts that term at 0.55 % of sid.
 
 The tests read the committed tables in `tests/fixtures/gmid`, tt at 27 C over a small grid, and they sweep that grid again to show that the command still writes the same tables. The fixture's own header names the command that made it.
+
+## Timing the sweep and the sizing
+
+`make bench` runs `bin/veestepsizer bench -workers 4`, and `WORKERS` sets the worker count as it does for `make tables`. The bench prints each figure as it goes and writes them all to `sizes/speed.tcl` for the sizing report. Every time is the wall time of a whole ngspice run or command, start-up included. The bench works in its own folders under `build/bench`.
+
+| Step | What runs | Figures in `sizes/speed.tcl` |
+|---|---|---|
+| Grid | One ngspice run of `benches/gmid/grid.sp` on one worker | `grid_seconds`, `grid_points_per_second` |
+| Tables on one worker | `bin/veestepsizer tables -workers 1` into an empty `build/bench/speed_tables_one` | `tables_one_worker_seconds`, `tables_one_worker_points_per_second` |
+| Tables on the default workers | `bin/veestepsizer tables` with the bench's worker count into an empty `build/bench/speed_tables_default` | `tables_workers`, `tables_default_seconds`, `tables_default_points_per_second` |
+| Sizing | `taskset -c 0,1 bin/veestepsizer size specs/ifvga.tcl` in a fresh copy of the work tree, `build/bench/speed_tree`, whose gmid folder is empty | `size_cores`, `size_seconds` |
+
+The grid is sg13_lv_nmos at tt and 27 C at the lengths of the tables, VSB from 0 to 0.6 V by 0.1 V, VGS from 0 to 1.2 V by 0.025 V and VDS from 0 to 1.2 V by 0.05 V. It saves ID, gm, gds, gmb, Cgg, Cgd and Cdd and writes them with one `wrdata` for each cell. Its target is 2.4 s.
+
+A point is one device at one bias point. The grid has 35 devices at 1225 bias points, 42875 points. The full sweep has 9 runs of 45 cells, each cell with four devices, at 1176 bias points, 1905120 points.
+
+The sizing runs in a copy of the work tree so that its cold start leaves the tables in `build/gmid`, the sizes and the report of the work tree alone. The speed file also holds the CPU model from `/proc/cpuinfo` and each exact command. A step that fails stops the bench with a nonzero exit, and so does a missing `size` command. The writer refuses a missing figure and a time that is not a positive number, so `sizes/speed.tcl` then keeps the figures of the last full bench.
+
+The figures of the last bench are in the "Speed" section of `doc/sizing_report.md`, which reads them from `sizes/speed.tcl`. The grid's time follows the load of the host.

@@ -1,8 +1,8 @@
 # ifvga, the 70 MHz stepped-gain IF amplifier
 
-ifvga amplifies a differential 70 MHz IF signal by 0 to 45 dB in 3 dB steps from a 1.2 V supply. Four stages of 24, 12, 6 and 3 dB are switched by the four bits of the gain code, so the gain is 3 dB times the code. Each stage is one or more sections in cascade switched by the same bit. The structure study chose eight sections, 6/0 dB sections for stages 1 to 3 and a 3/0 dB section for stage 4, with pairs at L 0.13 um (`doc/sizing_report.md`). Coupling pairs sit inside stage 1 after its second section, ahead of stage 2 and ahead of stage 3, so that no DC-coupled run carries more offset than its sections can take. A replica gain loop holds gm times the rppd load of the sections, and a PMOS header and clamped gate lines put the block to sleep. The limits it must meet are the locked rows of `signoff/ifvga.limits.toml`, and the project adds its own rows in `signoff/ifvga.toml`.
+ifvga amplifies a differential 70 MHz IF signal by 0 to 45 dB in 3 dB steps from a 1.2 V supply. Four stages of 24, 12, 6 and 3 dB are switched by the four bits of the gain code, so the gain is 3 dB times the code. Each stage is one or more sections in cascade switched by the same bit. The structure study chose eight sections, 6/0 dB sections for stages 1 to 3 and a 3/0 dB section for stage 4, with pairs at L 0.13 um (`doc/structure_study.md`). Coupling pairs sit inside stage 1 after its second section, ahead of stage 2 and ahead of stage 3, so that no DC-coupled run carries more offset than its sections can take. A replica gain loop holds gm times the rppd load of the sections, and a PMOS header and clamped gate lines put the block to sleep. The limits it must meet are the locked rows of `signoff/ifvga.limits.toml`, and the project adds its own rows in `signoff/ifvga.toml`.
 
-The leaf cells, the gm/ID tables and the sizing of the sections are built so far. This page describes the whole block so that each later part is built to the rules below. `signoff/pending` lists what is still open.
+The leaf cells, the gm/ID tables, the chain sized over the corners and the section schematics, `section_6db` and `section_3db`, are built so far (`doc/chain.md`, `doc/sizing_report.md`). The sections are written from the leaf cells unit_pair_130, unit_pair, unit_res, tail_switch and tap_pullup, the centre-tap pull-up. This page describes the whole block so that each later part is built to the rules below. `signoff/pending` lists what is still open.
 
 ## Ports
 

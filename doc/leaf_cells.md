@@ -7,7 +7,7 @@ Every section of ifvga is tiled from hand-drawn leaf cells, so the unit sizes be
 | Cell | Devices | W | L | Fingers | Area | Why |
 |---|---|---|---|---|---|---|
 | unit_pair | two sg13_lv_nmos, two shorted dummies | 10 um a device | 0.5 um | 2 of 5 um a device | 89.8 um2 | fT of 3.0 GHz at gm/ID 12 keeps the sections' poles far above 70 MHz, 61 uA a unit, 5 um2 a device so that two units meet the 10 um2 floor of stages 3 and 4 |
-| unit_pair_130 | two sg13_lv_nmos, two shorted dummies | 10 um a device | 0.13 um | 2 of 5 um a device | 66.4 um2 | the pair that the structure study chooses (`doc/sizing_report.md`), since a shorter pair puts less Cgg on the section before it and so raises the sections' poles |
+| unit_pair_130 | two sg13_lv_nmos, two shorted dummies | 10 um a device | 0.13 um | 2 of 5 um a device | 66.4 um2 | the pair that the structure study chooses (`doc/structure_study.md`), since a shorter pair puts less Cgg on the section before it and so raises the sections' poles |
 | unit_res | one rppd, bar 0 | 1 um | 2 um | 1 | 9.1 um2 | 584 ohm, few enough segments for the loads in series and the degeneration in parallel, heads only 12 % of the value, 1.2 % sigma a segment |
 | tail_switch | sink sg13_lv_nmos | 20 um | 1 um | 4 of 5 um | 86.2 um2 | 66 uA at gm/ID 12, near one unit_pair device, Vdsat 0.167 V leaves 83 mV of margin at 0.25 V, 1.1 % current sigma |
 | | pass and clamp sg13_lv_nmos | 1 um each | 0.13 um | 1 | | DC switches on the gate line, which carry no current |

@@ -30,13 +30,13 @@ make study
 bin/veestepsizer structure
 ```
 
-It writes `sizes/ifvga.tcl`, the sizes of the chosen structure with the request that sized each section, and `doc/sizing_report.md`. Both files are generated and say so. The full study took the time that the report's first paragraph names.
+It writes `sizes/ifvga.tcl`, the sizes of the chosen structure with the request that sized each section, and `doc/structure_study.md`. Both files are generated and say so. The full study took the time that the report's first paragraph names.
 
 | Option | Default | Meaning |
 |---|---|---|
 | `-spec` | `specs/ifvga.tcl` | Specification |
 | `-sizes` | `sizes/ifvga.tcl` | Sizes file to write |
-| `-report` | `doc/sizing_report.md` | Report to write |
+| `-report` | `doc/structure_study.md` | Report to write |
 | `-quick` | 0 | 1 weighs only the 6 dB family at L 0.13 um and gm/ID 15 |
 
 The study sizes every section type at ss_wcs 95 C, the design point, where the gain loop's reference comes from the gm/ID label at tt 27 C and the rise of the rppd sheet. A type is a gain, a pair length, a gm/ID label, x, a unit count, a bleed fraction and a Cs. The load of a section rises until the high state reaches its gain or a sink or bleed margin runs out, so the drop limit comes from the tables (D11). The study then builds chains from the stage forms, each with the cheapest, the fastest or the roomiest passing type of every gain, or the cheapest with the roomiest last stage. It weighs each at ss_wcs -25 C, ss_wcs 95 C, tt 27 C and ff_bcs 95 C with the reference at which the replica, the highest-gain section's high state, holds its DC gain. The best chains, and the cheapest of each pair length and gm/ID, come back with a first section sized for noise, extra coupling pairs and low sub-pairs at full current.

@@ -1,0 +1,79 @@
+# Chain sizing and the chain bench
+
+ifvga is eight sections in four stages, in the structure that the structure study chose (`doc/structure_study.md`, `sizes/ifvga.tcl`). This guide covers how the tool sizes that chain over the corners, rounds it to leaf cells, writes the section schematics and the sizing report, and how the chain bench checks the written netlists. The figures of the last run are in `doc/sizing_report.md`, which names the command that made each.
+
+## Sizing the chain
+
+You size the chain from the top of the work tree with one command, which `make` runs before sign-off.
+
+```
+bin/veestepsizer size specs/ifvga.tcl
+```
+
+The command reads and checks the specification, the locked limits that it names and the chosen structure that its `structure` key names before it does anything else. A missing, garbled or incomplete input stops it with one line on the error stream and a non-zero status, and it writes nothing. It then sweeps the gm/ID tables into `build/gmid` if any is missing, sizes the chain, checks it at every point and writes its outputs. It prints a line for each step.
+
+| Output | What it holds |
+|---|---|
+| `build/sizes/ifvga.tcl` | Every section in signal order with its unit counts, its resistors as unit_res networks, the replica and its target |
+| `build/sizes/ifvga_predicted.tcl` | The tool's gain of every code at 70 MHz and 1 MHz, droop, current, offset and reference at each point, which the tests hold against the chain bench |
+| `build/cells/section_<type>.spice` | One schematic for each distinct section, such as `section_6db`, from leaf-cell subcircuits only |
+| `doc/sizing_report.md` | The sizing report |
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-out` | `build` | Folder of the sizes and the cells |
+| `-report` | `doc/sizing_report.md` | Report to write |
+| `-workers` | 2 | ngspice runs at a time when the tables must be swept |
+
+The committed copies in `cells/section_*.spice` must equal the ones that the command has just written. The `[[rebuilt]]` entry of `signoff/ifvga.toml` holds them equal, so a stale copy fails sign-off. After a change that moves the sizes, you copy `build/cells/section_*.spice` into `cells/` and commit them.
+
+## What the chain does
+
+1. **Sizes each section type again.** Each distinct section of the structure is sized at the design point, ss_wcs 95 C, with `mosform::size_high` and `mosform::size_low`, as the study sized it. Where the raise below leaves a type without headroom, its degeneration x steps down through the study's smaller values, and so does a type that the section before it drives too low in some code.
+2. **Raises the targets (D24).** The replica, the highest-gain section's high state, is held at a DC gain raised so that the code 15 gain at 70 MHz averages 45 dB over the points. The low states are raised so that code 0 averages 0 dB. Each pass sizes the types again with the new raises, until both move less than 5 mdB.
+3. **Rounds to leaf cells** (`sizer/units.tcl`). Pairs and sinks are whole units already. Each resistor becomes a chain of unit_res groups in series, each group its segments in parallel, at most 32 segments in 6 groups, matched at the design point's resistor corner and temperature. The gain that the rounding leaves in each state is read at the design point with each chain's own loop reference.
+4. **Reads every point.** Each locked corner at -25, 27 and 95 C, with the loop's reference there, at all 16 codes. The gain is read from the driver's source through the input capacitor of the specification, with each coupling pair's cmim at the kit's capacitor corner and each rhigh at its resistor corner, temperature and end capacitance.
+
+## Checks
+
+Each refusal names the point, the section or code, and the margin. A refused chain is still written, so that the chain bench can show its misses, and the command's last lines and the report list every refusal.
+
+| Check | Refused when |
+|---|---|
+| Headroom (D4, D11) | a section's drop across its load is over what the next DC-coupled section needs under its input, its VGS at its VSB, its centre-tap drop and its sink's Vdsat with 50 mV, below the section supply, in any code |
+| Sink and cascode margins | any active sink's VDS is under its Vdsat with 50 mV |
+| Levels (D13) | an output level is under its input level, or steps more than `level_step` between the section's states |
+| Ceiling | a state's ceiling is under 1.3 times its target |
+| Gain error | a code's error at 70 MHz, with its three-sigma mismatch from equation 3.15 over its path and `calibration_share_db`, is over the locked gain_error |
+| Step | a step at 70 MHz is outside the locked gain_step |
+| Droop (D8) | code 15 droops more than `droop_allocation_db` at ss_wcs, or more than the locked droop elsewhere |
+| Output offset (D20) | the sigma of the DC-coupled part behind the last coupling pair is over `offset_sigma_mv` |
+| Linear range (D25) | a section's three-sigma input offset is over its 0.1 dB linear range |
+| Current | the sections draw more than `section_current_ma` in any code |
+| Rounding | a state's rounding error is over `rounding_share_db` over the sections of a code's path |
+
+The sections sit behind the header, so in sleep they draw only what the header leaks. The report says so, and the bias's leakage sum carries the sleep budget.
+
+## The chain bench
+
+The chain bench runs the four stages from the written section netlists in ngspice, all 16 codes at one point in one run.
+
+```
+bin/veestepsizer chain-bench -points ci
+bin/veestepsizer chain-bench -points crossings
+```
+
+Each section is the written subcircuit. The real cap_cmim and rhigh sit at every coupling point, the input pins are driven through the driver's capacitor and biased through rhigh, and the locked cload hangs on each output. The bias levels sit at each fed section's own output level. Every sink mirrors one tail_switch diode, whose current an ideal error amplifier sets so that a replica of the highest-gain section's high state, from the same netlist, reaches the target that the size command wrote. The step and the target are two resistor dividers off one bench reference.
+
+| Point set | Points |
+|---|---|
+| `ci` | tt 27 C, ss_wcs at -25 and 95 C, ff_bcs at -25 and 95 C |
+| `crossings` | ss at -25 C on 1.26 V, ff at 95 C on 1.14 V, ss_wcs at 95 C with res_bcs, ff_bcs at -25 C with res_wcs |
+
+It prints, for every point, the gain of each code at 70 MHz and 1 MHz, each step, the droop, the sections' and the bias branches' current at each code and VDS less Vdsat of every active sink, and writes them with the command into `sizes/chain_bench.tcl`. A later run adds its points to that record. The report reads the record, holds each point against the locked limits and against the tool, and lists what the schematic chain misses.
+
+`tests/chainsim.test` runs the bench at tt 27 C and ss_wcs 95 C and holds the tool's gain of every code within 0.3 dB and its droop within 0.1 dB of it, and the tool's offset sigma of the DC-coupled part within 20 % of 40 mismatch samples at tt 27 C.
+
+## Speed
+
+`make bench` times the table sweep and the sizing from a cold start and writes the figures into `sizes/speed.tcl`, which the report reads. These are figures to watch, not timed tests. The sizing from a cold start misses its target of one minute on two cores, because the sweep of all eighteen tables alone takes longer than that on two cores. The sizing with the tables in place takes well under a minute on one core.
