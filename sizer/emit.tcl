@@ -706,16 +706,11 @@ proc emit::section_file {path designs} {
             lappend cells {*}[leaf_cells $design]
         }
     }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle "* Sections written by sizer/emit.tcl"
+    set lines [list "* Sections written by sizer/emit.tcl"]
     foreach cell [lsort -unique $cells] {
-        puts $handle ".include $cell.spice"
+        lappend lines ".include $cell.spice"
     }
-    puts $handle ""
-    puts $handle [join $texts "\n\n"]
-    close $handle
-    return $path
+    return [write_lines $path [concat $lines [list "" [join $texts "\n\n"]]]]
 }
 
 # Write the sizes file of a chosen chain
@@ -747,11 +742,7 @@ proc emit::sizes_file {path chain command} {
         }
         lappend lines "dict set sizes section$index [list $section]"
     }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [write_lines $path $lines]
 }
 
 # Format a figure or a dash for one that does not apply
@@ -1029,11 +1020,7 @@ proc emit::report_candidates {path lines data} {
     lappend lines ""
     lappend lines {*}[notes]
 
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [write_lines $path $lines]
 }
 
 # Verdict on one shared figure
