@@ -302,6 +302,17 @@ proc size_run {spec_path} {
     return [list $status [llength [split $output \n]] [llength [glob -nocomplain -directory $folder *]] $output]
 }
 
+# Write the specification without its input capacitor
+# The case is the block's own specification less one line, so it follows
+# every other change to that file.
+proc incomplete_spec {} {
+    global root
+    set handle [open [file join $root specs ifvga.tcl]]
+    set lines [split [read $handle] \n]
+    close $handle
+    return [join [lsearch -all -inline -not $lines "*spec input_capacitance*"] \n]
+}
+
 proc write_case {name text} {
     set path [file join [run_folder size_cases] $name]
     file mkdir [file dirname $path]
@@ -320,12 +331,12 @@ test size-garbled {a specification that is not Tcl stops with one line and write
 } -result {1 1 0}
 
 test size-incomplete {a specification without the input capacitor stops with one line naming it} -body {
-    set result [size_run [write_case incomplete.tcl [case_text size_incomplete.tcl]]]
+    set result [size_run [write_case incomplete.tcl [incomplete_spec]]]
     list {*}[lrange $result 0 2] [string match "*input_capacitance*" [lindex $result 3]]
 } -result {1 1 0 1}
 
 test size-no-structure {a specification whose structure file is missing stops with one line} -body {
-    set text [case_text size_incomplete.tcl]
+    set text [incomplete_spec]
     append text "\ndict set spec input_capacitance 4.7e-12\ndict set spec structure sizes/no_such_sizes.tcl\n"
     lrange [size_run [write_case no_structure.tcl $text]] 0 2
 } -result {1 1 0}
