@@ -126,8 +126,11 @@ Findings D1 to D15
        110 mV at -25 C (chain). The chain bench prints VDS - Vdsat of every
        active sink on the schematic. The least is 57.5 mV at ss_wcs 95 C,
        but 8.7 mV at the ss with res_bcs crossing at 95 C, 41 mV short of
-       the 50 mV, in section 8's low tail, so the crossing stays a miss
-       (doc/sizing_report.md).
+       the 50 mV, in section 8's low tail. The chain checks the crossings
+       of the specification too and refuses that one: the loop runs 72 uA
+       a unit there to hold gm Rc with the low rppd, so each 6 dB section
+       takes 31 to 39 mV more drop than the next section allows, and the
+       crossing stays a miss (doc/sizing_report.md).
    * - D5. Sleep current of hundreds of microamps
      - With every mirror gate pulled to vss, the PMOS bleed diode drew 130 to
        600 uA through its pull-down. In sleep the loads also pulled the

@@ -99,6 +99,51 @@ proc chain::points {spec} {
     return $points
 }
 
+# List the crossings
+# Each is a locked corner at one temperature with its supply or resistor
+# corner replaced, labelled by its name in the specification.
+proc chain::crossings {spec} {
+    if {![dict exists $spec crossings]} {
+        error "chain: the specification sets no crossings"
+    }
+    set points [dict create]
+    dict for {name crossing} [dict get $spec crossings] {
+        if {[catch {dict size $crossing}]} {
+            error "chain: crossing $name is not a dict"
+        }
+        foreach key [dict keys $crossing] {
+            if {$key ni {corner temp supply res}} {
+                error "chain: crossing $name has the unknown key $key"
+            }
+        }
+        foreach key {corner temp} {
+            if {![dict exists $crossing $key]} {
+                error "chain: crossing $name has no $key"
+            }
+        }
+        set conditions [mosform::point [dict get $crossing corner] [spec::number $crossing temp] $spec]
+        if {[dict exists $crossing supply]} {
+            set supply [spec::number $crossing supply 0]
+            dict set conditions vdd [expr {$supply - ([dict get $conditions supply] - [dict get $conditions vdd])}]
+            dict set conditions supply $supply
+        }
+        if {[dict exists $crossing res]} {
+            set res [dict get $crossing res]
+            if {$res ni {typ wcs bcs}} {
+                error "chain: crossing $name has res '$res', not typ, wcs or bcs"
+            }
+            dict set conditions res $res
+        }
+
+        # Name the crossing as its corner
+        # The study's caches key each operating point by corner and
+        # temperature, so a crossing must not share its locked corner's name.
+        dict set conditions corner $name
+        dict set points $name $conditions
+    }
+    return $points
+}
+
 # Read the chosen structure from a sizes dict
 # Returns the structure's keys and the request of each section in signal
 # order. A missing or garbled key stops with a line that names it.
@@ -512,8 +557,9 @@ proc chain::checks {chain inputs results} {
     set refusals {}
     set count [llength [dict get $chain sections]]
     dict for {label result} $results {
+        set place [expr {[dict exists $result crossing] ? "crossing $label" : "$label C"}]
         if {[dict exists $result failed]} {
-            lappend refusals "$label C: [dict get $result failed]"
+            lappend refusals "$place: [dict get $result failed]"
             continue
         }
 
@@ -527,47 +573,64 @@ proc chain::checks {chain inputs results} {
         dict for {index items} $boundaries {
             lassign [worst $items] margin code boundary
             if {$margin < 0} {
-                lappend refusals [format "%s C: %s drives %s with %.0f mV across its load, %.0f mV over the %.0f mV it may take (code %d)" \
-                    $label [where $chain $index] "section [expr {$index + 2}]" [expr {[dict get $boundary drop] * 1e3}] \
+                lappend refusals [format "%s: %s drives %s with %.0f mV across its load, %.0f mV over the %.0f mV it may take (code %d)" \
+                    $place [where $chain $index] "section [expr {$index + 2}]" [expr {[dict get $boundary drop] * 1e3}] \
                     [expr {-$margin * 1e3}] [expr {[dict get $boundary allowed] * 1e3}] $code]
             }
         }
 
         # Check each code's gain, current and the section reasons
+        # A crossing answers to the headroom and the section checks only,
+        # since the locked rows hold at the locked corners.
         set failed 0
         dict for {code figures} [dict get $result codes] {
             if {[dict exists $figures failed]} {
-                lappend refusals "$label C, code $code: [dict get $figures failed]"
+                lappend refusals "$place, code $code: [dict get $figures failed]"
                 incr failed
             }
         }
         if {$failed > 0} {
             continue
         }
+        set crossing [dict exists $result crossing]
+        set reasons [dict create]
         dict for {code figures} [dict get $result codes] {
             foreach reason [dict get $figures reasons] {
-                lappend refusals "$label C, code $code: $reason"
+                dict lappend reasons $reason $code
+            }
+        }
+        dict for {reason codes} $reasons {
+            set noun [expr {[llength $codes] == 1 ? "code" : "codes"}]
+            lappend refusals "$place, $noun [join $codes {, }]: $reason"
+        }
+        dict for {code figures} [dict get $result codes] {
+            if {$crossing} {
+                continue
             }
             set error [expr {[dict get $figures gain_70_db] - $code * [dict get $inputs step_db]}]
             set total [expr {abs($error) + [dict get $figures mismatch_db] + [dict get $inputs calibration_share_db]}]
             if {$total > [dict get $inputs gain_error_db]} {
-                lappend refusals [format "%s C, code %d: gain error %.2f dB, with %.2f dB of three-sigma mismatch and the %.2f dB calibration share %.2f dB over %.2f dB" \
-                    $label $code $error [dict get $figures mismatch_db] [dict get $inputs calibration_share_db] \
+                lappend refusals [format "%s, code %d: gain error %.2f dB, with %.2f dB of three-sigma mismatch and the %.2f dB calibration share %.2f dB over %.2f dB" \
+                    $place $code $error [dict get $figures mismatch_db] [dict get $inputs calibration_share_db] \
                     [expr {$total - [dict get $inputs gain_error_db]}] [dict get $inputs gain_error_db]]
             }
             if {$code > 0} {
                 set step [expr {[dict get $figures gain_70_db] - [dict get $result codes [expr {$code - 1}] gain_70_db]}]
                 if {$step < [dict get $inputs step_min_db] || $step > [dict get $inputs step_max_db]} {
-                    lappend refusals [format "%s C: step from code %d to %d is %.2f dB, outside %.1f to %.1f dB" \
-                        $label [expr {$code - 1}] $code $step [dict get $inputs step_min_db] [dict get $inputs step_max_db]]
+                    lappend refusals [format "%s: step from code %d to %d is %.2f dB, outside %.1f to %.1f dB" \
+                        $place [expr {$code - 1}] $code $step [dict get $inputs step_min_db] [dict get $inputs step_max_db]]
                 }
             }
             set budget [expr {[dict get $inputs section_current_ma] * 1e-3}]
             if {[dict get $figures current] > $budget} {
-                lappend refusals [format "%s C, code %d: the sections draw %.2f mA, %.2f mA over their %.2f mA" \
-                    $label $code [expr {[dict get $figures current] * 1e3}] \
+                lappend refusals [format "%s, code %d: the sections draw %.2f mA, %.2f mA over their %.2f mA" \
+                    $place $code [expr {[dict get $figures current] * 1e3}] \
                     [expr {([dict get $figures current] - $budget) * 1e3}] [expr {$budget * 1e3}]]
             }
+        }
+
+        if {$crossing} {
+            continue
         }
 
         # Check the droop
@@ -575,26 +638,26 @@ proc chain::checks {chain inputs results} {
         set droop [expr {[dict get $figures gain_1_db] - [dict get $figures gain_70_db]}]
         set limit [expr {[string match ss_wcs* $label] ? [dict get $inputs droop_allocation_db] : [dict get $inputs droop_db]}]
         if {$droop > $limit} {
-            lappend refusals [format "%s C: droop at code 15 is %.2f dB, %.2f dB over %.2f dB" \
-                $label $droop [expr {$droop - $limit}] $limit]
+            lappend refusals [format "%s: droop at code 15 is %.2f dB, %.2f dB over %.2f dB" \
+                $place $droop [expr {$droop - $limit}] $limit]
         }
 
         # Check the offsets and the level steps
         set offsets [dict get $result offsets]
         foreach reason [dict get $offsets reasons] {
-            lappend refusals "$label C: $reason"
+            lappend refusals "$place: $reason"
         }
         set budget [expr {[dict get $inputs offset_sigma_mv] * 1e-3}]
         if {[dict get $offsets output] > $budget} {
-            lappend refusals [format "%s C: output offset sigma %.1f mV, %.1f mV over %.1f mV" $label \
+            lappend refusals [format "%s: output offset sigma %.1f mV, %.1f mV over %.1f mV" $place \
                 [expr {[dict get $offsets output] * 1e3}] [expr {([dict get $offsets output] - $budget) * 1e3}] \
                 [expr {$budget * 1e3}]]
         }
         set index 0
         foreach step [dict get $result level_steps] {
             if {abs($step) > [dict get $inputs level_step]} {
-                lappend refusals [format "%s C: %s steps its output %.1f mV between its states, over %.0f mV" \
-                    $label [where $chain $index] [expr {$step * 1e3}] [expr {[dict get $inputs level_step] * 1e3}]]
+                lappend refusals [format "%s: %s steps its output %.1f mV between its states, over %.0f mV" \
+                    $place [where $chain $index] [expr {$step * 1e3}] [expr {[dict get $inputs level_step] * 1e3}]]
             }
             incr index
         }
@@ -613,6 +676,7 @@ proc chain::size {spec sizes {progress 1}} {
     variable settle
     set inputs [inputs $spec]
     set points [points $spec]
+    set crossings [crossings $spec]
     set design_conditions [structure::conditions $spec [dict get $inputs design_point]]
     if {$progress} {
         puts "chain: sizing [llength [dict get [chosen $sizes] requests]] sections at [dict get $inputs design_point]"
@@ -640,12 +704,20 @@ proc chain::size {spec sizes {progress 1}} {
     dict set centre passes $pass
     dict set centre raises $raises
 
-    # Read every point
+    # Read every point and crossing
     set results [dict create]
     dict for {label conditions} $points {
         dict set results $label [point $rounded $inputs $conditions [dict get $centre target_db]]
         if {$progress} {
             puts "chain: $label C read at 16 codes"
+        }
+    }
+    dict for {label conditions} $crossings {
+        set result [point $rounded $inputs $conditions [dict get $centre target_db]]
+        dict set result crossing 1
+        dict set results $label $result
+        if {$progress} {
+            puts "chain: crossing $label read at 16 codes"
         }
     }
     set refusals [concat [dict get $rounding refusals] [checks $rounded $inputs $results]]

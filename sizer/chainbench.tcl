@@ -726,19 +726,34 @@ proc chainbench::points {set} {
             cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}] \
             supply [dict get $corner vdd] temp [dict get $corner temp]]
     }
-    set low_supply [dict get $ss_wcs supply]
-    set high_supply [dict get $ff_bcs supply]
     set ci [dict create \
         tt_27 $tt \
         ss_wcs_m25 [dict replace $ss_wcs temp $cold] \
         ss_wcs_95 [dict replace $ss_wcs temp $hot] \
         ff_bcs_m25 [dict replace $ff_bcs temp $cold] \
         ff_bcs_95 [dict replace $ff_bcs temp $hot]]
-    set crossings [dict create \
-        slow_cold_high_supply [dict replace $ss_wcs temp $cold supply $high_supply] \
-        fast_hot_low_supply [dict replace $ff_bcs temp $hot supply $low_supply] \
-        ss_res_bcs_95 [dict replace $ss_wcs temp $hot res [dict get $ff_bcs res]] \
-        ff_res_wcs_m25 [dict replace $ff_bcs temp $cold res [dict get $ss_wcs res] supply $high_supply]]
+
+    # Take the crossings from the specification
+    # Each is a locked corner at a temperature with its supply or resistor
+    # corner replaced, as sizer/chain.tcl reads them too.
+    set spec [spec::read [file join $root specs ifvga.tcl]]
+    if {![dict exists $spec crossings]} {
+        error "chainbench: specs/ifvga.tcl sets no crossings"
+    }
+    set crossings [dict create]
+    dict for {name crossing} [dict get $spec crossings] {
+        set corner [dict get $crossing corner]
+        if {![info exists $corner] || $corner ni {tt ss_wcs ff_bcs}} {
+            error "chainbench: crossing $name names the corner '$corner', not a locked one"
+        }
+        set conditions [dict replace [set $corner] temp [dict get $crossing temp]]
+        foreach key {supply res} {
+            if {[dict exists $crossing $key]} {
+                dict set conditions $key [dict get $crossing $key]
+            }
+        }
+        dict set crossings $name $conditions
+    }
     switch -- $set {
         ci { return $ci }
         crossings { return $crossings }

@@ -1177,17 +1177,26 @@ proc emit::point_failure {result} {
     return ""
 }
 
+# Name of a point for the report
+# A locked point is its corner and temperature, a crossing its own name.
+proc emit::place {label result} {
+    if {[dict exists $result crossing]} {
+        return "crossing $label"
+    }
+    return "$label C"
+}
+
 # Figures of each point
 proc emit::chain_points {inputs results} {
     set frequency [format %g [expr {[dict get $inputs frequency] / 1e6}]]
     set lines [list "## Points" "" \
-        "Each point is a locked corner at one temperature, with the section supply [format %.0f [expr {[dict get $inputs header_drop] * 1e3}]] mV under the corner's supply for the header. The gain error adds the worst code's error at $frequency MHz, its three-sigma mismatch from equation 3.15 over the sections of its path and the calibration share of [dict get $inputs calibration_share_db] dB, against [dict get $inputs gain_error_db] dB. The droop is at code 15, 1 MHz against $frequency MHz, from the driver's source, with the input coupling of [format %.1f [expr {[dict get $inputs input_capacitance] * 1e12}]] pF. The offset is the output sigma of the DC-coupled part behind the last coupling pair. The headroom is the least margin of any active sink over Vdsat and [format %.0f [expr {$mosform::margin * 1e3}]] mV." "" \
+        "Each point is a locked corner at one temperature, or a crossing of the specification, which answers to the headroom and section checks only, with the section supply [format %.0f [expr {[dict get $inputs header_drop] * 1e3}]] mV under the corner's supply for the header. The gain error adds the worst code's error at $frequency MHz, its three-sigma mismatch from equation 3.15 over the sections of its path and the calibration share of [dict get $inputs calibration_share_db] dB, against [dict get $inputs gain_error_db] dB. The droop is at code 15, 1 MHz against $frequency MHz, from the driver's source, with the input coupling of [format %.1f [expr {[dict get $inputs input_capacitance] * 1e12}]] pF. The offset is the output sigma of the DC-coupled part behind the last coupling pair. The headroom is the least margin of any active sink over Vdsat and [format %.0f [expr {$mosform::margin * 1e3}]] mV." "" \
         "| Point | Reference (uA) | Worst gain error and its code (dB) | With mismatch and calibration (dB) | Steps, least and greatest (dB) | Droop (dB) | Sections' current, greatest (mA) | Output offset sigma (mV) | Least sink margin (mV) | Largest level step between states (mV) |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
     dict for {label result} $results {
         set failure [point_failure $result]
         if {$failure ne ""} {
-            lappend lines "| $label C | [string map {| /} $failure] | | | | | | | | |"
+            lappend lines "| [place $label $result] | [string map {| /} $failure] | | | | | | | | |"
             continue
         }
         set errors {}
@@ -1210,7 +1219,7 @@ proc emit::chain_points {inputs results} {
         lassign [chain::worst $errors] - error code
         set figures [dict get $result codes 15]
         set steps_mv [lmap step [dict get $result level_steps] {expr {abs($step) * 1e3}}]
-        lappend lines [format "| %s C | %.1f | %+.2f at code %d | %.2f | %.2f and %.2f | %.2f | %.2f | %.1f | %.0f | %.1f |" $label \
+        lappend lines [format "| %s | %.1f | %+.2f at code %d | %.2f | %.2f and %.2f | %.2f | %.2f | %.1f | %.0f | %.1f |" [place $label $result] \
             [expr {[dict get $result reference] * 1e6}] $error $code [tcl::mathfunc::max {*}$totals] \
             [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps] \
             [expr {[dict get $figures gain_1_db] - [dict get $figures gain_70_db]}] \
@@ -1227,7 +1236,7 @@ proc emit::chain_codes {inputs results} {
     set labels [dict keys $results]
     set lines [list "## Gain of every code" "" \
         "The tool's gain at $frequency MHz in dB from the driver's source, at every code and point." "" \
-        "| Code | [join [lmap label $labels {string cat $label " C"}] { | }] |" \
+        "| Code | [join [lmap label $labels {place $label [dict get $results $label]}] { | }] |" \
         "|---|[string repeat ---| [llength $labels]]"]
     for {set code 0} {$code < $chain::codes} {incr code} {
         set cells {}
@@ -1292,7 +1301,7 @@ proc emit::chain_headroom {chain results} {
     }
     dict for {index items} $boundaries {
         lassign [chain::worst $items] margin label code boundary
-        lappend lines [format "| %s | %s C | %d | %.0f | %.0f | %+.0f |" [chain::where $chain $index] $label $code \
+        lappend lines [format "| %s | %s | %d | %.0f | %.0f | %+.0f |" [chain::where $chain $index] [place $label [dict get $results $label]] $code \
             [expr {[dict get $boundary drop] * 1e3}] [expr {[dict get $boundary allowed] * 1e3}] [expr {$margin * 1e3}]]
     }
     lappend lines ""
@@ -1317,8 +1326,8 @@ proc emit::chain_bench_lines {inputs results bench} {
         set errors {}
         set currents {}
         set gaps {}
-        set key ""
-        if {[regexp {^(.*)_(m?[0-9]+)$} $label -> corner temperature]} {
+        set key $label
+        if {![dict exists $results $label] && [regexp {^(.*)_(m?[0-9]+)$} $label -> corner temperature]} {
             set key "$corner [string map {m -} $temperature]"
         }
         dict for {code values} [dict get $figures codes] {

@@ -57,3 +57,15 @@ dict set spec level_step 0.02
 # The structure study writes it, and `bin/veestepsizer size` sizes the
 # chain in it.
 dict set spec structure sizes/ifvga.tcl
+
+# Crossings
+# Each crosses a locked corner with the other supply or resistor corner at
+# one end of the temperature range, where the loop's current and the drops
+# part most from the locked points (D3, D4). The chain checks its headroom
+# there, and the chain bench runs them outside CI.
+dict set spec crossings {
+    slow_cold_high_supply {corner ss_wcs temp -25 supply 1.26}
+    fast_hot_low_supply {corner ff_bcs temp 95 supply 1.14}
+    ss_res_bcs_95 {corner ss_wcs temp 95 res bcs}
+    ff_res_wcs_m25 {corner ff_bcs temp -25 res wcs}
+}

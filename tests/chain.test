@@ -118,6 +118,41 @@ test failed-code {a code without an operating point is refused with its reason} 
     refusals {tt 27} $result
 } -result {{tt 27 C, code 4: mosform: the low state's centre tap falls to 0.040 V}}
 
+test crossing-budgets {a crossing answers to its headroom and not to the locked rows} -body {
+    set result [shifted 5.0]
+    dict set result crossing 1
+    dict set result codes 3 headroom [list [dict create index 0 drop 0.300 allowed 0.290 margin -0.010]]
+    refusals ss_res_bcs_95 $result
+} -result {{crossing ss_res_bcs_95: section 1 (stage 1, 6db) drives section 2 with 300 mV across its load, 10 mV over the 290 mV it may take (code 3)}}
+
+test reasons-grouped {a section reason met at several codes is refused once with its codes} -body {
+    set result [figures]
+    foreach code {2 6} {
+        dict set result codes $code reasons [list "section 1 (6 dB) low state: sink margin -3 mV"]
+    }
+    refusals {tt 27} $result
+} -result {{tt 27 C, codes 2, 6: section 1 (6 dB) low state: sink margin -3 mV}}
+
+# Crossings of the specification
+test crossings-supply {a crossing's supply moves its section supply by the same header drop} -body {
+    set points [chain::crossings [dict replace $spec crossings {hot_low {corner ff_bcs temp 95 supply 1.14}}]]
+    set conditions [dict get $points hot_low]
+    list [dict get $conditions corner] [dict get $conditions mos] [dict get $conditions res] \
+        [format %.3f [dict get $conditions vdd]]
+} -result {hot_low ff bcs 1.110}
+
+test crossings-unknown {a crossing with an unknown key fails} -body {
+    chain::crossings [dict replace $spec crossings {odd {corner tt temp 27 cap wcs}}]
+} -returnCodes error -result {chain: crossing odd has the unknown key cap}
+
+test crossings-no-corner {a crossing without its corner fails} -body {
+    chain::crossings [dict replace $spec crossings {odd {temp 27}}]
+} -returnCodes error -result {chain: crossing odd has no corner}
+
+test crossings-res {a crossing with a resistor corner the kit lacks fails} -body {
+    chain::crossings [dict replace $spec crossings {odd {corner tt temp 27 res worst}}]
+} -returnCodes error -result {chain: crossing odd has res 'worst', not typ, wcs or bcs}
+
 # Chosen chain
 # The raises are those that `bin/veestepsizer size` settled on, from the
 # sizes file that `make` wrote, so the chain here is the written one.

@@ -32,7 +32,7 @@ The committed copies in `cells/section_*.spice` must equal the ones that the com
 1. **Sizes each section type again.** Each distinct section of the structure is sized at the design point, ss_wcs 95 C, with `mosform::size_high` and `mosform::size_low`, as the study sized it. Where the raise below leaves a type without headroom, its degeneration x steps down through the study's smaller values, and so does a type that the section before it drives too low in some code.
 2. **Raises the targets (D24).** The replica, the highest-gain section's high state, is held at a DC gain raised so that the code 15 gain at 70 MHz averages 45 dB over the points. The low states are raised so that code 0 averages 0 dB. Each pass sizes the types again with the new raises, until both move less than 5 mdB.
 3. **Rounds to leaf cells** (`sizer/units.tcl`). Pairs and sinks are whole units already. Each resistor becomes a chain of unit_res groups in series, each group its segments in parallel, at most 32 segments in 6 groups, matched at the design point's resistor corner and temperature. The gain that the rounding leaves in each state is read at the design point with each chain's own loop reference.
-4. **Reads every point.** Each locked corner at -25, 27 and 95 C, with the loop's reference there, at all 16 codes. The gain is read from the driver's source through the input capacitor of the specification, with each coupling pair's cmim at the kit's capacitor corner and each rhigh at its resistor corner, temperature and end capacitance.
+4. **Reads every point.** Each locked corner at -25, 27 and 95 C, with the loop's reference there, at all 16 codes, and each crossing that the specification's `crossings` key names, where only the headroom and the section checks apply. The gain is read from the driver's source through the input capacitor of the specification, with each coupling pair's cmim at the kit's capacitor corner and each rhigh at its resistor corner, temperature and end capacitance.
 
 ## Checks
 
@@ -68,7 +68,7 @@ Each section is the written subcircuit. The real cap_cmim and rhigh sit at every
 | Point set | Points |
 |---|---|
 | `ci` | tt 27 C, ss_wcs at -25 and 95 C, ff_bcs at -25 and 95 C |
-| `crossings` | ss at -25 C on 1.26 V, ff at 95 C on 1.14 V, ss_wcs at 95 C with res_bcs, ff_bcs at -25 C with res_wcs |
+| `crossings` | The crossings of the specification, ss at -25 C on 1.26 V, ff at 95 C on 1.14 V, ss_wcs at 95 C with res_bcs and ff_bcs at -25 C with res_wcs |
 
 It prints, for every point, the gain of each code at 70 MHz and 1 MHz, each step, the droop, the sections' and the bias branches' current at each code and VDS less Vdsat of every active sink, and writes them with the command into `sizes/chain_bench.tcl`. A later run adds its points to that record. The report reads the record, holds each point against the locked limits and against the tool, and lists what the schematic chain misses.
 
