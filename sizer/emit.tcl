@@ -1370,6 +1370,16 @@ proc emit::chain_bench_lines {inputs results bench} {
         }
     }
     lappend lines ""
+
+    # Gain of every code in the bench
+    set labels [dict keys $bench]
+    lappend lines "The bench's gain at $frequency MHz in dB, at every code and recorded point, from the commands in the table above." "" \
+        "| Code | [join $labels { | }] |" "|---|[string repeat ---| [llength $labels]]"
+    for {set code 0} {$code < $chain::codes} {incr code} {
+        set cells [lmap label $labels {format %.2f [dict get $bench $label codes $code gain_70mhz_db]}]
+        lappend lines "| $code | [join $cells { | }] |"
+    }
+    lappend lines ""
     if {[llength $misses] == 0} {
         lappend lines "The schematic chain meets the gain_error, gain_step, droop and supply_current limits and every sink's headroom at every recorded point. The current counts the sections only, without the bias, the replica and the header." ""
     } else {
