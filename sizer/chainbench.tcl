@@ -58,9 +58,8 @@ namespace eval chainbench {
     # Agreement of the deck's worst sink with the printed margins, V
     variable margin_agreement 1e-6
 
-    # Gain codes and the section ports
+    # Gain codes
     variable codes 16
-    variable ports {inp inn outp outn vdd vss nbias ncas pbias gh gl}
 
     # Figures of the finished runs, by label, and their faults
     variable results [dict create]
@@ -134,7 +133,7 @@ proc chainbench::conditions {label given} {
 # emit.tcl's, that has no tail sinks or that has a bleed, which this bench
 # holds off, is refused.
 proc chainbench::section_sinks {name texts} {
-    variable ports
+    set ports $emit::section_ports
     set found ""
     dict for {path text} $texts {
         if {[regexp -nocase -line "^\\.subckt\\s+section_$name\\s+(.*)$" $text -> header]} {

@@ -111,6 +111,9 @@ namespace eval emit {
     # Keys of a design, in the order they are checked
     variable keys {name length units low_units rc re re_low bleed cs}
 
+    # Ports of every section subcircuit
+    variable section_ports {inp inn outp outn vdd vss nbias ncas pbias gh gl}
+
     # Pair lengths that the leaf unit_pair variants are drawn at
     variable lengths {1.3e-7 2.5e-7 5e-7}
 
@@ -442,7 +445,7 @@ proc emit::section {design} {
     lappend lines "* section $name"
     lappend lines [format "* length %s, units %d, low_units %d, rc %.6g, re %.6g, re_low %.6g, bleed %d, cs %.6g" \
         [microns $length] $units $low_units $rc $re $re_low $bleed $cs]
-    lappend lines ".subckt section_$name inp inn outp outn vdd vss nbias ncas pbias gh gl"
+    lappend lines ".subckt section_$name [join $emit::section_ports]"
 
     # Sub-pairs with their degeneration and tails
     foreach {sub count re_value on off} [list high $units $re gh gl low $low_units $re_low gl gh] {
@@ -572,9 +575,22 @@ proc emit::leaf_cells {design} {
 }
 
 # Pair cell of a length
+# The leaf tables give the cells, unit_pair at its default length and each
+# of its variants at the length that the variant sets.
 proc emit::pair_cell {length} {
-    foreach {drawn cell} {1.3e-7 unit_pair_130 5e-7 unit_pair} {
-        if {abs($length - $drawn) < 1e-12} {
+    variable root
+    variable pair_cells
+    if {![info exists pair_cells]} {
+        uplevel #0 [list source [file join $root layout leaf unit_pair.tcl]]
+        set pair_cells [dict create [dict get [::leaf::unit_pair_defaults] length] unit_pair]
+        dict for {cell recipe} $::leaf::variants {
+            if {[dict get $recipe script] eq "unit_pair" && [dict exists $recipe sizes length]} {
+                dict set pair_cells [dict get $recipe sizes length] $cell
+            }
+        }
+    }
+    dict for {drawn cell} $pair_cells {
+        if {abs($length - $drawn * 1e-6) < 1e-12} {
             return $cell
         }
     }
@@ -609,7 +625,7 @@ proc emit::leaf_section {design} {
     lappend lines [format "* length %s, units %d, low_units %d, rc %s, re %s, re_low %s unit_res groups" \
         [microns $length] $units $low_units [join [dict get $networks rc groups] +] \
         [join [dict get $networks re groups] +] [join [dict get $networks re_low groups] +]]
-    lappend lines ".subckt section_$name inp inn outp outn vdd vss nbias ncas pbias gh gl"
+    lappend lines ".subckt section_$name [join $emit::section_ports]"
 
     # Sub-pairs with their degeneration and tails
     foreach {sub count degeneration on off} [list high $units re gh gl low $low_units re_low gl gh] {
