@@ -579,22 +579,13 @@ proc emit::leaf_cells {design} {
 # of its variants at the length that the variant sets.
 proc emit::pair_cell {length} {
     variable root
-    variable pair_cells
-    if {![info exists pair_cells]} {
+    if {[info commands ::leaf::unit_pair_cell] eq ""} {
         uplevel #0 [list source [file join $root layout leaf unit_pair.tcl]]
-        set pair_cells [dict create [dict get [::leaf::unit_pair_defaults] length] unit_pair]
-        dict for {cell recipe} $::leaf::variants {
-            if {[dict get $recipe script] eq "unit_pair" && [dict exists $recipe sizes length]} {
-                dict set pair_cells [dict get $recipe sizes length] $cell
-            }
-        }
     }
-    dict for {drawn cell} $pair_cells {
-        if {abs($length - $drawn * 1e-6) < 1e-12} {
-            return $cell
-        }
+    if {[catch {::leaf::unit_pair_cell [expr {$length * 1e6}]} cell]} {
+        error [format "emit: no unit_pair cell is drawn at L %s" [microns $length]]
     }
-    error [format "emit: no unit_pair cell is drawn at L %s" [microns $length]]
+    return $cell
 }
 
 # Write one section from leaf cells only

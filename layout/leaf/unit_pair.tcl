@@ -7,6 +7,26 @@ proc leaf::unit_pair_defaults {} {
     return {finger_width 5.0 length 0.5 fingers 2}
 }
 
+# Name the pair cell drawn at a length
+# The cell at the default length is unit_pair, and each variant of the
+# unit_pair script is drawn at the length that its row sets. Lengths are in
+# microns and match within a picometre.
+proc leaf::unit_pair_cell {length} {
+    variable variants
+    set cells [dict create [dict get [unit_pair_defaults] length] unit_pair]
+    dict for {cell recipe} $variants {
+        if {[dict get $recipe script] eq "unit_pair" && [dict exists $recipe sizes length]} {
+            dict set cells [dict get $recipe sizes length] $cell
+        }
+    }
+    dict for {drawn cell} $cells {
+        if {abs($length - $drawn) < 1e-6} {
+            return $cell
+        }
+    }
+    error "leaf: no unit_pair cell is drawn at L $length um"
+}
+
 # Refuse an illegal unit size
 proc leaf::unit_pair_check {parameters} {
     check_mos unit_pair $parameters finger_width length fingers
