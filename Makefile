@@ -10,6 +10,14 @@ LEAF = unit_pair unit_pair_130 unit_res tail_switch tap_pullup
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 
+# Sections
+# Each section cell is tiled from the leaf cells by the size command's
+# counts, one per type of the sizes file.
+SECTIONS = section_6db section_3db
+SECTION_GDS = $(SECTIONS:%=build/gds/%.gds)
+SECTION_NETLISTS = $(SECTIONS:%=build/extracted/%.spice)
+SECTION_PICTURES = $(SECTIONS:%=build/%.png)
+
 # Tables
 # One table stands for the whole sweep, which writes all of them at once.
 TABLES = build/gmid/sg13_lv_nmos_tt_27.table
@@ -20,7 +28,7 @@ WORKERS ?= 4
 # schematics in build/cells and doc/sizing_report.md among them.
 SIZES = build/sizes/ifvga.tcl
 
-.PHONY: all leaf extract test signoff pending lock explore histogram tables study size bench clean
+.PHONY: all leaf sections pictures extract test signoff pending lock explore histogram tables study size bench clean
 
 all: signoff
 
@@ -41,8 +49,25 @@ build/gds/%.gds: $(wildcard layout/leaf/*.tcl)
 
 build/gds/unit_res.gds: layout/leaf/extblock.py
 
-# Extract the leaf netlists that the tests characterise
-extract: $(LEAF_NETLISTS)
+# Tile the section cells
+sections: $(SECTION_GDS)
+
+build/gds/section_%.gds: layout/section.tcl layout/plan.tcl layout/leaf/unit_pair.tcl layout/leaf/draw.tcl \
+		$(SIZES) $(LEAF_GDS)
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	SECTION_CELL=section_$* SECTION_SIZES=$(SIZES) $(MAGIC) layout/section.tcl \
+		> build/log/section_$*.magic.log 2>&1 || { cat build/log/section_$*.magic.log; exit 1; }
+	@grep "^section:" build/log/section_$*.magic.log
+
+# Render the section cells
+pictures: $(SECTION_PICTURES)
+
+build/%.png: build/gds/%.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@
+
+# Extract the leaf and section netlists that the tests simulate
+extract: $(LEAF_NETLISTS) $(SECTION_NETLISTS)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/ifvga.toml $*
@@ -50,7 +75,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 # Size the chain and write the section schematics
 size: $(SIZES)
 
-$(SIZES): specs/ifvga.tcl sizes/ifvga.tcl signoff/ifvga.limits.toml $(wildcard sizer/*.tcl) \
+$(SIZES): specs/ifvga.tcl sizes/ifvga.tcl signoff/ifvga.limits.toml $(wildcard sizer/*.tcl) layout/plan.tcl \
 		$(wildcard cells/*.spice) $(TABLES)
 	bin/veestepsizer size specs/ifvga.tcl -workers $(WORKERS)
 
@@ -61,7 +86,7 @@ test: extract $(TABLES) $(SIZES)
 # Sign off what was built
 # signoff holds the committed section schematics equal to the ones that the
 # size command has just written.
-signoff: leaf $(SIZES)
+signoff: leaf $(SIZES) sections pictures
 	$(SIGNOFF) run signoff/ifvga.toml
 	@$(MAKE) --no-print-directory pending
 

@@ -1166,9 +1166,41 @@ proc emit::chain_report {path result data} {
     lappend lines {*}[chain_budgets $inputs $chain $results]
     lappend lines {*}[chain_headroom $chain $results]
     lappend lines {*}[chain_bench_lines $inputs $results [record [file join $root sizes chain_bench.tcl] bench]]
+    lappend lines {*}[floor_plan_lines [dict get $data plans]]
     lappend lines {*}[speed_lines [record [file join $root sizes speed.tcl] speed]]
 
     return [write_lines $path $lines]
+}
+
+# Floor plan of each section type
+# plans holds each type's drawing from layout/plan.tcl, or the reason the
+# floor plan refused it.
+proc emit::floor_plan_lines {plans} {
+    set lines [list "## Floor plans" "" \
+        "`make sections` tiles each section type with layout/section.tcl from the unit counts of the sizes file, and `make pictures` renders it to build/section_<type>.png. The tables come from the floor plan of layout/plan.tcl, which the tiler draws. Each cell is symmetric about x = 0 with the inp side on the left, and y starts at the bottom of the tail rows. Each area is that of the element's box." ""]
+    dict for {type drawing} $plans {
+        lappend lines "### Section $type" ""
+        if {[dict exists $drawing refused]} {
+            lappend lines "The floor plan refuses this type: [dict get $drawing refused]" ""
+            continue
+        }
+        lassign [dict get $drawing bounds] x0 y0 x1 y1
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        set covered 0.0
+        set rows {}
+        foreach element [dict get $drawing elements] {
+            lassign $element name holds ex0 ey0 ex1 ey1
+            set element_area [expr {($ex1 - $ex0) * ($ey1 - $ey0)}]
+            set covered [expr {$covered + $element_area}]
+            lappend rows [format "| %s | %s | %.2f to %.2f | %.2f to %.2f | %.1f |" $name $holds \
+                $ex0 $ex1 $ey0 $ey1 $element_area]
+        }
+        lappend lines [format "The cell is %.1f um wide and %.1f um high, %.0f um2, and its elements cover %.0f um2 of it." \
+            [expr {$x1 - $x0}] [expr {$y1 - $y0}] $area $covered] ""
+        lappend lines "| Element | Holds | x (um) | y (um) | Area (um2) |" "|---|---|---|---|---|"
+        lappend lines {*}$rows ""
+    }
+    return $lines
 }
 
 # Reason a point has no full figures, or nothing

@@ -8,6 +8,7 @@
 # bad input stops with one line and leaves no partial output.
 
 source [file join [file dirname [info script]] chain.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout plan.tcl]
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -108,8 +109,16 @@ proc sizing::main {arguments} {
         lappend cells [emit::cell_file [file join $out cells section_$type.spice] $design \
             [dict get $options spec]]
     }
+    # Plan the section cells from the sizes just written
+    set plans [dict create]
+    dict for {type design} [chain::types [dict get $result chain]] {
+        if {[catch {plan::section [plan::design $sizes_path $type]} drawing]} {
+            set drawing [dict create refused $drawing]
+        }
+        dict set plans $type $drawing
+    }
     emit::chain_report [file join $root [dict get $options -report]] $result [dict create command $command \
-        seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure]]
+        seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure] plans $plans]
     foreach path [concat [list $sizes_path $predicted_path] $cells] {
         puts "size: wrote [file join [dict get $options -out] [file tail [file dirname $path]] [file tail $path]]"
     }

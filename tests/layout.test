@@ -56,6 +56,78 @@ test tap_pullup-built {tap_pullup has its four pins and a gate at 0.13 um} -body
     built tap_pullup
 } -result {tap_pullup pins d g vdd vss lengths 0.13}
 
+# Read a built cell's frame
+# The width is that of its tap, which runs the full cell, and each metal2
+# pin gives the centre of a full-width track.
+set frame_reader {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+tap = db.Region(top.begin_shapes_rec(layout.layer(40, 0))).merged()
+widest = max(tap.each(), key=lambda polygon: polygon.bbox().width())
+tracks = []
+for shape in top.shapes(layout.layer(10, 25)).each():
+    if shape.is_text():
+        tracks.append("%s %.3f" % (shape.text_string, shape.text_dpos.y))
+print("width %.3f" % (widest.bbox().width() * layout.dbu), "tracks", " ".join(sorted(tracks)))
+}
+
+# Give a frame of the floor plan in the reader's form
+proc planned_frame {cell} {
+    set frame [dict get $plan::frames $cell]
+    set tracks {}
+    if {[dict exists $frame tracks]} {
+        dict for {name y} [dict get $frame tracks] {
+            lappend tracks [format "%s %.3f" $name $y]
+        }
+    }
+    return [string trimright "width [format %.3f [dict get $frame width]] tracks [join [lsort $tracks] { }]"]
+}
+
+source [file join $root layout plan.tcl]
+foreach cell [dict keys $plan::frames] {
+    test frame-$cell "the floor plan's frame of $cell matches the built cell" -body {
+        set built [string trimright [exec $python -c $frame_reader [file join $root build gds $cell.gds] 2>@1]]
+        set planned [planned_frame $cell]
+        puts "  $cell: $built"
+        expr {$built eq $planned ? "match" : "built '$built' against planned '$planned'"}
+    } -result match
+}
+
+test frame-unit_res-heads {the floor plan's unit_res heads are metal1 boxes of the built cell} -body {
+    set reader {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+metal = db.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+for polygon in metal.each():
+    box = polygon.bbox()
+    print("%.3f %.3f %.3f %.3f" % (box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu))
+}
+    set boxes [split [string trim [exec $python -c $reader [file join $root build gds unit_res.gds] 2>@1]] \n]
+    set missing {}
+    foreach heads [list $plan::head_top $plan::head_bottom] {
+        set box [format "%.3f %.3f %.3f %.3f" $plan::head_left [lindex $heads 0] $plan::head_right [lindex $heads 1]]
+        if {$box ni $boxes} {
+            lappend missing $box
+        }
+    }
+    set missing
+} -result {}
+
+test frame-changed {a frame one track off fails} -body {
+    set built [exec $python -c $frame_reader [file join $root build gds tail_switch.gds] 2>@1]
+    set saved $plan::frames
+    dict set plan::frames tail_switch tracks en 9.2
+    set planned [planned_frame tail_switch]
+    set plan::frames $saved
+    expr {$built eq $planned}
+} -result 0
+
 test built-missing {reading a cell that was never built fails} -body {
     built unit_pair_013
 } -returnCodes error -match glob -result {*unit_pair_013.gds*}

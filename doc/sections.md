@@ -1,0 +1,61 @@
+# Section layouts
+
+Each distinct section of ifvga is one layout cell, `section_<type>`, tiled from the hand-drawn leaf cells of `doc/leaf_cells.md`. The tiler takes the unit counts of the sizes file that `bin/veestepsizer size` writes and nothing else, so a new sizing gives new cells without a hand edit. The cells are held to their written schematics, `cells/section_<type>.spice`, by signoff's drc, lvs and pex.
+
+## Building the cells
+
+You build and render the cells from the top of the work tree.
+
+```
+make sections
+make pictures
+```
+
+`make sections` runs `layout/section.tcl` in Magic once for each type and writes `build/gds/section_<type>.gds`, with Magic's log in `build/log/section_<type>.magic.log`. The cell comes from `SECTION_CELL` and the sizes file from `SECTION_SIZES`, since Magic passes no arguments to a script. `make pictures` renders each cell to `build/section_<type>.png` with `layout/render.py`, in the kit's layer colours. `make` runs both before `signoff run`, and `make extract` writes the extracted netlists `build/extracted/section_<type>.spice` that the tests simulate.
+
+The floor plan itself is plain Tcl in `layout/plan.tcl`. `plan::design` reads one type's counts from the sizes file and `plan::section` returns the drawing as lists of leaf instances, rectangles, vias, pins and element boxes. The Magic script only paints that drawing, and the size command reads the same drawing for the floor plan tables of `doc/sizing_report.md`.
+
+## Floor plan
+
+The cell is symmetric about x = 0, with the inp side on the left. Its centre column holds, from the bottom, the tail rows and the pair rows.
+
+| Part | What it holds |
+|---|---|
+| Tail rows | The high and the low sub-pair's tail_switch sinks two to a row, each sub-pair's tap_pullup left of its first row, then one row for each make-up unit with one sink a side of a 3 um gap |
+| Pair rows | The high sub-pair's units, the low sub-pair's units and the cascode unit_pair of each make-up unit, one unit a row, rows of a sub-pair alternately mirrored so that two rows make an AB over BA common centroid |
+| Channels | One metal3 riser a net on each side, from the centre outward output, input, high source, low source, each make-up drain, high tap, low tap, vdd and vss |
+| Wings | The degeneration of the high state, that of the low state and the load, each a unit_res array on its own rows, the inp side's arrays on the left |
+
+Each unit_pair keeps a shorted dummy at both ends, so every pair row starts and ends on a dummy. Each resistor row has a unit_res dummy at both ends, and dummies fill the row positions that no segment takes. The rows of an array run inward and outward in turn, so the series chain turns at the row ends, where a metal2 strap joins the bars of the two rows. The groups of parallel segments share metal1 bars at their heads, alternating top and bottom. All arrays of a cell take one count of segments a row, the least that keeps the wing within the centre column's height.
+
+A degeneration chain starts at the top row of its array, next to the pair rows, and ends at the bottom next to the tails. A load starts at its bottom row with the output and ends at the top with the supply. Each end takes a via stack to metal4, which runs over the wing to its riser. Every leaf's metal2 tracks run out to the channels, the a tracks of a pair row to the left and the b tracks to the right. The bias and state lines of the tails rise on three risers on the axis.
+
+Leaves in a row sit 0.05 um apart, and the row's tap and tracks are painted across the gaps. Every leaf cuts its tap contacts 0.07 um from its edge, and abutted leaves would put two cuts 0.14 um apart, under the 0.18 um of Cnt.b. Each row's tap is one metal1 strip that runs to the vss risers of both channels.
+
+## Ports
+
+| Port | Metal | Where |
+|---|---|---|
+| inp, inn | metal3 | Foot of the input risers |
+| outp, outn | metal3 | Top of the output risers |
+| vdd | metal4 | The supply bar over the cell |
+| vss | metal3 | Foot of the left vss riser |
+| nbias | metal3 | Foot of the axis riser |
+| gh, gl | metal3 | Feet of the risers beside the axis |
+| ncas | metal3 | Riser joining the cascode gates, or a stub where the type has no make-up unit |
+| pbias | metal3 | A stub, since no section of the chosen structure has a bleed |
+
+## Limits of the floor plan
+
+| Count | Most |
+|---|---|
+| Units a side of a sub-pair | 4 |
+| Low units | the units |
+| Segments of one resistor | 32 |
+| Groups of one resistor | 6 |
+
+A count past these, a count that is not a whole number, a missing or unreadable sizes file, or a type that the file lacks stops the tiler with one line, such as `section: section_6db failed: plan: section 6db units of 5 does not fit the floor plan, which holds at most 4`, and a status of 1. A type with a bleed or a degeneration capacitor is refused too, since no leaf cell holds either. `tests/plan.test` runs each refusal, and `tests/layout.test` holds the floor plan's leaf frames against the built leaf cells.
+
+## Sign-off and the planted fault
+
+`signoff run signoff/ifvga.toml` takes both cells through drc, lvs and pex. The fault `tail_switch_open` in `signoff/ifvga.toml` applies `tests/faults/tail_switch_open.patch`, which leaves out the drain track of each make-up sink of section_6db, tiles the cell again and must fail lvs.
