@@ -5,7 +5,7 @@
 .include unit_res.spice
 
 * section 3db from leaf cells
-* length 0.13u, units 2, low_units 2, rc 27+3+1+1, re 19+7+5, re_low 14+5+5+2 unit_res groups
+* length 0.13u, units 2, low_units 2, rc 4+3+1+1, re 19+9+3, re_low 7+7+3+2 unit_res groups
 .subckt section_3db inp inn outp outn vdd vss nbias ncas pbias gh gl
 * high sub-pair, 2 units a side
 xhigh1 outp inp sourcehighp outn inn sourcehighn vss unit_pair_130
@@ -36,11 +36,11 @@ xdegenhighp_2_4 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_5 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_6 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_7 xdegenhighp_1 xdegenhighp_2 vss unit_res
+xdegenhighp_2_8 xdegenhighp_1 xdegenhighp_2 vss unit_res
+xdegenhighp_2_9 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_3_1 xdegenhighp_2 taphigh vss unit_res
 xdegenhighp_3_2 xdegenhighp_2 taphigh vss unit_res
 xdegenhighp_3_3 xdegenhighp_2 taphigh vss unit_res
-xdegenhighp_3_4 xdegenhighp_2 taphigh vss unit_res
-xdegenhighp_3_5 xdegenhighp_2 taphigh vss unit_res
 xdegenhighn_1_1 sourcehighn xdegenhighn_1 vss unit_res
 xdegenhighn_1_2 sourcehighn xdegenhighn_1 vss unit_res
 xdegenhighn_1_3 sourcehighn xdegenhighn_1 vss unit_res
@@ -67,11 +67,11 @@ xdegenhighn_2_4 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_5 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_6 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_7 xdegenhighn_1 xdegenhighn_2 vss unit_res
+xdegenhighn_2_8 xdegenhighn_1 xdegenhighn_2 vss unit_res
+xdegenhighn_2_9 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_3_1 xdegenhighn_2 taphigh vss unit_res
 xdegenhighn_3_2 xdegenhighn_2 taphigh vss unit_res
 xdegenhighn_3_3 xdegenhighn_2 taphigh vss unit_res
-xdegenhighn_3_4 xdegenhighn_2 taphigh vss unit_res
-xdegenhighn_3_5 xdegenhighn_2 taphigh vss unit_res
 * high tail, 4 sink units
 xtailhigh1 taphigh nbias gh gl vss tail_switch
 xtailhigh2 taphigh nbias gh gl vss tail_switch
@@ -89,23 +89,16 @@ xdegenlowp_1_4 sourcelowp xdegenlowp_1 vss unit_res
 xdegenlowp_1_5 sourcelowp xdegenlowp_1 vss unit_res
 xdegenlowp_1_6 sourcelowp xdegenlowp_1 vss unit_res
 xdegenlowp_1_7 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_8 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_9 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_10 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_11 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_12 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_13 sourcelowp xdegenlowp_1 vss unit_res
-xdegenlowp_1_14 sourcelowp xdegenlowp_1 vss unit_res
 xdegenlowp_2_1 xdegenlowp_1 xdegenlowp_2 vss unit_res
 xdegenlowp_2_2 xdegenlowp_1 xdegenlowp_2 vss unit_res
 xdegenlowp_2_3 xdegenlowp_1 xdegenlowp_2 vss unit_res
 xdegenlowp_2_4 xdegenlowp_1 xdegenlowp_2 vss unit_res
 xdegenlowp_2_5 xdegenlowp_1 xdegenlowp_2 vss unit_res
+xdegenlowp_2_6 xdegenlowp_1 xdegenlowp_2 vss unit_res
+xdegenlowp_2_7 xdegenlowp_1 xdegenlowp_2 vss unit_res
 xdegenlowp_3_1 xdegenlowp_2 xdegenlowp_3 vss unit_res
 xdegenlowp_3_2 xdegenlowp_2 xdegenlowp_3 vss unit_res
 xdegenlowp_3_3 xdegenlowp_2 xdegenlowp_3 vss unit_res
-xdegenlowp_3_4 xdegenlowp_2 xdegenlowp_3 vss unit_res
-xdegenlowp_3_5 xdegenlowp_2 xdegenlowp_3 vss unit_res
 xdegenlowp_4_1 xdegenlowp_3 taplow vss unit_res
 xdegenlowp_4_2 xdegenlowp_3 taplow vss unit_res
 xdegenlown_1_1 sourcelown xdegenlown_1 vss unit_res
@@ -115,23 +108,16 @@ xdegenlown_1_4 sourcelown xdegenlown_1 vss unit_res
 xdegenlown_1_5 sourcelown xdegenlown_1 vss unit_res
 xdegenlown_1_6 sourcelown xdegenlown_1 vss unit_res
 xdegenlown_1_7 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_8 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_9 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_10 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_11 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_12 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_13 sourcelown xdegenlown_1 vss unit_res
-xdegenlown_1_14 sourcelown xdegenlown_1 vss unit_res
 xdegenlown_2_1 xdegenlown_1 xdegenlown_2 vss unit_res
 xdegenlown_2_2 xdegenlown_1 xdegenlown_2 vss unit_res
 xdegenlown_2_3 xdegenlown_1 xdegenlown_2 vss unit_res
 xdegenlown_2_4 xdegenlown_1 xdegenlown_2 vss unit_res
 xdegenlown_2_5 xdegenlown_1 xdegenlown_2 vss unit_res
+xdegenlown_2_6 xdegenlown_1 xdegenlown_2 vss unit_res
+xdegenlown_2_7 xdegenlown_1 xdegenlown_2 vss unit_res
 xdegenlown_3_1 xdegenlown_2 xdegenlown_3 vss unit_res
 xdegenlown_3_2 xdegenlown_2 xdegenlown_3 vss unit_res
 xdegenlown_3_3 xdegenlown_2 xdegenlown_3 vss unit_res
-xdegenlown_3_4 xdegenlown_2 xdegenlown_3 vss unit_res
-xdegenlown_3_5 xdegenlown_2 xdegenlown_3 vss unit_res
 xdegenlown_4_1 xdegenlown_3 taplow vss unit_res
 xdegenlown_4_2 xdegenlown_3 taplow vss unit_res
 * low tail, 4 sink units
@@ -146,29 +132,6 @@ xloadp_1_1 vdd xloadp_1 vss unit_res
 xloadp_1_2 vdd xloadp_1 vss unit_res
 xloadp_1_3 vdd xloadp_1 vss unit_res
 xloadp_1_4 vdd xloadp_1 vss unit_res
-xloadp_1_5 vdd xloadp_1 vss unit_res
-xloadp_1_6 vdd xloadp_1 vss unit_res
-xloadp_1_7 vdd xloadp_1 vss unit_res
-xloadp_1_8 vdd xloadp_1 vss unit_res
-xloadp_1_9 vdd xloadp_1 vss unit_res
-xloadp_1_10 vdd xloadp_1 vss unit_res
-xloadp_1_11 vdd xloadp_1 vss unit_res
-xloadp_1_12 vdd xloadp_1 vss unit_res
-xloadp_1_13 vdd xloadp_1 vss unit_res
-xloadp_1_14 vdd xloadp_1 vss unit_res
-xloadp_1_15 vdd xloadp_1 vss unit_res
-xloadp_1_16 vdd xloadp_1 vss unit_res
-xloadp_1_17 vdd xloadp_1 vss unit_res
-xloadp_1_18 vdd xloadp_1 vss unit_res
-xloadp_1_19 vdd xloadp_1 vss unit_res
-xloadp_1_20 vdd xloadp_1 vss unit_res
-xloadp_1_21 vdd xloadp_1 vss unit_res
-xloadp_1_22 vdd xloadp_1 vss unit_res
-xloadp_1_23 vdd xloadp_1 vss unit_res
-xloadp_1_24 vdd xloadp_1 vss unit_res
-xloadp_1_25 vdd xloadp_1 vss unit_res
-xloadp_1_26 vdd xloadp_1 vss unit_res
-xloadp_1_27 vdd xloadp_1 vss unit_res
 xloadp_2_1 xloadp_1 xloadp_2 vss unit_res
 xloadp_2_2 xloadp_1 xloadp_2 vss unit_res
 xloadp_2_3 xloadp_1 xloadp_2 vss unit_res
@@ -178,29 +141,6 @@ xloadn_1_1 vdd xloadn_1 vss unit_res
 xloadn_1_2 vdd xloadn_1 vss unit_res
 xloadn_1_3 vdd xloadn_1 vss unit_res
 xloadn_1_4 vdd xloadn_1 vss unit_res
-xloadn_1_5 vdd xloadn_1 vss unit_res
-xloadn_1_6 vdd xloadn_1 vss unit_res
-xloadn_1_7 vdd xloadn_1 vss unit_res
-xloadn_1_8 vdd xloadn_1 vss unit_res
-xloadn_1_9 vdd xloadn_1 vss unit_res
-xloadn_1_10 vdd xloadn_1 vss unit_res
-xloadn_1_11 vdd xloadn_1 vss unit_res
-xloadn_1_12 vdd xloadn_1 vss unit_res
-xloadn_1_13 vdd xloadn_1 vss unit_res
-xloadn_1_14 vdd xloadn_1 vss unit_res
-xloadn_1_15 vdd xloadn_1 vss unit_res
-xloadn_1_16 vdd xloadn_1 vss unit_res
-xloadn_1_17 vdd xloadn_1 vss unit_res
-xloadn_1_18 vdd xloadn_1 vss unit_res
-xloadn_1_19 vdd xloadn_1 vss unit_res
-xloadn_1_20 vdd xloadn_1 vss unit_res
-xloadn_1_21 vdd xloadn_1 vss unit_res
-xloadn_1_22 vdd xloadn_1 vss unit_res
-xloadn_1_23 vdd xloadn_1 vss unit_res
-xloadn_1_24 vdd xloadn_1 vss unit_res
-xloadn_1_25 vdd xloadn_1 vss unit_res
-xloadn_1_26 vdd xloadn_1 vss unit_res
-xloadn_1_27 vdd xloadn_1 vss unit_res
 xloadn_2_1 xloadn_1 xloadn_2 vss unit_res
 xloadn_2_2 xloadn_1 xloadn_2 vss unit_res
 xloadn_2_3 xloadn_1 xloadn_2 vss unit_res

@@ -6,7 +6,7 @@
 .include unit_res.spice
 
 * section 6db from leaf cells
-* length 0.13u, units 2, low_units 1, rc 22+5+1+1+1+1, re 11+8+5+5, re_low 19+5+4+1 unit_res groups
+* length 0.13u, units 2, low_units 1, rc 10+6+1+1+1+1, re 14+7+5+5, re_low 19+5+4+1 unit_res groups
 .subckt section_6db inp inn outp outn vdd vss nbias ncas pbias gh gl
 * high sub-pair, 2 units a side
 xhigh1 outp inp sourcehighp outn inn sourcehighn vss unit_pair_130
@@ -22,6 +22,9 @@ xdegenhighp_1_8 sourcehighp xdegenhighp_1 vss unit_res
 xdegenhighp_1_9 sourcehighp xdegenhighp_1 vss unit_res
 xdegenhighp_1_10 sourcehighp xdegenhighp_1 vss unit_res
 xdegenhighp_1_11 sourcehighp xdegenhighp_1 vss unit_res
+xdegenhighp_1_12 sourcehighp xdegenhighp_1 vss unit_res
+xdegenhighp_1_13 sourcehighp xdegenhighp_1 vss unit_res
+xdegenhighp_1_14 sourcehighp xdegenhighp_1 vss unit_res
 xdegenhighp_2_1 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_2 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_3 xdegenhighp_1 xdegenhighp_2 vss unit_res
@@ -29,7 +32,6 @@ xdegenhighp_2_4 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_5 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_6 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_2_7 xdegenhighp_1 xdegenhighp_2 vss unit_res
-xdegenhighp_2_8 xdegenhighp_1 xdegenhighp_2 vss unit_res
 xdegenhighp_3_1 xdegenhighp_2 xdegenhighp_3 vss unit_res
 xdegenhighp_3_2 xdegenhighp_2 xdegenhighp_3 vss unit_res
 xdegenhighp_3_3 xdegenhighp_2 xdegenhighp_3 vss unit_res
@@ -51,6 +53,9 @@ xdegenhighn_1_8 sourcehighn xdegenhighn_1 vss unit_res
 xdegenhighn_1_9 sourcehighn xdegenhighn_1 vss unit_res
 xdegenhighn_1_10 sourcehighn xdegenhighn_1 vss unit_res
 xdegenhighn_1_11 sourcehighn xdegenhighn_1 vss unit_res
+xdegenhighn_1_12 sourcehighn xdegenhighn_1 vss unit_res
+xdegenhighn_1_13 sourcehighn xdegenhighn_1 vss unit_res
+xdegenhighn_1_14 sourcehighn xdegenhighn_1 vss unit_res
 xdegenhighn_2_1 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_2 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_3 xdegenhighn_1 xdegenhighn_2 vss unit_res
@@ -58,7 +63,6 @@ xdegenhighn_2_4 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_5 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_6 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_2_7 xdegenhighn_1 xdegenhighn_2 vss unit_res
-xdegenhighn_2_8 xdegenhighn_1 xdegenhighn_2 vss unit_res
 xdegenhighn_3_1 xdegenhighn_2 xdegenhighn_3 vss unit_res
 xdegenhighn_3_2 xdegenhighn_2 xdegenhighn_3 vss unit_res
 xdegenhighn_3_3 xdegenhighn_2 xdegenhighn_3 vss unit_res
@@ -157,23 +161,12 @@ xloadp_1_7 vdd xloadp_1 vss unit_res
 xloadp_1_8 vdd xloadp_1 vss unit_res
 xloadp_1_9 vdd xloadp_1 vss unit_res
 xloadp_1_10 vdd xloadp_1 vss unit_res
-xloadp_1_11 vdd xloadp_1 vss unit_res
-xloadp_1_12 vdd xloadp_1 vss unit_res
-xloadp_1_13 vdd xloadp_1 vss unit_res
-xloadp_1_14 vdd xloadp_1 vss unit_res
-xloadp_1_15 vdd xloadp_1 vss unit_res
-xloadp_1_16 vdd xloadp_1 vss unit_res
-xloadp_1_17 vdd xloadp_1 vss unit_res
-xloadp_1_18 vdd xloadp_1 vss unit_res
-xloadp_1_19 vdd xloadp_1 vss unit_res
-xloadp_1_20 vdd xloadp_1 vss unit_res
-xloadp_1_21 vdd xloadp_1 vss unit_res
-xloadp_1_22 vdd xloadp_1 vss unit_res
 xloadp_2_1 xloadp_1 xloadp_2 vss unit_res
 xloadp_2_2 xloadp_1 xloadp_2 vss unit_res
 xloadp_2_3 xloadp_1 xloadp_2 vss unit_res
 xloadp_2_4 xloadp_1 xloadp_2 vss unit_res
 xloadp_2_5 xloadp_1 xloadp_2 vss unit_res
+xloadp_2_6 xloadp_1 xloadp_2 vss unit_res
 xloadp_3_1 xloadp_2 xloadp_3 vss unit_res
 xloadp_4_1 xloadp_3 xloadp_4 vss unit_res
 xloadp_5_1 xloadp_4 xloadp_5 vss unit_res
@@ -188,23 +181,12 @@ xloadn_1_7 vdd xloadn_1 vss unit_res
 xloadn_1_8 vdd xloadn_1 vss unit_res
 xloadn_1_9 vdd xloadn_1 vss unit_res
 xloadn_1_10 vdd xloadn_1 vss unit_res
-xloadn_1_11 vdd xloadn_1 vss unit_res
-xloadn_1_12 vdd xloadn_1 vss unit_res
-xloadn_1_13 vdd xloadn_1 vss unit_res
-xloadn_1_14 vdd xloadn_1 vss unit_res
-xloadn_1_15 vdd xloadn_1 vss unit_res
-xloadn_1_16 vdd xloadn_1 vss unit_res
-xloadn_1_17 vdd xloadn_1 vss unit_res
-xloadn_1_18 vdd xloadn_1 vss unit_res
-xloadn_1_19 vdd xloadn_1 vss unit_res
-xloadn_1_20 vdd xloadn_1 vss unit_res
-xloadn_1_21 vdd xloadn_1 vss unit_res
-xloadn_1_22 vdd xloadn_1 vss unit_res
 xloadn_2_1 xloadn_1 xloadn_2 vss unit_res
 xloadn_2_2 xloadn_1 xloadn_2 vss unit_res
 xloadn_2_3 xloadn_1 xloadn_2 vss unit_res
 xloadn_2_4 xloadn_1 xloadn_2 vss unit_res
 xloadn_2_5 xloadn_1 xloadn_2 vss unit_res
+xloadn_2_6 xloadn_1 xloadn_2 vss unit_res
 xloadn_3_1 xloadn_2 xloadn_3 vss unit_res
 xloadn_4_1 xloadn_3 xloadn_4 vss unit_res
 xloadn_5_1 xloadn_4 xloadn_5 vss unit_res

@@ -84,9 +84,14 @@ Findings D1 to D15
        by tests/section.test on the section netlists of sizer/emit.tcl, whose
        tail_switch sinks sit on the centre taps: the 0 dB states read -0.10
        to -0.06 dB and their predictions agree within 0.03 dB. tests/gmid.test
-       holds the grid check. The gain bench at code 0 (top cell and benches).
-       Not yet run. The tiled section layout is not built, so the topology is
-       shown in the schematic netlist only.
+       holds the grid check. The tiled section cells keep the sinks on the
+       centre taps, and signoff's LVS holds them to the schematics.
+       tests/extracted.test runs the same AC bench on the extracted cells
+       with their own tail_switch sinks: the 0 dB states read 0.046 dB in
+       section_6db and 0.107 and 0.116 dB in section_3db at tt 27 C and
+       ss_wcs 95 C, within 0.037 dB of the prediction with the extracted
+       wiring (doc/sections.md). The gain bench at code 0 (top cell and
+       benches). Not yet run.
    * - D3. PTAT bias missed the resistor corners
      - gm = IC/VT holds for the thesis's bipolar devices but not for a MOS
        pair at gm/ID of 9 to 13, and an ideal PTAT reference ignores the 10 %
@@ -103,8 +108,8 @@ Findings D1 to D15
        ff_bcs 95 C, and at the crossings ss with res_bcs and ff with res_wcs
        (top cell and benches). Not yet run. The chain bench on the written
        section schematics, with the replica loop closed by an ideal error
-       amplifier (chain), reads code 15 at 70 MHz between 44.73 dB (ff with
-       res_wcs, -25 C) and 45.22 dB (ss with res_bcs, 95 C) over the five
+       amplifier (chain), reads code 15 at 70 MHz between 44.61 dB (ff with
+       res_wcs, -25 C) and 45.19 dB (ss with res_bcs, 95 C) over the five
        locked points and the four crossings, recorded in
        sizes/chain_bench.tcl by ``bin/veestepsizer chain-bench -points all``.
    * - D4. Headroom checked cold, short when hot
@@ -124,13 +129,16 @@ Findings D1 to D15
        load until its drop is 10 mV past what section 8 may take at ss_wcs
        95 C: the chain is refused there, and the same boundary keeps about
        110 mV at -25 C (chain). The chain bench prints VDS - Vdsat of every
-       active sink on the schematic. The least is 57.5 mV at ss_wcs 95 C,
-       but 8.7 mV at the ss with res_bcs crossing at 95 C, 41 mV short of
-       the 50 mV, in section 8's low tail. The chain checks the crossings
-       of the specification too and refuses that one: the loop runs 72 uA
-       a unit there to hold gm Rc with the low rppd, so each 6 dB section
-       takes 31 to 39 mV more drop than the next section allows, and the
-       crossing stays a miss (doc/sizing_report.md).
+       active sink on the schematic. Since the chain took in the extracted
+       wiring, the least is 49 mV at ss_wcs 95 C, 1 mV short of the 50 mV,
+       where the chain's own model keeps its margin, and 0 mV at the ss
+       with res_bcs crossing at 95 C, both in section 8's low tail. The
+       chain checks the crossings of the specification too and refuses that
+       one: the loop runs 72 uA a unit there to hold gm Rc with the low
+       rppd, so each 6 dB section takes 30 to 48 mV more drop than the next
+       section allows. It refuses the ff at 1.14 V 95 C crossing too, where
+       section 7 takes 7 mV too much, and both crossings stay misses
+       (doc/sizing_report.md).
    * - D5. Sleep current of hundreds of microamps
      - With every mirror gate pulled to vss, the PMOS bleed diode drew 130 to
        600 uA through its pull-down. In sleep the loads also pulled the
@@ -188,10 +196,13 @@ Findings D1 to D15
        2 pF a side with about 1 Mohm).
      - Droop at ss_wcs 27 C and 95 C on the extracted netlist (top cell and
        benches). The sizing report's summed roll-off at ss_wcs at most
-       0.8 dB (chain): the chain's droop at code 15 is 0.58 dB at ss_wcs
-       -25 C and 0.49 dB at 95 C, with the input coupling and the rhigh ends,
-       and the chain bench reads 0.51 and 0.43 dB on the schematic
-       (doc/sizing_report.md). tests/chainsim.test holds the predicted droop
+       0.8 dB (chain): with the 34 fF of wiring a section output that the
+       extracted section cells carry (wiring_capacitance), the chain's droop
+       at code 15 is 0.84 dB at ss_wcs -25 C and 0.73 dB at 95 C, with the
+       input coupling and the rhigh ends, and the chain bench with the same
+       wiring reads 0.85 and 0.75 dB (doc/sizing_report.md). The chain
+       refuses ss_wcs -25 C, 0.04 dB over its allocation, and stays under
+       the locked 1 dB. tests/chainsim.test holds the predicted droop
        within 0.1 dB of the chain bench at tt 27 C and ss_wcs 95 C. The
        predicted roll-off of each section against its AC
        run (MOS form and section comparisons), run by tests/section.test:
@@ -217,11 +228,11 @@ Findings D1 to D15
        a short Monte Carlo of the DC-coupled part behind the last coupling
        pair, sections 7 and 8, over 40 seeds at tt 27 C, written from leaf
        cells (chain), run by tests/chainsim.test: 13.4 mV predicted against
-       11.0 mV over seeds 1 to 40, 20.9 % apart and so a listed miss in
-       tests/misses, and against 13.7 mV over seeds 1 to 200, -2.6 %. The
+       11.1 mV over seeds 1 to 40, 21.2 % apart and so a listed miss in
+       tests/misses, and against 13.7 mV over seeds 1 to 200, -1.7 %. The
        chain refuses the chosen structure at tt 95 C and ff_bcs 95 C,
-       where its predicted sigma reaches 14.1 mV and 14.0 mV against the
-       14 mV budget. tests/leaf.test
+       where its predicted sigma reaches 14.1 mV against the 14 mV budget,
+       and at ss_wcs 95 C, where it reaches the budget. tests/leaf.test
        compares the VGS match of the extracted unit_pair with the kit's
        mismatch sigma, which checks the unit of one contributor and not the
        stage sigma.
@@ -273,9 +284,17 @@ Findings D1 to D15
        L 0.5 um) and holds its loaded pole at ss_wcs 95 C against its AC run:
        119 MHz predicted, 112 MHz simulated. The chosen structure has no
        bleed, so the highest-gain state's pole is held loaded and unloaded
-       at both points on the chosen 6 dB section instead, within 5.4 %. The
-       droop at code 15 on the schematic before layout (top cell and
-       benches). Not yet run.
+       at both points on the chosen 6 dB section instead, within 5.4 %.
+       After extraction the tiled cells carry 31 to 34 fF of wiring on each
+       section output, where the study allowed 10 fF, and the 6 dB high
+       state's pole on the extracted cell fell to 635 MHz at tt 27 C and
+       591 MHz at ss_wcs 95 C. The wiring moves the chain's droop at code
+       15 at ss_wcs -25 C from 0.58 dB to 0.84 dB, past its 0.8 dB
+       allocation, so the chain takes the wiring in through the
+       specification's wiring_capacitance, and tests/extracted.test holds
+       the pole within 8.5 % and 9.0 % of the prediction with that wiring
+       (doc/sections.md). The droop at code 15 on the extracted top cell
+       (top cell and benches). Not yet run.
    * - D13. Make-up sinks shifted the low state
      - With mirrored make-up sinks the 0 dB state read -1.63 dB at tt and
        -4.59 dB at ss_wcs 95 C. The sinks' 30 to 34 uS loaded an output of
@@ -295,12 +314,15 @@ Findings D1 to D15
        between -25 C and 95 C, and the level steps are 0.5 mV and 3.1 mV.
        The chain refuses any section whose output is under its input or
        steps more than 20 mV at any locked point, and the chosen chain
-       holds both (chain, doc/sizing_report.md). The gain bench at code 0
-       at tt (top cell and benches). Not yet run. The chain bench reads code
-       0 at 0.09 dB at tt 27 C on the schematic, but eight low states in
+       holds both (chain, doc/sizing_report.md). On the extracted cells,
+       with the cascoded make-up sinks of section_6db as tiled, every low
+       state at tt 27 C and ss_wcs 95 C is within 0.037 dB of the
+       prediction (tests/extracted.test). The gain bench at code 0 at tt
+       (top cell and benches). Not yet run. The chain bench reads code
+       0 at 0.01 dB at tt 27 C on the schematic, but eight low states in
        cascade carry their temperature move eight times: code 0 reads
-       -1.07 dB at ss_wcs -25 C and +1.07 dB at ff_bcs 95 C, inside the
-       1.5 dB limit alone, and the chain refuses codes 0 to 5 at those
+       -1.18 dB at ss_wcs -25 C and +1.01 dB at ff_bcs 95 C, inside the
+       1.5 dB limit alone, and the chain refuses codes 0 to 7 at those
        points once the three-sigma mismatch and the calibration share are
        added.
    * - D14. Start-up branch ran in sleep
@@ -557,12 +579,13 @@ tests/chain.test, tests/chainsim.test and doc/sizing_report.md, which
        spread over the points above its 0.5 dB share.
      - The chosen structure's gain at 70 MHz less DC and its spread over the
        points in doc/structure_study.md. The chain raises the replica's
-       target by the mean loss, 0.21 dB a section, so that code 15 averages
+       target by the mean loss, 0.24 dB a section with the extracted
+       wiring, so that code 15 averages
        45 dB over the nine locked points (chain, doc/sizing_report.md).
        tests/chainsim.test holds the chain's predicted gain at 70 MHz of
        every code within 0.3 dB of the chain bench at tt 27 C and ss_wcs
-       95 C, and the chain bench's record agrees with the tool within
-       0.06 dB at all five locked points.
+       95 C, and the chain bench's record, with the same wiring, agrees
+       with the tool within 0.12 dB at all five locked points.
    * - D25. Offset inside stage 1 compressed its last section
      - Four DC-coupled 6 dB sections put about 36 mV sigma at the fourth
        one's input, and a section loses 0.3 to 1.1 dB at 80 to 110 mV.

@@ -45,6 +45,12 @@ proc chain::inputs {spec} {
     foreach key {input_capacitance input_resistance calibration_share_db rounding_share_db level_step step_db} {
         dict set inputs $key [spec::number $spec $key 0]
     }
+
+    # Take the extracted wiring into the MOS form
+    # Every small-signal view of the chain reads mosform::wiring, so the
+    # specification's figure replaces the study's allowance there.
+    dict set inputs wiring_capacitance [spec::number $spec wiring_capacitance 0]
+    set mosform::wiring [dict get $inputs wiring_capacitance]
     set specs [dict get [spec::limits $spec] specs]
     dict set inputs gain_error_db [spec::number [dict get $specs gain_error] max 0]
     dict set inputs step_min_db [spec::number [dict get $specs gain_step] min 0]

@@ -45,7 +45,7 @@ namespace eval chainbench {
     variable required {temp mos res cap supply}
     variable defaults [dict create header_drop 0.03 load_capacitance 150e-15 \
         input_capacitance 4.7e-12 input_resistance 5e5 coupling_capacitance 2e-12 \
-        coupling_resistance 1e6 step 10e-3]
+        coupling_resistance 1e6 step 10e-3 wiring_capacitance 0.0]
     variable corners [dict create mos {tt ss ff} res {typ wcs bcs} cap {typ wcs bcs}]
 
     # Limits of the loop
@@ -116,7 +116,7 @@ proc chainbench::conditions {label given} {
     }
     foreach key [concat supply [dict keys $defaults]] {
         set value [dict get $merged $key]
-        set least [expr {$key eq "header_drop" ? 0 : 1e-300}]
+        set least [expr {$key in {header_drop wiring_capacitance} ? 0 : 1e-300}]
         if {![spec::finite $value] || $value < $least} {
             error "chainbench: point $label has $key that is not a number [expr {$least > 0 ? {above} : {at or above}}] 0: $value"
         }
@@ -315,8 +315,10 @@ proc chainbench::netlist {plan} {
         # Section and its cascode replica
         # The replica's source follows the tap of the active sub-pair, which
         # the stage's gate lines pick.
-        lappend lines "* section $index, stage $stage, section_$name" \
+        lappend lines "* section $index, stage $stage, section_$name, with the tiled cells' wiring" \
             "xsection$index $inp $inn $outp $outn vsection 0 nbias cascode$index vsection gh$stage gl$stage section_$name" \
+            "cwirep$index $outp 0 {wiring_capacitance}" \
+            "cwiren$index $outn 0 {wiring_capacitance}" \
             "fcascode$index bias cascode$index vsense 1" \
             "xcascode$index cascode$index cascode$index cascodesource$index 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng={cascode_ng}" \
             "ecascodesource$index cascodesource$index 0 vol='(v(gh$stage) * v(xsection$index.taphigh) + v(gl$stage) * v(xsection$index.taplow)) / (v(gh$stage) + v(gl$stage))'" \
@@ -562,6 +564,7 @@ proc chainbench::fill {plan conditions} {
     set cascode [characterise::schematic_sizes unit_pair xa]
     set parameters [dict create temp $temp supply $supply header_drop $header_drop \
         load_capacitance $load_capacitance input_capacitance $input_capacitance \
+        wiring_capacitance $wiring_capacitance \
         input_width [dict get $input w] input_length [dict get $input l] \
         coupling_width [dict get $coupling w] coupling_length [dict get $coupling l] \
         coupling_side [emit::cmim_side $coupling_capacitance] step $step \
@@ -714,6 +717,8 @@ proc chainbench::run {chain points workers {folder ""}} {
 # temperatures.
 proc chainbench::points {set} {
     variable root
+    set spec [spec::read [file join $root specs ifvga.tcl]]
+    set wiring [spec::number $spec wiring_capacitance 0]
     set limits [spec::limits [dict create limits [file join $root signoff ifvga.limits.toml]]]
     set temperatures [dict get $limits specs gain_error at temp]
     set cold [tcl::mathfunc::min {*}$temperatures]
@@ -723,7 +728,7 @@ proc chainbench::points {set} {
         set $name [dict create mos [dict get $corner process] \
             res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}] \
             cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}] \
-            supply [dict get $corner vdd] temp [dict get $corner temp]]
+            supply [dict get $corner vdd] temp [dict get $corner temp] wiring_capacitance $wiring]
     }
     set ci [dict create \
         tt_27 $tt \
@@ -735,7 +740,6 @@ proc chainbench::points {set} {
     # Take the crossings from the specification
     # Each is a locked corner at a temperature with its supply or resistor
     # corner replaced, as sizer/chain.tcl reads them too.
-    set spec [spec::read [file join $root specs ifvga.tcl]]
     if {![dict exists $spec crossings]} {
         error "chainbench: specs/ifvga.tcl sets no crossings"
     }

@@ -28,9 +28,12 @@ namespace eval mosform {
     # Sink and pair margins above Vdsat (design review D4)
     variable margin 0.05
 
-    # Wiring on each output node until extraction replaces it
-    # The kit study assumed 10 fF a node, and so does the tool.
-    variable wiring 10e-15
+    # Wiring on each output node
+    # The kit study assumed 10 fF a node, and the structure study takes
+    # that allowance. The chain replaces it with the specification's
+    # wiring_capacitance, read from the extracted cells.
+    variable allowance 10e-15
+    variable wiring $allowance
 
     # Boltzmann constant
     variable boltzmann 1.380649e-23

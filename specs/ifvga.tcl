@@ -53,6 +53,15 @@ dict set spec calibration_share_db 0.4
 dict set spec rounding_share_db 0.2
 dict set spec level_step 0.02
 
+# Wiring
+# Each section output carries the wiring of the tiled cells, its own
+# output's and the next section's input's, in place of the kit study's
+# 10 fF. The figure is the largest node of the chain that
+# extracted::node_wiring reads from the extracted cells of `make extract`,
+# rounded up to a whole fF, and tests/extracted.test fails when the cells
+# outgrow it.
+dict set spec wiring_capacitance 34e-15
+
 # Chosen structure
 # The structure study writes it, and `bin/veestepsizer size` sizes the
 # chain in it.

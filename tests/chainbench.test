@@ -200,10 +200,18 @@ test least-empty {the least of no margins fails} -body {
     chainbench::least {}
 } -returnCodes error -result {chainbench: no values to take the least of}
 
-test points-ci {the ci points take their corners from the locked limits} -body {
+test points-ci {the ci points take their corners from the locked limits and the wiring from the specification} -body {
     set points [chainbench::points ci]
     list [dict keys $points] [dict get $points tt_27] [dict get $points ss_wcs_m25] [dict get $points ff_bcs_95]
-} -result {{tt_27 ss_wcs_m25 ss_wcs_95 ff_bcs_m25 ff_bcs_95} {mos tt res typ cap typ supply 1.2 temp 27} {mos ss res wcs cap wcs supply 1.14 temp -25} {mos ff res bcs cap bcs supply 1.26 temp 95}}
+} -result {{tt_27 ss_wcs_m25 ss_wcs_95 ff_bcs_m25 ff_bcs_95} {mos tt res typ cap typ supply 1.2 temp 27 wiring_capacitance 34e-15} {mos ss res wcs cap wcs supply 1.14 temp -25 wiring_capacitance 34e-15} {mos ff res bcs cap bcs supply 1.26 temp 95 wiring_capacitance 34e-15}}
+
+test conditions-wiring-negative {a negative wiring fails} -body {
+    chainbench::conditions wired {temp 27 mos tt res typ cap typ supply 1.2 wiring_capacitance -1e-15}
+} -returnCodes error -result {chainbench: point wired has wiring_capacitance that is not a number at or above 0: -1e-15}
+
+test conditions-wiring-zero {no wiring at all is taken} -body {
+    dict get [chainbench::conditions wired {temp 27 mos tt res typ cap typ supply 1.2 wiring_capacitance 0}] wiring_capacitance
+} -result 0
 
 test points-crossings {the crossings cross the corners, supplies and temperatures} -body {
     set points [chainbench::points crossings]

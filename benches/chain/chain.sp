@@ -36,6 +36,7 @@ Chain gain over the codes
 .param header_drop = 0.03
 .param load_capacitance = 150f
 .param input_capacitance = 4.7p
+.param wiring_capacitance = 0
 .param input_width = 0.5u
 .param input_length = 154.315u
 .param coupling_width = 0.5u

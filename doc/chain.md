@@ -34,6 +34,8 @@ The committed copies in `cells/section_*.spice` must equal the ones that the com
 3. **Rounds to leaf cells** (`sizer/units.tcl`). Pairs and sinks are whole units already. Each resistor becomes a chain of unit_res groups in series, each group its segments in parallel, at most 32 segments in 6 groups, matched at the design point's resistor corner and temperature. The gain that the rounding leaves in each state is read at the design point with each chain's own loop reference.
 4. **Reads every point.** Each locked corner at -25, 27 and 95 C, with the loop's reference there, at all 16 codes, and each crossing that the specification's `crossings` key names, where only the headroom and the section checks apply. The gain is read from the driver's source through the input capacitor of the specification, with each coupling pair's cmim at the kit's capacitor corner and each rhigh at its resistor corner, temperature and end capacitance.
 
+Every section output carries the specification's `wiring_capacitance` on top of its devices' own capacitance. The figure is the largest node of the tiled and extracted cells, a section's output wiring with the next section's input wiring, which `doc/sections.md` describes. It replaces the 10 fF a node that the structure study allowed, and `tests/extracted.test` fails when the cells outgrow it.
+
 ## Checks
 
 Each refusal names the point, the section or code, and the margin. A refused chain is still written, so that the chain bench can show its misses, and the command's last lines and the report list every refusal.
@@ -63,7 +65,7 @@ bin/veestepsizer chain-bench -points ci
 bin/veestepsizer chain-bench -points crossings
 ```
 
-Each section is the written subcircuit. The real cap_cmim and rhigh sit at every coupling point, the input pins are driven through the driver's capacitor and biased through rhigh, and the locked cload hangs on each output. The bias levels sit at each fed section's own output level. Every sink mirrors one tail_switch diode, whose current an ideal error amplifier sets so that a replica of the highest-gain section's high state, from the same netlist, reaches the target that the size command wrote. The step and the target are two resistor dividers off one bench reference.
+Each section is the written subcircuit. The real cap_cmim and rhigh sit at every coupling point, the input pins are driven through the driver's capacitor and biased through rhigh, each section output carries the specification's wiring capacitance, and the locked cload hangs on the last output. The bias levels sit at each fed section's own output level. Every sink mirrors one tail_switch diode, whose current an ideal error amplifier sets so that a replica of the highest-gain section's high state, from the same netlist, reaches the target that the size command wrote. The step and the target are two resistor dividers off one bench reference.
 
 | Point set | Points |
 |---|---|
