@@ -1,9 +1,9 @@
 # Speed benchmark
 
 # Times one ngspice run of the benchmark grid, the full gm/ID table sweep
-# on one worker and on the default worker count, and the sizing from a
-# cold start, and writes the figures to sizes/speed.tcl for the sizing
-# report. Every time is the wall time of a whole command or ngspice run,
+# on one worker and on the default worker count, the sizing from a cold
+# start and the CI on a clean clone, and writes the figures to
+# sizes/speed.tcl for the sizing report. Every time is the wall time of a whole command or ngspice run,
 # start-up included.
 
 source [file join [file dirname [info script]] gmid.tcl]
@@ -25,7 +25,7 @@ namespace eval speed {
         vds {0 1.2 0.05}]
     variable grid_figures {ids gm gds gmb cgg cgd cdd}
 
-    # Cores of the sizing run
+    # Cores of the sizing and CI runs
     variable size_core_list 0,1
 
     # Figures of the speed file in the order written
@@ -39,12 +39,13 @@ namespace eval speed {
         tables_workers tables_default_command tables_default_seconds
         tables_default_points_per_second
         size_command size_cores size_seconds
+        ci_command ci_cores ci_seconds
     }
     variable numbers {
         grid_points grid_seconds grid_points_per_second
         tables_points tables_one_worker_seconds tables_one_worker_points_per_second
         tables_workers tables_default_seconds tables_default_points_per_second
-        size_cores size_seconds
+        size_cores size_seconds ci_cores ci_seconds
     }
 }
 
@@ -216,6 +217,37 @@ proc speed::size_run {} {
         [llength [split $size_core_list ,]] $seconds]
 }
 
+# Time the CI on two cores from a clean clone
+# The clone sits beside a link to the shared folder, whose lock signoff
+# compares, and runs with an empty HOME as CI does. Only what is committed
+# is timed.
+proc speed::ci_run {} {
+    variable root
+    variable scratch
+    variable size_core_list
+    foreach tool {taskset git} {
+        if {[auto_execok $tool] eq ""} {
+            error "speed: $tool is missing, so the CI cannot be timed"
+        }
+    }
+    set shared [file normalize [file join $root .. shared]]
+    if {![file isdirectory $shared]} {
+        error "speed: there is no shared folder at $shared for the clone's lock"
+    }
+
+    # Clone the work tree
+    set base [file join $scratch speed_ci]
+    file delete -force $base
+    file mkdir [file join $base home]
+    exec git clone --quiet $root [file join $base main]
+    file link -symbolic [file join $base shared] $shared
+
+    set command [list taskset -c $size_core_list env HOME=[file join $base home] CI=true bash .ci/run]
+    set seconds [timed $command [file join $base main]]
+    return [list "cd build/bench/speed_ci/main && taskset -c $size_core_list env HOME=../home CI=true bash .ci/run" \
+        [llength [split $size_core_list ,]] $seconds]
+}
+
 # Write the speed file
 # Every figure must be there, the numbers positive, and no other key.
 proc speed::write {path figures} {
@@ -316,6 +348,19 @@ proc speed::main {arguments} {
     dict set figures size_cores $cores
     dict set figures size_seconds $seconds
     puts [format "bench: sizing on %d cores: %.1f s" $cores $seconds]
+
+    # Time the CI
+    puts "bench: CI from a clean clone on cores $size_core_list"
+    if {[catch {ci_run} result]} {
+        puts stderr $result
+        puts stderr "bench: [file tail $output] is not written, since a figure is missing"
+        return 1
+    }
+    lassign $result command cores seconds
+    dict set figures ci_command $command
+    dict set figures ci_cores $cores
+    dict set figures ci_seconds $seconds
+    puts [format "bench: CI on %d cores: %.0f s" $cores $seconds]
 
     # Write the figures
     if {[catch {write $output $figures} message]} {

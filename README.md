@@ -12,7 +12,7 @@ You set up a fresh machine and run the main job with one command, and run the te
 |---|---|
 | `make` | Draws the leaf cells, sizes the chain, writes the section schematics, tiles and renders the section cells, signs off the block with `signoff run signoff/ifvga.toml` and prints the open items |
 | `make test` | Draws and extracts the leaf and section cells, sweeps the tables, sizes the chain, then runs the project's tests with a line for each test |
-| `make bench` | Times the benchmark grid, the table sweep and the sizing with `bin/veestepsizer bench` and writes the figures to `sizes/speed.tcl` |
+| `make bench` | Times the benchmark grid, the table sweep, the sizing and the CI from a clean clone with `bin/veestepsizer bench` and writes the figures to `sizes/speed.tcl` |
 
 Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, gnuplot, patch, a Python with the `klayout` module (`$PYTHON_EXE` where set) and tclsh 8.6. `.ci/run` installs what is missing and runs both.
 

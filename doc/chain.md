@@ -78,4 +78,4 @@ It prints, for every point, the gain of each code at 70 MHz and 1 MHz, each step
 
 ## Speed
 
-`make bench` times the table sweep and the sizing from a cold start and writes the figures into `sizes/speed.tcl`, which the report reads. These are figures to watch, not timed tests. The sizing from a cold start misses its target of one minute on two cores, because the sweep of all eighteen tables alone takes longer than that on two cores. The sizing with the tables in place takes well under a minute on one core.
+`make bench` times the table sweep, the sizing from a cold start and the CI from a clean clone on two cores, and writes the figures into `sizes/speed.tcl`, which the report reads. These are figures to watch, not timed tests. The sizing from a cold start misses its target of one minute on two cores, because the sweep of all eighteen tables alone takes longer than that on two cores. The sizing with the tables in place takes well under a minute on one core.
