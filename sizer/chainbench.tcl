@@ -578,8 +578,7 @@ proc chainbench::fill {plan conditions} {
 
 # Write the generated inputs of one point
 # Returns every input of the run folder: the section files, the leaf cells
-# of cells/ and the generated chain files. Two inputs of one name are an
-# error, since the runner copies them side by side.
+# of cells/ and the generated chain files.
 proc chainbench::inputs {plan staging} {
     file delete -force $staging
     file mkdir $staging
@@ -587,14 +586,6 @@ proc chainbench::inputs {plan staging} {
     foreach {name text} [list chain.spice [netlist $plan] chain_levels.spice [levels_control $plan] \
             chain_gates.spice [gates_control] chain_margins.spice [margins_control $plan] chain_biases.spice [biases_control $plan]] {
         lappend paths [emit::write_lines [file join $staging $name] [list $text]]
-    }
-    set seen [dict create]
-    foreach path $paths {
-        set name [file tail $path]
-        if {[dict exists $seen $name]} {
-            error "chainbench: two inputs are named $name: [dict get $seen $name] and $path"
-        }
-        dict set seen $name $path
     }
     return $paths
 }

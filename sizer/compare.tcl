@@ -2,7 +2,8 @@
 
 # Predicts what each section bench prints, from the MOS form at the bench's
 # own conditions, so that a test can hold the two against each other. The
-# benches carry no wiring, so the predictions leave it out too.
+# schematic benches carry no wiring, so the predictions leave it out unless
+# given, as for an extracted cell that carries its own.
 
 source [file join [file dirname [info script]] structure.tcl]
 
@@ -20,10 +21,10 @@ proc compare::conditions {point state reference operating} {
         state $state bleed_reference [dict get $operating bleed_reference]]
 }
 
-# Views of a section and its load without wiring
-proc compare::views {design point state reference input load} {
+# Views of a section and its load with wiring in F on each output
+proc compare::views {design point state reference input load {wiring 0.0}} {
     set operating [mosform::operate $design $point $state $reference $input]
-    set views [list [list $state $operating [mosform::small_signal $design $operating 0.0]]]
+    set views [list [list $state $operating [mosform::small_signal $design $operating $wiring]]]
     set sections [list [dict merge $design {coupled 0}]]
     set capacitance 0.0
     if {[llength $load] == 2} {
@@ -31,7 +32,7 @@ proc compare::views {design point state reference input load} {
     } elseif {[llength $load] == 4} {
         lassign $load kind other - other_state
         set other_operating [mosform::operate $other $point $other_state $reference [dict get $operating output]]
-        lappend views [list $other_state $other_operating [mosform::small_signal $other $other_operating 0.0]]
+        lappend views [list $other_state $other_operating [mosform::small_signal $other $other_operating $wiring]]
         lappend sections [dict merge $other {coupled 0}]
         variable load_output
         set capacitance $load_output
@@ -40,9 +41,10 @@ proc compare::views {design point state reference input load} {
 }
 
 # Predict the AC bench
-# Returns the bench's figures for one section state with its load.
-proc compare::ac {design point state reference load} {
-    lassign [views $design $point $state $reference follow $load] chain views capacitance operating
+# Returns the bench's figures for one section state with its load, and
+# wiring in F on each section output where given.
+proc compare::ac {design point state reference load {wiring 0.0}} {
+    lassign [views $design $point $state $reference follow $load $wiring] chain views capacitance operating
     set inputs [dict create load_capacitance $capacitance frequency [dict get $point frequency]]
     set at_dc [structure::magnitude [lindex [structure::response $chain $views $inputs 0.0] 0 0]]
     set at_reference [structure::magnitude [lindex [structure::response $chain $views $inputs 1e6] 0 0]]

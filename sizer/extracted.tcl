@@ -12,11 +12,6 @@
 #       the load that its first place in the chain sees: the next section
 #       in its high state, or the block's load capacitance for the last.
 #
-#   extracted::predict design point state reference load ?wiring?
-#       The tool's figures for the bench's circuit, gain_1mhz_db,
-#       gain_70mhz_db, rolloff_db, f3db_hz and output_level, with wiring in
-#       F on each section's output, mosform::wiring unless given.
-#
 #   extracted::netlist path type
 #       Checks the netlist file of a section type and returns its path.
 #
@@ -99,45 +94,6 @@ proc extracted::designs {sizes_path spec} {
         incr index
     }
     return $types
-}
-
-# Predict the bench of one state
-# The MOS form of compare::ac, with the tool's wiring on each section's
-# output, since an extracted cell carries its own wiring where the
-# schematic has none.
-proc extracted::predict {design point state reference load {wiring ""}} {
-    if {$wiring eq ""} {
-        set wiring $mosform::wiring
-    }
-    set operating [mosform::operate $design $point $state $reference follow]
-    set views [list [list $state $operating [mosform::small_signal $design $operating $wiring]]]
-    set sections [list [dict merge $design {coupled 0}]]
-    set capacitance 0.0
-
-    # Add the load
-    lassign [bench::load_form $load] kind value other_state
-    if {$kind eq "capacitance"} {
-        set capacitance $value
-    } elseif {$kind eq "section"} {
-        set other [mosform::operate $value $point $other_state $reference [dict get $operating output]]
-        lappend views [list $other_state $other [mosform::small_signal $value $other $wiring]]
-        lappend sections [dict merge $value {coupled 0}]
-        set capacitance $compare::load_output
-    }
-
-    # Read the gain and the pole
-    set chain [dict create sections $sections]
-    set inputs [dict create load_capacitance $capacitance frequency [dict get $point frequency]]
-    set at_reference [structure::magnitude [lindex [structure::response $chain $views $inputs 1e6] 0 0]]
-    set at_signal [structure::magnitude [lindex [structure::response $chain $views $inputs \
-        [dict get $point frequency]] 0 0]]
-    return [dict create \
-        gain_1mhz_db [expr {20.0 * log10($at_reference)}] \
-        gain_70mhz_db [expr {20.0 * log10($at_signal)}] \
-        rolloff_db [expr {20.0 * log10($at_reference / $at_signal)}] \
-        f3db_hz [structure::section_pole $chain $views $inputs 0] \
-        output_level [dict get $operating output] \
-        operating $operating]
 }
 
 # Check the netlist of a section type
@@ -238,18 +194,7 @@ proc extracted::job {name netlist design conditions load folder {wiring 0.0}} {
     set deck [bench::place $deck xdut section_$type]
     set deck [bench::place $deck xload section_$type]
 
-    # Gather the inputs
-    # The runner copies the inputs side by side, so two of one name are an
-    # error.
     set inputs [concat [emit::leaf_files] [list $netlist]]
-    set seen [dict create]
-    foreach path $inputs {
-        set tail [file tail $path]
-        if {[dict exists $seen $tail]} {
-            error "extracted: two inputs are named $tail: [dict get $seen $tail] and $path"
-        }
-        dict set seen $tail $path
-    }
     return [dict create name $name folder $folder deck $deck inputs $inputs]
 }
 

@@ -67,8 +67,17 @@ proc ngspice::quote {name} {
 
 # Set up the run folder of one deck
 # Each input file is copied into the folder first, so a deck can include an
-# extracted netlist by its bare name.
+# extracted netlist by its bare name. Two inputs of one name would land on
+# each other, so they are an error.
 proc ngspice::prepare {folder deck {seed 1} {inputs {}}} {
+    set seen [dict create]
+    foreach input $inputs {
+        set name [file tail $input]
+        if {[dict exists $seen $name]} {
+            error "ngspice: two inputs of the run in $folder are named $name: [dict get $seen $name] and $input"
+        }
+        dict set seen $name $input
+    }
     file delete -force $folder
     file mkdir $folder
     init $folder

@@ -336,31 +336,20 @@ proc speed::main {arguments} {
         return 1
     }
 
-    # Time the sizing
-    puts "bench: sizing from a cold start on cores $size_core_list"
-    if {[catch {size_run} result]} {
-        puts stderr $result
-        puts stderr "bench: [file tail $output] is not written, since a figure is missing"
-        return 1
+    # Time the sizing and the CI on two cores
+    foreach {label runner what} {size size_run "sizing from a cold start" ci ci_run "CI from a clean clone"} {
+        puts "bench: $what on cores $size_core_list"
+        if {[catch {$runner} result]} {
+            puts stderr $result
+            puts stderr "bench: [file tail $output] is not written, since a figure is missing"
+            return 1
+        }
+        lassign $result command cores seconds
+        dict set figures ${label}_command $command
+        dict set figures ${label}_cores $cores
+        dict set figures ${label}_seconds $seconds
+        puts [format "bench: %s on %d cores: %.1f s" $what $cores $seconds]
     }
-    lassign $result command cores seconds
-    dict set figures size_command $command
-    dict set figures size_cores $cores
-    dict set figures size_seconds $seconds
-    puts [format "bench: sizing on %d cores: %.1f s" $cores $seconds]
-
-    # Time the CI
-    puts "bench: CI from a clean clone on cores $size_core_list"
-    if {[catch {ci_run} result]} {
-        puts stderr $result
-        puts stderr "bench: [file tail $output] is not written, since a figure is missing"
-        return 1
-    }
-    lassign $result command cores seconds
-    dict set figures ci_command $command
-    dict set figures ci_cores $cores
-    dict set figures ci_seconds $seconds
-    puts [format "bench: CI on %d cores: %.0f s" $cores $seconds]
 
     # Write the figures
     if {[catch {write $output $figures} message]} {

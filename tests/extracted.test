@@ -219,15 +219,6 @@ test designs-reference {the rounded designs give the chain's loop reference at b
     set errors
 } -result {1 1}
 
-test prediction-bare {the prediction without wiring is compare::ac's} -body {
-    set entry [dict get $types 6db]
-    set point [structure::conditions $spec {ss_wcs 95}]
-    set reference [dict get $predicted {ss_wcs 95} reference]
-    set unwired [extracted::predict [dict get $entry design] $point high $reference [dict get $entry load] 0.0]
-    set kept [compare::ac [dict get $entry design] $point high $reference [dict get $entry load]]
-    lmap key {gain_1mhz_db gain_70mhz_db f3db_hz} {expr {[dict get $unwired $key] == [dict get $kept $key]}}
-} -result {1 1 1}
-
 # Predict every state at both points
 # The prediction is the MOS form of the bench's circuit with the
 # specification's wiring on each section's output, as the chain's figures
@@ -245,9 +236,9 @@ dict for {label point} $points {
             set name ${type}_${state}_$label
             set design [dict get $entry design]
             set load [dict get $entry load]
-            set figures [extracted::predict $design $point_conditions $state $reference $load $spec_wiring]
+            set figures [compare::ac $design $point_conditions $state $reference $load $spec_wiring]
             dict set expected $name $figures
-            dict set bare $name [extracted::predict $design $point_conditions $state $reference $load 0.0]
+            dict set bare $name [compare::ac $design $point_conditions $state $reference $load]
             lappend jobs [dict create name $name netlist [file join $netlist_folder section_$type.spice] \
                 design $design load $load folder [run_folder extracted_$name] \
                 conditions [compare::conditions $point_conditions $state $reference [dict get $figures operating]]]

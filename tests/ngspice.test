@@ -111,6 +111,12 @@ test run-missing-input {a run whose input file is missing is an error} -body {
     ngspice::run [run_folder missing_input] "empty\n.end" 1 [list [file join $root build nowhere unit_res.spice]]
 } -returnCodes error -match glob -result {ngspice: input *nowhere/unit_res.spice of the run in * is missing}
 
+test run-input-twice {two inputs of one name are an error before anything is copied} -body {
+    ngspice::run [run_folder input_twice] "empty\n.end" 1 \
+        [list [file join $root tests cases divider.spice] [file join $root cells unit_res.spice] \
+            [file join $root tests cases extracted_wiring.spice] [file join $root tests cases divider.spice]]
+} -returnCodes error -match glob -result {ngspice: two inputs of the run in * are named divider.spice: */tests/cases/divider.spice and */tests/cases/divider.spice}
+
 # Checks for the parallel runs
 proc divider_deck {ratio} {
     return [join [list "divider" "v1 a 0 1.2" "r1 a b 1k" "r2 b 0 ${ratio}k" \
