@@ -119,6 +119,28 @@ for polygon in metal.each():
     set missing
 } -result {}
 
+# Read a built cell's box
+set box_reader {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.top_cell().dbbox()
+print("%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top))
+}
+
+foreach type {6db 3db} {
+    test area-section_$type "the floor plan's area of section_$type is the built cell's within 2 %" -body {
+        set drawing [plan::section [plan::design [file join $root build sizes ifvga.tcl] $type]]
+        lassign [dict get $drawing bounds] x0 y0 x1 y1
+        set planned [expr {($x1 - $x0) * ($y1 - $y0)}]
+        lassign [exec $python -c $box_reader [file join $root build gds section_$type.gds] 2>@1] bx0 by0 bx1 by1
+        set built [expr {($bx1 - $bx0) * ($by1 - $by0)}]
+        puts [format "  section_%s: %.0f um2 planned, %.0f um2 built" $type $planned $built]
+        expr {abs($planned / $built - 1.0) <= 0.02}
+    } -result 1
+}
+
 test frame-changed {a frame one track off fails} -body {
     set built [exec $python -c $frame_reader [file join $root build gds tail_switch.gds] 2>@1]
     set saved $plan::frames

@@ -54,7 +54,7 @@ Leaves in a row sit 0.05 um apart, and the row's tap and tracks are painted acro
 | Segments of one resistor | 32 |
 | Groups of one resistor | 6 |
 
-A count past these, a count that is not a whole number, a missing or unreadable sizes file, or a type that the file lacks stops the tiler with one line, such as `section: section_6db failed: plan: section 6db units of 5 does not fit the floor plan, which holds at most 4`, and a status of 1. A type with a bleed or a degeneration capacitor is refused too, since no leaf cell holds either. `tests/plan.test` runs each refusal, and `tests/layout.test` holds the floor plan's leaf frames against the built leaf cells.
+A count past these, a count that is not a whole number, a missing or unreadable sizes file, or a type that the file lacks stops the tiler with one line, such as `section: section_6db failed: plan: section 6db units of 5 does not fit the floor plan, which holds at most 4`, and a status of 1. A type with a bleed or a degeneration capacitor is refused too, since no leaf cell holds either. `tests/plan.test` runs each refusal, and `tests/layout.test` holds the floor plan's leaf frames against the built leaf cells and its cell area against the built cell's box.
 
 ## Extraction and the wiring
 
