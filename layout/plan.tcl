@@ -476,6 +476,7 @@ proc plan::section {design} {
     variable resistor_top
     variable tails_a_row
     variable pad_half
+    variable tile_gap
 
     set drawing [dict create instances {} shapes {} vias {} pins {} elements {} vss_points {} jogs {}]
     foreach key {type units low_units makeup networks pair} {
@@ -495,7 +496,7 @@ proc plan::section {design} {
             lappend tail_rows [list $sub $first [expr {min($tails_a_row, $cells - $first + 1)}] $on $off]
         }
     }
-    set tail_half [expr {($tails_a_row * $tail_width + ($tails_a_row - 1) * 0.05) / 2.0}]
+    set tail_half [expr {($tails_a_row * $tail_width + ($tails_a_row - 1) * $tile_gap) / 2.0}]
     set pullup_x [expr {-$tail_half - $pullup_gap - $pullup_width}]
     set centre_half [expr {max(-$pullup_x, $makeup > 0 ? $makeup_gap / 2.0 + $tail_width : 0)}]
 
