@@ -247,8 +247,11 @@ Findings D1 to D15
        code, and the stretch rows run at 27 C only.
      - A whole signoff run timed on two cores (taskset -c 0,1) at the first
        full layout and recorded in the sizing report, where a run near
-       50 minutes goes to the lead (top cell and benches). Not yet run. The
-       second reading's rows below add runs to this time.
+       50 minutes goes to the lead (top cell and benches). Not yet run on
+       the top cell. With the section cells tiled, signed off and extracted,
+       the whole CI from a clean clone took 671 s on cores 0 and 1, recorded
+       in sizes/speed.tcl by ``make bench`` while another CI ran on the
+       other cores. The second reading's rows below add runs to this time.
    * - D11. Fixed headroom limit, and an x rule that did not fit
      - A 6 dB stage at x = 1.86 feeding stage 4 needed 0.58 V across Rc,
        0.48 V for the next VGS at its VSB, 0.17 V of centre-tap drop, 0.25 V

@@ -9,16 +9,19 @@ dict set speed grid_vsb {0 0.6 0.1}
 dict set speed grid_vgs {0 1.2 0.025}
 dict set speed grid_vds {0 1.2 0.05}
 dict set speed grid_points 42875
-dict set speed grid_seconds 2.322
-dict set speed grid_points_per_second 18465
+dict set speed grid_seconds 1.672
+dict set speed grid_points_per_second 25643
 dict set speed tables_points 1905120
 dict set speed tables_one_worker_command {bin/veestepsizer tables -workers 1 -out build/bench/speed_tables_one}
-dict set speed tables_one_worker_seconds 106.527
-dict set speed tables_one_worker_points_per_second 17884
+dict set speed tables_one_worker_seconds 112.983
+dict set speed tables_one_worker_points_per_second 16862
 dict set speed tables_workers 4
 dict set speed tables_default_command {bin/veestepsizer tables -workers 4 -out build/bench/speed_tables_default}
-dict set speed tables_default_seconds 43.961
-dict set speed tables_default_points_per_second 43337
+dict set speed tables_default_seconds 51.145
+dict set speed tables_default_points_per_second 37249
 dict set speed size_command {cd build/bench/speed_tree && taskset -c 0,1 bin/veestepsizer size specs/ifvga.tcl}
 dict set speed size_cores 2
-dict set speed size_seconds 106.345
+dict set speed size_seconds 130.547
+dict set speed ci_command {cd build/bench/speed_ci/main && taskset -c 0,1 env HOME=../home CI=true bash .ci/run}
+dict set speed ci_cores 2
+dict set speed ci_seconds 670.951
