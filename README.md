@@ -47,6 +47,7 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Chain and leaf cell rounding | `sizer/chain.tcl`, `sizer/units.tcl`, `sizer/sizing.tcl`, `tests/chain.test`, `tests/units.test` | Sizes the chosen structure over the corners, rounds it to leaf cells and checks it, reported in `doc/sizing_report.md` |
 | Section schematics | `cells/section_6db.spice`, `cells/section_3db.spice`, written by `sizer/emit.tcl` | Written from leaf cells only and held equal to a fresh `make` by sign-off |
 | Section layouts | `layout/plan.tcl`, `layout/section.tcl`, `layout/render.py`, `tests/plan.test` | Tiled from the sizes file's counts by `make sections`, clean in DRC and LVS, extracted, rendered by `make pictures` |
+| Extracted section comparison | `sizer/extracted.tcl`, `benches/section/leaf_ac.sp`, `tests/extracted.test` | Each extracted section state against the tool with the cells' own wiring, which the chain takes in as `wiring_capacitance` |
 | Chain bench | `benches/chain/`, `sizer/chainbench.tcl`, `tests/chainbench.test`, `tests/chainsim.test` | The four stages from the written netlists at every code, against the tool's gain, droop and offset |
 | Bias, top cell, block benches | | Open, listed in `signoff/pending` |
 

@@ -23,14 +23,14 @@ The cell is symmetric about x = 0, with the inp side on the left. Its centre col
 |---|---|
 | Tail rows | The high and the low sub-pair's tail_switch sinks two to a row, each sub-pair's tap_pullup left of its first row, then one row for each make-up unit with one sink a side of a 3 um gap |
 | Pair rows | The high sub-pair's units, the low sub-pair's units and the cascode unit_pair of each make-up unit, one unit a row, rows of a sub-pair alternately mirrored so that two rows make an AB over BA common centroid |
-| Channels | One metal3 riser a net on each side, from the centre outward output, input, high source, low source, each make-up drain, high tap, low tap, vdd and vss |
+| Risers | On each side the output and the input riser beside the pair rows, a free pitch apart, and beyond the tail rows a channel of one metal3 riser a net, from the centre outward high source, low source, each make-up drain, high tap, low tap, vdd and vss |
 | Wings | The degeneration of the high state, that of the low state and the load, each a unit_res array on its own rows, the inp side's arrays on the left |
 
 Each unit_pair keeps a shorted dummy at both ends, so every pair row starts and ends on a dummy. Each resistor row has a unit_res dummy at both ends, and dummies fill the row positions that no segment takes. The rows of an array run inward and outward in turn, so the series chain turns at the row ends, where a metal2 strap joins the bars of the two rows. The groups of parallel segments share metal1 bars at their heads, alternating top and bottom. All arrays of a cell take one count of segments a row, the least that keeps the wing within the centre column's height.
 
 A degeneration chain starts at the top row of its array, next to the pair rows, and ends at the bottom next to the tails. A load starts at its bottom row with the output and ends at the top with the supply. Each end takes a via stack to metal4, which runs over the wing to its riser. Every leaf's metal2 tracks run out to the channels, the a tracks of a pair row to the left and the b tracks to the right. The bias and state lines of the tails rise on three risers on the axis.
 
-Leaves in a row sit 0.05 um apart, and the row's tap and tracks are painted across the gaps. Every leaf cuts its tap contacts 0.07 um from its edge, and abutted leaves would put two cuts 0.14 um apart, under the 0.18 um of Cnt.b. Each row's tap is one metal1 strip that runs to the vss risers of both channels.
+Leaves in a row sit 0.05 um apart, and the row's tap and tracks are painted across the gaps. Every leaf cuts its tap contacts 0.07 um from its edge, and abutted leaves would put two cuts 0.14 um apart, under the 0.18 um of Cnt.b. Each row's tap is one metal1 strip, which runs to the vss risers of both channels from a row of the centre column and to its own side's vss riser from a wing row.
 
 ## Ports
 
