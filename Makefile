@@ -6,7 +6,8 @@ PYTHON = $(or $(PYTHON_EXE),python3)
 SIGNOFF = signoff
 
 # Cells
-LEAF = unit_pair unit_pair_130 unit_res tail_switch tap_pullup
+LEAF = unit_pair unit_pair_130 unit_res tail_switch tap_pullup \
+	bias_switch bias_feed bias_capacitor bias_pmos bias_pullup bias_trickle bias_header bias_rhigh
 LEAF_GDS = $(LEAF:%=build/gds/%.gds)
 LEAF_NETLISTS = $(LEAF:%=build/extracted/%.spice)
 
@@ -35,8 +36,9 @@ all: signoff
 # Draw the leaf cells
 # A variant such as unit_pair_130 has no script of its own, so each GDS
 # depends on every leaf script and build.tcl finds the one that draws it.
-# Magic writes rppd without the EXTBlock layer that the kit's deck needs, so
-# unit_res gets it added after Magic has written the GDS.
+# Magic writes rppd and rhigh without the EXTBlock layer that the kit's deck
+# needs, and rhigh without its nSD, so unit_res and bias_rhigh get them added
+# after Magic has written the GDS.
 leaf: $(LEAF_GDS)
 
 build/gds/%.gds: $(wildcard layout/leaf/*.tcl)
@@ -45,9 +47,9 @@ build/gds/%.gds: $(wildcard layout/leaf/*.tcl)
 	LEAF_CELL=$* $(MAGIC) layout/leaf/build.tcl > build/log/$*.magic.log 2>&1 \
 		|| { cat build/log/$*.magic.log; exit 1; }
 	@grep "^leaf:" build/log/$*.magic.log
-	$(if $(filter unit_res,$*),$(PYTHON) layout/leaf/extblock.py $@)
+	$(if $(filter unit_res bias_rhigh,$*),$(PYTHON) layout/leaf/extblock.py $@)
 
-build/gds/unit_res.gds: layout/leaf/extblock.py
+build/gds/unit_res.gds build/gds/bias_rhigh.gds: layout/leaf/extblock.py cells/unit_res.spice cells/bias_rhigh.spice
 
 # Tile the section cells
 sections: $(SECTION_GDS)

@@ -24,13 +24,22 @@ namespace eval plan {
     # Leaf frames
     # The drawn width of each leaf and the centres of its full-width metal2
     # tracks, as the leaf scripts draw them. tests/layout.test holds them
-    # against the built cells.
+    # against the built cells. A track's height is 0.36 um unless heights
+    # gives it, and a leaf's top is its highest track's unless top gives it.
     variable frames {
         unit_pair_130 {width 6.26 tracks {sa 1.2 sb 1.8 da 2.4 db 3.0 ga 9.7 gb 10.3}}
         unit_pair     {width 8.48 tracks {sa 1.2 sb 1.8 da 2.4 db 3.0 ga 9.7 gb 10.3}}
         tail_switch   {width 8.64 tracks {d 1.2 bias 1.8 en 9.1 enb 9.7}}
         tap_pullup    {width 1.87 tracks {vss 0.3 d 1.2 vdd 1.8 g 3.8}}
         unit_res      {width 2.0}
+        bias_switch    {width 1.43 tracks {vss 0.3 d 1.2 s 1.8 g 3.1}}
+        bias_feed      {width 1.43 tracks {vss 0.3 d 1.2 s 1.8 g 4.8}}
+        bias_capacitor {width 11.3 tracks {vss 0.3 d 1.2 s 1.8 g 12.8}}
+        bias_pmos      {width 3.74 tracks {vss 0.3 d 1.2 vdd 1.8 g 12.8}}
+        bias_pullup    {width 2.35 tracks {vss 0.3 d 1.2 vdd 1.8 g 3.1}}
+        bias_trickle   {width 11.85 tracks {vss 0.3 d 1.2 vdd 1.8 g 3.1}}
+        bias_header    {width 21.66 tracks {vss 0.3 d 2.22 s 4.86 g 16.88} heights {d 2.4 s 2.4}}
+        bias_rhigh     {width 78.965 tracks {vss 0.3 a 1.2 b 1.8} top 3.1}
     }
 
     # unit_res heads and tap

@@ -96,7 +96,7 @@ test variant-schematics {every variant has a hand-written schematic} -body {
     lmap cell [dict keys $leaf::variants] {
         expr {[file exists [file join $root cells $cell.spice]] ? $cell : "$cell has none"}
     }
-} -result unit_pair_130
+} -result {unit_pair_130 bias_feed bias_capacitor bias_pmos bias_pullup bias_trickle}
 
 test tail_switch-length-past {a switch length just under the minimum fails} -body {
     leaf::parameters tail_switch {switch_length 0.125}

@@ -51,6 +51,11 @@ namespace eval leaf {
     variable folder [file dirname [file normalize [info script]]]
     variable variants {
         unit_pair_130 {script unit_pair sizes {length 0.13}}
+        bias_feed {script bias_switch sizes {width 2.0 length 0.13}}
+        bias_capacitor {script bias_switch sizes {width 10.0 length 10.0}}
+        bias_pmos {script tap_pullup sizes {width 10.0 length 2.0}}
+        bias_pullup {script tap_pullup sizes {width 0.3 length 0.5}}
+        bias_trickle {script tap_pullup sizes {width 0.3 length 10.0}}
     }
 }
 

@@ -2,6 +2,11 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# Rule set beyond draw.tcl's
+namespace eval leaf {
+    variable least_diffusion_area 0.122 ;# Least Activ area (Act.d)
+}
+
 # Give the unit sizes
 proc leaf::tap_pullup_defaults {} {
     return {width 1.0 length 0.13}
@@ -18,6 +23,18 @@ proc leaf::tap_pullup_to_track {row_bottom xc track} {
     variable strap_overlap
     strap $xc $track [expr {$row_bottom + $strap_overlap}]
     via $xc $track
+}
+
+# Give the width of a well tie as tall as the row
+# It holds one contact with Cnt.c on both sides, or more on the 5 nm grid
+# where the row is too short for the least Activ area.
+proc leaf::tap_pullup_tie_width {height} {
+    variable contact
+    variable diffusion_end
+    variable least_diffusion_area
+    set least [expr {$contact + 2 * $diffusion_end}]
+    set grid_steps [expr {int(ceil($least_diffusion_area / $height / 0.005 - 1e-6))}]
+    return [expr {max($least, $grid_steps * 0.005)}]
 }
 
 # Draw the pull-up in its well
@@ -58,9 +75,11 @@ proc leaf::tap_pullup_draw {parameters} {
 
     # Draw the well tie beside the source
     # The tie is plain nsd, since Magic writes an ntap with nBuLay under the
-    # whole well and reads so small a well back as a pnpMPA.
+    # whole well and reads so small a well back as a pnpMPA. It is as tall as
+    # the row, and a row too short to give it Act.d's area at the width of
+    # one contact widens it.
     set tie_left [expr {[dict get $row right] + $well_tie_gap}]
-    set tie_right [expr {$tie_left + $contact + 2 * $diffusion_end}]
+    set tie_right [expr {$tie_left + [tap_pullup_tie_width [dict get $parameters width]]}]
     rect nsd $tie_left $row_bottom $tie_right $row_top
     contact nsc [expr {$tie_left + $diffusion_end}] [expr {$row_bottom + $diffusion_end}] \
         [expr {$tie_right - $diffusion_end}] [expr {$row_top - $diffusion_end}]

@@ -12,6 +12,9 @@ Every section of ifvga is tiled from hand-drawn leaf cells, so the unit sizes be
 | tail_switch | sink sg13_lv_nmos | 20 um | 1 um | 4 of 5 um | 86.2 um2 | 66 uA at gm/ID 12, near one unit_pair device, Vdsat 0.167 V leaves 83 mV of margin at 0.25 V, 1.1 % current sigma |
 | | pass and clamp sg13_lv_nmos | 1 um each | 0.13 um | 1 | | DC switches on the gate line, which carry no current |
 | tap_pullup | one sg13_lv_pmos in its own n-well | 1 um | 0.13 um | 1 | 7.74 um2 | pulls an off sub-pair's centre tap to the section supply, so its devices see a negative VGS while their sinks leak 3 to 4.5 uA at ff and 95 C (D6 in `doc/design_review.rst`), with 75 uA at tt and 27 C when the tap sits 0.17 V under the supply |
+| bias_switch | one sg13_lv_nmos | 0.3 um | 0.13 um | 1 | 4.93 um2 | the bias cell's clamps, start-up switches and sleep logic NMOS, at the least width and the length at which the lv NMOS leaks least, 3.86 nA/um at ff 1.26 V 95 C (`doc/bias.md`) |
+| bias_header | one sg13_hv_pmos in its own n-well with ThickGateOx | 200 um | 0.4 um | 20 of 10 um | 372.1 um2 | one unit of the sleep header, thick oxide because a thin-oxide header leaks past the sleep limit (D21), with 2.4 um metal2 tracks for the block's current |
+| bias_rhigh | one rhigh, bar 0 | 0.5 um | 77.105 um | 1 | 247.4 um2 | about 250 kohm, for the 500 kohm input network and the start-up pull-up of the bias cell |
 
 The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. tap_pullup keeps the size of the bare pull-up device that the section writer placed before the cell existed. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make leaf` followed by `signoff run signoff/ifvga.toml`, the two steps of `make signoff`. The tap_pullup area is the same figure from `signoff run signoff/ifvga.toml --only drc,lvs,pex -v`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
 
@@ -22,8 +25,23 @@ A variant is a cell that another cell's script draws with some sizes changed, so
 ```tcl
 variable variants {
     unit_pair_130 {script unit_pair sizes {length 0.13}}
+    bias_feed {script bias_switch sizes {width 2.0 length 0.13}}
+    bias_capacitor {script bias_switch sizes {width 10.0 length 10.0}}
+    bias_pmos {script tap_pullup sizes {width 10.0 length 2.0}}
+    bias_pullup {script tap_pullup sizes {width 0.3 length 0.5}}
+    bias_trickle {script tap_pullup sizes {width 0.3 length 10.0}}
 }
 ```
+
+The bias cell's variants each take one size from the bias sizing.
+
+| Variant | Area | Role |
+|---|---|---|
+| bias_feed | 7.46 um2 | The switch in the feed of the core's PMOS diode, wide enough to carry the core's current with a small drop |
+| bias_capacitor | 147.8 um2 | One MOS gate of the precharge timer |
+| bias_pmos | 49.4 um2 | The PMOS mirror unit of the core, a single 10 um finger at L 2 um |
+| bias_pullup | 7.98 um2 | The PMOS of the sleep logic and the pcore clamp, at the length where the lv PMOS leaks 0.37 nA/um at ff 1.26 V 95 C |
+| bias_trickle | 39.4 um2 | The weak PMOS that charges the precharge timer from pcore |
 
 `make leaf` passes each cell's name to `layout/leaf/build.tcl` in `LEAF_CELL`. The build looks the name up with `leaf::recipe`, sources the script that the table names, merges the sizes over its defaults and draws into a cell of the variant's own name. The GDS cell is therefore named `unit_pair_130` and carries the pins of unit_pair, and LVS matches it against `cells/unit_pair_130.spice`. A name that is neither in the table nor a script in `layout/leaf/` fails the build, and so does a variant size that the check procedure refuses, such as a length under 0.13 um.
 
@@ -48,6 +66,13 @@ To add a variant, you add its row to the table, write its schematic in `cells/` 
 | | g | metal2 track | Gate, the state line, low to turn the pull-up on |
 | | vdd | metal2 track | Source and n-well tie, the section supply |
 | | vss | metal2 track | Substrate, reached through one via to the tap below the track |
+| bias_switch and its variants | d, g, s | metal2 track | Drain, gate and source |
+| | vss | metal2 track | Substrate, reached through one via to the tap below the track |
+| bias_header | d, s | 2.4 um metal2 track | Drain, the section supply, and source with the n-well tie, the pin supply |
+| | g | metal2 track | Gate, high in sleep |
+| | vss | metal2 track | Substrate |
+| bias_rhigh | a, b | metal2 track | The left and the right head |
+| | vss | metal2 track | Substrate |
 
 ## Tiling
 
@@ -57,7 +82,9 @@ tap_pullup carries its n-well to both side edges, so pull-ups placed side by sid
 
 The pull-up ties its n-well through plain n diffusion (Magic's nsd), not through Magic's ntap. Magic writes an ntap with nBuLay under the whole well, and when it reads a well under 2.28 um wide back from the GDS it turns the well and its p diffusion into a pnpMPA, which fails LVS.
 
-Magic writes rppd without the EXTBlock layer that the kit's deck needs to see the resistor, so `layout/leaf/extblock.py` adds it over the resistor's pSD after Magic has written unit_res.
+Magic writes rppd without the EXTBlock layer that the kit's deck needs to see the resistor, so `layout/leaf/extblock.py` adds it over the resistor's pSD after Magic has written unit_res. Magic writes rhigh with the same layers as rppd and without its nSD, so for bias_rhigh the script also adds nSD equal to that pSD. The GDS alone cannot tell the two resistors apart, so the script reads the model from the cell's schematic in `cells/`.
+
+The bias leaves follow the frame of tap_pullup, with the substrate tap and a vss track at the bottom and full-width tracks above it, so the bias tiler stacks them in columns and carries each track out to a riser. bias_switch keeps its diffusion 0.31 um from both edges, clear of a neighbour's full-width well (NW.d). bias_header keeps its well 1.75 um in from both edges, for the 1.8 um between wells on different nets (NW.b1).
 
 ## Characterisation
 
