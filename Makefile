@@ -25,11 +25,11 @@ TABLES = build/gmid/sg13_lv_nmos_tt_27.table
 WORKERS ?= 4
 
 # Sizes
-# One sizes file stands for the size command's outputs, the section
-# schematics in build/cells and doc/sizing_report.md among them.
+# One sizes file stands for the size command's outputs, the section and
+# bias schematics in build/cells and doc/sizing_report.md among them.
 SIZES = build/sizes/ifvga.tcl
 
-.PHONY: all leaf sections pictures extract test signoff pending lock explore histogram tables study size bench clean
+.PHONY: all leaf sections bias pictures extract test signoff pending lock explore histogram tables study size bench clean
 
 all: signoff
 
@@ -54,7 +54,7 @@ build/gds/unit_res.gds build/gds/bias_rhigh.gds: layout/leaf/extblock.py cells/u
 # Tile the section cells
 sections: $(SECTION_GDS)
 
-build/gds/section_%.gds: layout/section.tcl layout/plan.tcl layout/leaf/unit_pair.tcl layout/leaf/draw.tcl \
+build/gds/section_%.gds: layout/section.tcl layout/plan.tcl layout/paint.tcl layout/leaf/unit_pair.tcl layout/leaf/draw.tcl \
 		$(SIZES) $(LEAF_GDS)
 	@mkdir -p build/gds build/log
 	@rm -f $@
@@ -62,22 +62,39 @@ build/gds/section_%.gds: layout/section.tcl layout/plan.tcl layout/leaf/unit_pai
 		> build/log/section_$*.magic.log 2>&1 || { cat build/log/section_$*.magic.log; exit 1; }
 	@grep "^section:" build/log/section_$*.magic.log
 
-# Render the section cells
-pictures: $(SECTION_PICTURES)
+# Tile the bias cell
+# The size command writes the bias sizes beside the chain's.
+BIAS_SIZES = build/sizes/ifvga_bias.tcl
+
+bias: build/gds/bias.gds
+
+$(BIAS_SIZES): $(SIZES)
+	@test -f $@ || { echo "$@ is missing; run bin/veestepsizer size"; exit 1; }
+
+build/gds/bias.gds: layout/bias.tcl layout/bias_plan.tcl layout/plan.tcl layout/paint.tcl \
+		layout/leaf/unit_pair.tcl layout/leaf/draw.tcl $(BIAS_SIZES) $(LEAF_GDS)
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	BIAS_SIZES=$(BIAS_SIZES) $(MAGIC) layout/bias.tcl > build/log/bias.magic.log 2>&1 \
+		|| { cat build/log/bias.magic.log; exit 1; }
+	@grep "^bias:" build/log/bias.magic.log
+
+# Render the section and bias cells
+pictures: $(SECTION_PICTURES) build/bias.png
 
 build/%.png: build/gds/%.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@
 
-# Extract the leaf and section netlists that the tests simulate
-extract: $(LEAF_NETLISTS) $(SECTION_NETLISTS)
+# Extract the leaf, section and bias netlists that the tests simulate
+extract: $(LEAF_NETLISTS) $(SECTION_NETLISTS) build/extracted/bias.spice
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/ifvga.toml $*
 
-# Size the chain and write the section schematics
+# Size the chain and the bias and write their schematics
 size: $(SIZES)
 
-$(SIZES): specs/ifvga.tcl sizes/ifvga.tcl signoff/ifvga.limits.toml $(wildcard sizer/*.tcl) layout/plan.tcl \
+$(SIZES): specs/ifvga.tcl sizes/ifvga.tcl signoff/ifvga.limits.toml $(wildcard sizer/*.tcl) layout/plan.tcl layout/bias_plan.tcl \
 		$(wildcard cells/*.spice) $(TABLES)
 	bin/veestepsizer size specs/ifvga.tcl -workers $(WORKERS)
 
@@ -86,9 +103,9 @@ test: extract $(TABLES) $(SIZES)
 	tclsh tests/run.tcl
 
 # Sign off what was built
-# signoff holds the committed section schematics equal to the ones that the
-# size command has just written.
-signoff: leaf $(SIZES) sections pictures
+# signoff holds the committed section and bias schematics equal to the ones
+# that the size command has just written.
+signoff: leaf $(SIZES) sections bias pictures
 	$(SIGNOFF) run signoff/ifvga.toml
 	@$(MAKE) --no-print-directory pending
 

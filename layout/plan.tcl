@@ -87,13 +87,13 @@ proc plan::grid {value} {
 }
 
 # Read a whole count
-proc plan::count {type what value least most} {
+proc plan::count {owner what value least most} {
     if {![regexp {^[0-9]+$} $value] || [scan $value %d] < $least} {
-        error "plan: section $type $what is not a whole number of at least $least: $value"
+        error "plan: $owner $what is not a whole number of at least $least: $value"
     }
     set value [scan $value %d]
     if {$value > $most} {
-        error "plan: section $type $what of $value does not fit the floor plan, which holds at most $most"
+        error "plan: $owner $what of $value does not fit the floor plan, which holds at most $most"
     }
     return $value
 }
@@ -135,18 +135,18 @@ proc plan::design {path type} {
     }
 
     # Check the counts
-    set units [count $type units [dict get $design units] 1 $most_units]
-    set low_units [count $type low_units [dict get $design low_units] 1 $units]
+    set units [count "section $type" units [dict get $design units] 1 $most_units]
+    set low_units [count "section $type" low_units [dict get $design low_units] 1 $units]
     set networks [dict create]
     foreach key {re re_low rc} {
         if {![dict exists $design resistors $key groups]} {
             error "plan: section $type has no unit_res network for $key"
         }
         set groups [lmap parallel [dict get $design resistors $key groups] {
-            count $type "$key group" $parallel 1 $most_segments
+            count "section $type" "$key group" $parallel 1 $most_segments
         }]
-        count $type "$key groups" [llength $groups] 1 $most_groups
-        count $type "$key segments" [tcl::mathop::+ {*}$groups] 1 $most_segments
+        count "section $type" "$key groups" [llength $groups] 1 $most_groups
+        count "section $type" "$key segments" [tcl::mathop::+ {*}$groups] 1 $most_segments
         dict set networks $key $groups
     }
 

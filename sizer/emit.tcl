@@ -676,11 +676,13 @@ proc emit::cell_file {path design source} {
 }
 
 # Schematics of every leaf cell
-# Every cells/*.spice but the section cells that the writer puts there.
+# Every cells/*.spice but the section and bias cells that the writers put
+# there.
 proc emit::leaf_files {} {
     variable root
     set files [lsort [lmap path [glob -directory [file join $root cells] *.spice] {
-        expr {[string match section_* [file tail $path]] ? [continue] : $path}
+        set name [file tail $path]
+        expr {[string match section_* $name] || $name eq "bias.spice" ? [continue] : $path}
     }]]
     if {[llength $files] == 0} {
         error "emit: no leaf cell schematics in [file join $root cells]"
@@ -1169,6 +1171,9 @@ proc emit::chain_report {path result data} {
     lappend lines {*}[chain_headroom $chain $results]
     lappend lines {*}[chain_bench_lines $inputs $results [record [file join $root sizes chain_bench.tcl] bench]]
     lappend lines {*}[floor_plan_lines [dict get $data plans]]
+    if {[dict exists $data bias]} {
+        lappend lines {*}[dict get $data bias]
+    }
     lappend lines {*}[speed_lines [record [file join $root sizes speed.tcl] speed]]
 
     return [write_lines $path $lines]

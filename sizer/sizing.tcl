@@ -8,7 +8,8 @@
 # bad input stops with one line and leaves no partial output.
 
 source [file join [file dirname [info script]] chain.tcl]
-source [file join [file dirname [file dirname [file normalize [info script]]]] layout plan.tcl]
+source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout bias_plan.tcl]
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -91,6 +92,8 @@ proc sizing::main {arguments} {
     if {[catch {
         set sweep [tables [dict get $options -workers]]
         set result [chain::size $spec $sizes]
+        puts "size: sizing the bias"
+        set bias [bias::size $spec $result]
     } message]} {
         puts stderr "size: [lindex [split $message \n] 0]"
         return 1
@@ -109,6 +112,10 @@ proc sizing::main {arguments} {
         lappend cells [emit::cell_file [file join $out cells section_$type.spice] $design \
             [dict get $options spec]]
     }
+    set bias_path [file join $out sizes ${name}_bias.tcl]
+    bias::sizes_file $bias_path $bias $command
+    lappend cells [bias::cell_file [file join $out cells bias.spice] $bias [dict get $options spec]]
+
     # Plan the section cells from the sizes just written
     set plans [dict create]
     dict for {type design} [chain::types [dict get $result chain]] {
@@ -117,9 +124,13 @@ proc sizing::main {arguments} {
         }
         dict set plans $type $drawing
     }
+    if {[catch {plan::bias [plan::bias_design $bias_path]} drawing]} {
+        set drawing [dict create refused $drawing]
+    }
     emit::chain_report [file join $root [dict get $options -report]] $result [dict create command $command \
-        seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure] plans $plans]
-    foreach path [concat [list $sizes_path $predicted_path] $cells] {
+        seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure] plans $plans \
+        bias [bias::report_lines $bias $result $drawing]]
+    foreach path [concat [list $sizes_path $predicted_path $bias_path] $cells] {
         puts "size: wrote [file join [dict get $options -out] [file tail [file dirname $path]] [file tail $path]]"
     }
     puts "size: wrote [dict get $options -report]"

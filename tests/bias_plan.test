@@ -1,0 +1,129 @@
+# Bias floor plan tests
+
+# These read the bias sizes file that `make size` wrote and plan the bias
+# cell in plain Tcl. The tiler's refusals run on copies of that file with
+# one count changed, and one of them runs through Magic as well.
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root layout bias_plan.tcl]
+
+set sizes_path [file join $root build sizes ifvga_bias.tcl]
+set work [run_folder bias_plan]
+file delete -force $work
+file mkdir $work
+
+# Write a copy of the sizes file with one line replaced
+proc sizes_case {name key value} {
+    global sizes_path work
+    set handle [open $sizes_path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set index [lsearch -regexp $lines "^dict set bias $key "]
+    if {$index < 0} {
+        error "bias plan case $name: the sizes file sets no $key"
+    }
+    if {$value eq ""} {
+        set lines [lreplace $lines $index $index]
+    } else {
+        set lines [lreplace $lines $index $index "dict set bias $key $value"]
+    }
+    set path [file join $work $name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# Count the instances of each cell in a list of {name cell} pairs
+proc cell_counts {pairs} {
+    set counts [dict create]
+    foreach pair $pairs {
+        dict incr counts [lindex $pair 1]
+    }
+    return [lsort -stride 2 $counts]
+}
+
+# Read the instances of the written schematic
+proc schematic_pairs {} {
+    global root
+    set text [ngspice::netlist [file join $root cells bias.spice]]
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\S+)\s.*\s(\S+)$} $line -> name cell]} {
+            lappend pairs [list $name $cell]
+        }
+    }
+    return $pairs
+}
+
+set drawing [plan::bias [plan::bias_design $sizes_path]]
+puts "  bias cell [lrange [dict get $drawing bounds] 2 3] um with [llength [dict get $drawing instances]] leaf cells"
+
+test counts {the drawing places every leaf of the schematic, and unit_res dummies only beside them} -body {
+    set drawn [cell_counts [lmap instance [dict get $drawing instances] {lrange $instance 0 1}]]
+    set written [cell_counts [schematic_pairs]]
+    set differences {}
+    dict for {cell count} $written {
+        set placed [expr {[dict exists $drawn $cell] ? [dict get $drawn $cell] : 0}]
+        if {$cell eq "unit_res" ? $placed < $count : $placed != $count} {
+            lappend differences "$cell $placed drawn against $count written"
+        }
+    }
+    foreach cell [dict keys $drawn] {
+        if {![dict exists $written $cell]} {
+            lappend differences "$cell drawn but not written"
+        }
+    }
+    set differences
+} -result {}
+
+test pins {the drawing labels every port of the schematic once} -body {
+    lsort [lmap pin [dict get $drawing pins] {lindex $pin 0}]
+} -result {inn inp nbias ncas pcore sleep supply vcm1 vcm2 vdd vss}
+
+test power-risers {the vdd and supply risers are 2.4 um wide metal3} -body {
+    set widths [lsort -unique -real [lmap shape [dict get $drawing shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        expr {$layer eq "metal3" && $x1 - $x0 > 1.0 ? [format %.2f [expr {$x1 - $x0}]] : [continue]}
+    }]]
+    set widths
+} -result 2.4
+
+test header-last {40 header units, the cell's most, are planned} -body {
+    dict get [plan::bias_design [sizes_case header_last header_units 40]] header_units
+} -result 40
+
+test header-past {41 header units are refused} -body {
+    plan::bias_design [sizes_case header_past header_units 41]
+} -returnCodes error -result {plan: bias header_units of 41 does not fit the floor plan, which holds at most 40}
+
+test pmos-garbled {a garbled mirror count fails} -body {
+    plan::bias_design [sizes_case pmos_garbled pmos_units 3x]
+} -returnCodes error -result {plan: bias pmos_units is not a whole number of at least 1: 3x}
+
+test network-groups {a core network of seven groups is refused} -body {
+    set core [spec::read $sizes_path bias]
+    set network [dict get $core core]
+    dict set network network groups {9 8 4 2 1 1 1}
+    plan::bias_design [sizes_case network_groups core [list $network]]
+} -returnCodes error -result {plan: bias network core has 7 groups, not 1 to 6}
+
+test missing-key {a sizes file without its capacitor count fails} -body {
+    plan::bias_design [sizes_case missing_key timer_capacitors ""]
+} -returnCodes error -match glob -result {plan: *missing_key.tcl sets no timer_capacitors}
+
+test missing-sizes {a missing sizes file fails} -body {
+    plan::bias_design [file join $work nowhere.tcl]
+} -returnCodes error -match glob -result {spec: no specification at *nowhere.tcl}
+
+test magic-refusal {the Magic tiler stops with status 1 and one line on a missing sizes file} -body {
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set code [catch {
+        exec env BIAS_SIZES=[file join $work nowhere.tcl] \
+            magic -dnull -noconsole -rcfile $magicrc [file join $root layout bias.tcl] 2>@1
+    } output]
+    set lines [lsearch -all -inline [split $output \n] bias:*]
+    list $code $lines
+} -match glob -result {1 {{bias: failed: spec: no specification at *nowhere.tcl}}}
+
+cleanupTests

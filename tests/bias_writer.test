@@ -1,0 +1,240 @@
+# Bias writer tests
+
+# These size the bias of the chain that `make size` wrote and read the
+# schematic that sizer/bias.tcl writes from it. They hold the sleep
+# structure that design review D5, D14 and D21 ask for, and the sizing's
+# own refusals just past each limit.
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root sizer chain.tcl]
+source [file join $root sizer bias.tcl]
+
+set spec [spec::read [file join $root specs ifvga.tcl]]
+chain::inputs $spec
+set sizes [spec::read [file join $root build sizes ifvga.tcl] sizes]
+
+# Build a chain result from the sizes file
+# bias::size reads only the sections and the loop's reference at tt 27 C,
+# here the chain bench's record of it.
+proc chain_result {sizes reference} {
+    set sections {}
+    for {set index 1} {[dict exists $sizes section$index]} {incr index} {
+        lappend sections [dict get $sizes section$index]
+    }
+    return [dict create chain [dict create sections $sections] results [dict create "tt 27" [dict create reference $reference]]]
+}
+set bench [spec::read [file join $root sizes chain_bench.tcl] bench]
+set typical [dict get $bench tt_27 reference]
+set result [chain_result $sizes $typical]
+puts "  sizing the bias at the chain bench's tt 27 C reference of [format %.2f [expr {1e6 * $typical}]] uA"
+set bias [bias::size $spec $result]
+set lines [bias::netlist $bias]
+
+# Read the instances of the netlist as name, cell and a dict of port to net
+proc instances {lines} {
+    set found {}
+    foreach line $lines {
+        if {![string match x* $line]} {
+            continue
+        }
+        set words [split $line]
+        set cell [lindex $words end]
+        set nets [lrange $words 1 end-1]
+        set ports [emit::leaf_ports $cell]
+        if {[llength $ports] != [llength $nets]} {
+            error "bias test: $line has [llength $nets] nets for [llength $ports] ports"
+        }
+        set connections [dict create]
+        foreach port $ports net $nets {
+            dict set connections $port $net
+        }
+        lappend found [list [lindex $words 0] $cell $connections]
+    }
+    return $found
+}
+set instances [instances $lines]
+
+# Find the instances of a cell with a port on a net
+proc find {instances cell port net} {
+    return [lmap instance $instances {
+        lassign $instance name found connections
+        expr {$found eq $cell && [dict get $connections $port] eq $net ? $name : [continue]}
+    }]
+}
+
+test pmos-lines-clamped {every PMOS gate line has a pull-up to the supply that wake opens (D5)} -body {
+    set lines [lsort -unique [lmap instance $instances {
+        lassign $instance name cell connections
+        expr {$cell eq "bias_pmos" ? [dict get $connections g] : [continue]}
+    }]]
+    set missing {}
+    foreach line $lines {
+        set clamps [lmap name [find $instances bias_pullup d $line] {
+            set connections [lindex [lsearch -inline -index 0 $instances $name] 2]
+            expr {[dict get $connections g] eq "wake" && [dict get $connections vdd] eq "supply" ? $name : [continue]}
+        }]
+        if {[llength $clamps] == 0} {
+            lappend missing $line
+        }
+    }
+    puts "  PMOS gate lines: $lines"
+    expr {[llength $lines] > 0 && $missing eq {} ? "clamped" : "unclamped: $missing"}
+} -result clamped
+
+test nmos-lines-clamped {every NMOS gate line goes to vss in sleep (D5)} -body {
+    set missing {}
+    foreach line {ng nbias ncas} {
+        set clamps [lmap name [find $instances bias_switch d $line] {
+            set connections [lindex [lsearch -inline -index 0 $instances $name] 2]
+            expr {[dict get $connections g] eq "sleep" && [dict get $connections s] eq "vss" ? $name : [continue]}
+        }]
+        if {[llength $clamps] == 0} {
+            lappend missing $line
+        }
+    }
+    expr {$missing eq {} ? "clamped" : "unclamped: $missing"}
+} -result clamped
+
+test diode-feed-opens {the PMOS diode's feed is a switch that wake closes (D5)} -body {
+    set feeds [find $instances bias_feed d pcore]
+    set connections [lindex [lsearch -inline -index 0 $instances [lindex $feeds 0]] 2]
+    list [llength $feeds] [dict get $connections g] [dict get $connections s]
+} -result {1 wake second}
+
+test startup-switch {the start-up pull-down reaches vss only through a switch that wake closes (D14)} -body {
+    set pulls [find $instances bias_switch d pcore]
+    set pull [lindex [lsearch -inline -index 0 $instances xstartpull] 2]
+    set source [dict get $pull s]
+    set switches [find $instances bias_switch d $source]
+    set switch [lindex [lsearch -inline -index 0 $instances [lindex $switches 0]] 2]
+    list [llength $switches] [dict get $switch g] [dict get $switch s]
+} -result {1 wake vss}
+
+test startup-behind-header {the start-up resistor hangs on the supply behind the header (D14)} -body {
+    set first [lindex [lsearch -inline -index 0 $instances xstartres1] 2]
+    dict get $first a
+} -result supply
+
+test vdd-devices {only the header and the sleep logic touch the pin supply (D5, D21)} -body {
+    set touching [lsort -unique [lmap instance $instances {
+        lassign $instance name cell connections
+        expr {"vdd" in [dict values $connections] ? $cell : [continue]}
+    }]]
+    set logic [lsort [lmap instance $instances {
+        lassign $instance name cell connections
+        expr {"vdd" in [dict values $connections] && $cell ne "bias_header" ? $name : [continue]}
+    }]]
+    list $touching $logic
+} -result {{bias_header bias_pullup} {xgateup xwakeup}}
+
+test header-thick {the header is a thick-oxide PMOS with its source on the pin supply (D21)} -body {
+    set text [ngspice::netlist [file join $root cells bias_header.spice]]
+    set model [regexp -line {^xheader\s+d\s+g\s+s\s+s\s+sg13_hv_pmos\s} $text]
+    set sources [lsort -unique [lmap instance $instances {
+        lassign $instance name cell connections
+        expr {$cell eq "bias_header" ? "[dict get $connections s] [dict get $connections d]" : [continue]}
+    }]]
+    list $model $sources
+} -result {1 {{vdd supply}}}
+
+test header-count {the header passes the sections' budget and the bias within its drop} -body {
+    set units [dict get $bias header_units]
+    set current [expr {$units * [dict get $bias header_unit_current]}]
+    puts [format "  %d units pass %.2f mA at the drop, for %.2f mA" $units [expr {1e3 * $current}] \
+        [expr {1e3 * [dict get $bias header_current]}]]
+    expr {$current >= [dict get $bias header_current]
+        && ($units - 1) * [dict get $bias header_unit_current] < [dict get $bias header_current]}
+} -result 1
+
+test header-past {a block current one header unit past the cell's 40 units is refused} -body {
+    set saved [dict get $spec section_current_ma]
+    set unit [bias::header_unit_current $spec]
+    dict set spec section_current_ma [expr {1e3 * 40.5 * $unit}]
+    set failed [catch {bias::size $spec $result} message]
+    dict set spec section_current_ma $saved
+    list $failed [string match "*header units are needed, over the 40*" $message]
+} -result {1 1}
+
+# Scale the core current at the binding point until the chosen count loses
+# The ncas feed has least room at the ss with res_bcs crossing at 95 C,
+# and less as the current falls, since the replica's levels rise. A
+# bisection on the scale of the core's current there puts the cases below
+# 1 % either side of the margin's zero for the chosen count of units.
+set crossing [dict create crossing [dict get [chain::crossings $spec] ss_res_bcs_95]]
+set replica [structure::replica [dict get $result chain]]
+set base [dict get $bias cores ss_res_bcs_95 current]
+set count [dict get $bias pmos_units]
+proc scaled {scale} {
+    global base
+    return [dict create crossing [dict create current [expr {$scale * $base}]]]
+}
+set low 0.3
+set high 1.0
+if {[bias::pmos_margin $replica $crossing [scaled $low] $count] >= 0
+        || [bias::pmos_margin $replica $crossing [scaled $high] $count] < 0} {
+    error "bias test: the margin of $count units does not cross zero between [set low] and [set high] times the current"
+}
+for {set step 0} {$step < 30} {incr step} {
+    set middle [expr {($low + $high) / 2.0}]
+    if {[bias::pmos_margin $replica $crossing [scaled $middle] $count] < 0} {
+        set low $middle
+    } else {
+        set high $middle
+    }
+}
+set edge [expr {($low + $high) / 2.0}]
+puts [format "  %d units keep the ncas feed saturated down to %.3f times the core current at ss_res_bcs_95" $count $edge]
+
+test pmos-past {a current 1 % under the edge leaves the chosen count short of saturation} -body {
+    set saved $plan::most_pmos_units
+    set plan::most_pmos_units $count
+    set failed [catch {bias::pmos_units $replica $crossing [scaled [expr {0.99 * $edge}]]} message]
+    set plan::most_pmos_units $saved
+    list $failed [string match "*$count bias_pmos units a branch leave the ncas feed * short of saturation" $message]
+} -result {1 1}
+
+test pmos-inside {a current 1 % over the edge keeps the chosen count} -body {
+    expr {[lindex [bias::pmos_units $replica $crossing [scaled [expr {1.01 * $edge}]]] 0] == $count}
+} -result 1
+
+test pmos-order {the least margin is taken whichever point comes first} -body {
+    set both [dict create crossing [dict get $crossing crossing] cold [mosform::point ss_wcs -25 $spec]]
+    set reversed [dict create cold [dict get $both cold] crossing [dict get $both crossing]]
+    set currents [dict create crossing [dict get $bias cores ss_res_bcs_95] cold [dict get $bias cores "ss_wcs -25"]]
+    set first [bias::pmos_margin $replica $both $currents $count]
+    set second [bias::pmos_margin $replica $reversed $currents $count]
+    set alone [bias::pmos_margin $replica $crossing [dict create crossing [dict get $currents crossing]] $count]
+    expr {$first == $second && $first == $alone ? "least" : "$first $second $alone"}
+} -result least
+
+test pmos-margin {the chosen mirror count keeps the ncas feed in saturation at every point} -body {
+    puts [format "  %d bias_pmos units a branch, %.1f mV over Vdsat and margin at the worst point" \
+        [dict get $bias pmos_units] [expr {1e3 * [dict get $bias pmos_margin]}]]
+    expr {[dict get $bias pmos_margin] >= 0}
+} -result 1
+
+test core-typical {the core runs the chain's tt 27 C reference at tt 27 C within the network's rounding} -body {
+    set current [dict get $bias cores "tt 27" current]
+    set error [expr {$current / $typical - 1.0}]
+    puts [format "  core %.2f uA against %.2f uA, %+.2f %%" [expr {1e6 * $current}] [expr {1e6 * $typical}] \
+        [expr {100 * $error}]]
+    expr {abs($error) < 0.01}
+} -result 1
+
+test core-no-point {a chain result without its tt 27 C point is refused} -body {
+    set broken [dict create chain [dict get $result chain] results [dict create "ss_wcs 95" {reference 5e-5}]]
+    list [catch {bias::size $spec $broken} message] $message
+} -result {1 {bias: the chain result holds no tt 27 C point}}
+
+test written-equal {the committed bias schematic is the one the writer gives for the built sizes} -body {
+    set built [file join $root build cells bias.spice]
+    set handle [open $built]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $root cells bias.spice]]
+    set committed [read $handle]
+    close $handle
+    expr {$text eq $committed ? "equal" : "different"}
+} -result equal
+
+cleanupTests
