@@ -1,0 +1,100 @@
+Bias start-up from a supply ramp
+* The bias cell starts from a supply that rises from 0 V to vdd in 10 us,
+* with sleep held low, into the loads of benches/bias/wake.sp. The run goes
+* on long enough to show every line settled over its last 10 us. The input
+* pins settle last, through rhigh and ccouple, and reach their band near
+* 40 us at ss_wcs -25 C, so the run takes 60 us to measure them there. The
+* waveforms go to startup.data in the run folder, where
+* benches/bias/settle.tcl reads the start-up time from them. The vdd column
+* marks the start of the ramp for that script.
+*
+* The driver, the sinks and the ncas load are those of benches/bias/wake.sp,
+* where the ncas load is worked out.
+
+.param cascode_gate = 37.0f
+.param cascode_gates = 14
+
+* integrate with gear at a tight tolerance
+* The reasons are those of benches/bias/wake.sp, where the trapezoidal rule
+* rings from sample to sample on vcm1 by about 1 mV.
+.options method=gear reltol=1e-4
+
+* tie every node to ground through 1 Tohm
+* The rppd bodies of the extracted cell float, and so does nearly every
+* node in sleep, so the first operating point stepped gmin for minutes.
+* The wake time at tt -25 C read 0.4362 us with and without the ties.
+.options rshunt=1e12
+
+* supply ramp, sleep low
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vsleep sleep 0 0
+
+* driver, through its coupling capacitors
+vdriverp driverp 0 0
+vdrivern drivern 0 0
+rdriverp driverp sourcep {rsource}
+rdrivern drivern sourcen {rsource}
+ccouplep sourcep inp {ccouple}
+ccouplen sourcen inn {ccouple}
+
+* bias cell
+xbias vdd 0 sleep supply nbias ncas pcore vcm1 vcm2 inp inn bias
+
+* cascode gates on ncas
+cncas ncas 0 {cascode_gates * cascode_gate}
+
+* sinks on at code 15
+xsink1 supply nbias vdd 0 0 tail_switch
+xsink2 supply nbias vdd 0 0 tail_switch
+xsink3 supply nbias vdd 0 0 tail_switch
+xsink4 supply nbias vdd 0 0 tail_switch
+xsink5 supply nbias vdd 0 0 tail_switch
+xsink6 supply nbias vdd 0 0 tail_switch
+xsink7 supply nbias vdd 0 0 tail_switch
+xsink8 supply nbias vdd 0 0 tail_switch
+xsink9 supply nbias vdd 0 0 tail_switch
+xsink10 supply nbias vdd 0 0 tail_switch
+xsink11 supply nbias vdd 0 0 tail_switch
+xsink12 supply nbias vdd 0 0 tail_switch
+xsink13 supply nbias vdd 0 0 tail_switch
+xsink14 supply nbias vdd 0 0 tail_switch
+xsink15 supply nbias vdd 0 0 tail_switch
+xsink16 supply nbias vdd 0 0 tail_switch
+xsink17 supply nbias vdd 0 0 tail_switch
+xsink18 supply nbias vdd 0 0 tail_switch
+xsink19 supply nbias vdd 0 0 tail_switch
+xsink20 supply nbias vdd 0 0 tail_switch
+xsink21 supply nbias vdd 0 0 tail_switch
+xsink22 supply nbias vdd 0 0 tail_switch
+xsink23 supply nbias vdd 0 0 tail_switch
+xsink24 supply nbias vdd 0 0 tail_switch
+xsink25 supply nbias vdd 0 0 tail_switch
+xsink26 supply nbias vdd 0 0 tail_switch
+xsink27 supply nbias vdd 0 0 tail_switch
+xsink28 supply nbias vdd 0 0 tail_switch
+xsink29 supply nbias vdd 0 0 tail_switch
+xsink30 supply nbias vdd 0 0 tail_switch
+xsink31 supply nbias vdd 0 0 tail_switch
+xsink32 supply nbias vdd 0 0 tail_switch
+
+.control
+* run the start-up
+* The step is at most 100 ns, which cuts the points of a run tenfold
+* against 10 ns, and settle.tcl still reads the settling time to about
+* 0.1 us between samples.
+tran 100n 60u
+
+* keep the waveforms
+set wr_vecnames
+set wr_singlescale
+wrdata startup.data v(vdd) v(nbias) v(ncas) v(vcm1) v(vcm2) v(inp) v(inn) v(supply)
+
+* print the levels and the current at the end
+let nbias_final = v(nbias)[length(v(nbias)) - 1]
+let ncas_final = v(ncas)[length(v(ncas)) - 1]
+let vcm1_final = v(vcm1)[length(v(vcm1)) - 1]
+let supply_final = v(supply)[length(v(supply)) - 1]
+let idd_ua = -1e6 * i(vsupply)[length(i(vsupply)) - 1]
+print nbias_final ncas_final vcm1_final supply_final idd_ua
+.endc
+.end
