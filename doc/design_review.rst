@@ -152,7 +152,16 @@ Findings D1 to D15
      - The sleep bench at ff_bcs 95 C and tt 27 C, first on the schematic
        (bias and replica loop), then on the extracted netlist (top cell and
        benches). A writer test that every PMOS gate line has a clamp to vdd
-       (bias and replica loop). Not yet run.
+       (bias and replica loop). The bias cell's project row
+       bias_sleep_current, on the extracted cell with the sinks of code 15
+       behind its header, reads 0.0774 uA at ff_bcs 95 C and 0.0011 uA at
+       tt 27 C, under the plan's 0.1 uA at all nine points, with the
+       section supply at 0.38 mV (`signoff sim signoff/ifvga.toml wake_bias
+       startup bias_sleep --at temp=-25,27,95`). tests/bias_writer.test holds
+       a bias_pullup clamp on pcore that wake opens, a sleep clamp to vss on
+       ng, nbias and ncas, the feed switch of the PMOS diode, and only the
+       header and the two sleep inverters on vdd. The block's sleep bench
+       stays with the top cell.
    * - D6. Off sub-pair conducting at ff and 95 C
      - The off sub-pair's sources floated to where its subthreshold current
        met its own sinks' leakage of 3 to 4.5 uA at ff 95 C. That left 70 to
@@ -338,8 +347,15 @@ Findings D1 to D15
      - The sleep bench with the start-up in the netlist at tt 27 C and ff_bcs
        95 C, and a DC operating point from zero initial conditions after wake
        at ss_wcs -25 C (bias and replica loop). The wake bench (top cell and
-       benches). Not yet run. The second reading's case 2 below says what an operating
-       point cannot show.
+       benches). The bias cell's start-up pulls pcore through a switch that
+       sleep opens, from a resistor on the section supply behind the header,
+       which tests/bias_writer.test holds. Its sleep current is D5's 0.0774
+       uA at ff_bcs 95 C with the start-up in the cell. In place of the
+       operating point, project row startup ramps the supply from 0 V in
+       10 us at all nine points, and the extracted cell settles 10.07 to
+       10.12 us after the ramp starts, at most 10.12 us at ss_wcs 95 C. The
+       second reading's case 2 below says what an operating point cannot
+       show.
    * - D15. Constant-gm core held gm R only to -8.7 % and +7.2 %
      - The pair's gm tracked the core within 0.2 %, but the core's own gm R
        moved -8.7 % at ss_wcs 95 C, +7.2 % at ff_bcs -25 C and -14.1 % at
@@ -355,8 +371,18 @@ Findings D1 to D15
        gm R of its unit device, and each section state against tt at ss_wcs
        95 C and ff_bcs -25 C with the loop closed (bias and replica loop). The
        gain bench at codes 0 and 15 at ss_wcs 95 C and at the ss with res_bcs
-       crossing (top cell and benches). Not yet run. The second reading's case 1 below adds
-       the replica's own offset.
+       crossing (top cell and benches). tests/bias.test runs the core of the
+       bias cell, unit_pair devices at L 0.5 um, at the 13 points. Its gm R
+       moves -9.4 % (ss_wcs 95 C) to +8.8 % (ff_bcs -25 C) from tt 27 C at
+       the locked points and -13.4 % to +13.1 % at the crossings, as the
+       review found. The tool's figure follows it within 1.6 to 4.0 %, past
+       its 3 % tolerance at three points, a listed miss (tests/misses). The
+       tool's core current is 0.91 to 1.12 times the reference that the
+       gain loop sets at the locked points and 0.95 to 1.13 at the
+       crossings (doc/sizing_report.md), the range that the calibration
+       must trim. The loop itself comes with the gain
+       calibration. The second reading's case 1 below adds the replica's own
+       offset.
 
 Notes passed on by the review
 -----------------------------
@@ -476,7 +502,12 @@ concerns and with project rows in signoff/ifvga.toml. A case's status stays
        wake_gain_error checks that the replica's 12 dB state ends within the
        gain_error limits at those points. A transient of the whole block at
        nine points would not fit the CI time (D10).
-     - not built yet
+     - The bias cell is built (doc/bias.md). wake_corners reads 0.37 to
+       0.65 us on the extracted cell, at most 0.65 us at ss_wcs -25 C, and
+       startup 10.07 to 10.12 us from a 10 us supply ramp. benches/bias/
+       settle.tcl fails a run whose lines still move in its last 10 us.
+       wake_gain_error and the loop's phase margin wait for the gain
+       calibration.
    * - 3. The driver's coupling capacitor has no stated range, yet it sets
        wake time and affects droop.
      - It holds, by the deck run here. 1 pF with 500 kohm puts the corner
@@ -556,7 +587,13 @@ tests/chain.test, tests/chainsim.test and doc/sizing_report.md, which
      - blocking
      - A thick-oxide sg13_hv_pmos header of about 2.7 mm at L 0.4 um.
      - The sleep bench at ff_bcs 1.26 V 95 C against the tool's leakage sum
-       (bias, header and sleep). Not yet run.
+       (bias, header and sleep). The bias cell's header is 16 bias_header
+       units, 3.2 mm of sg13_hv_pmos at L 0.4 um, sized for 4.44 mA within
+       the 30 mV drop at ss_wcs 95 C. tests/bias.test holds the tool's sum
+       from tables of leakage against L, 70.48 nA, against an operating
+       point of the cell in sleep at ff_bcs 95 C, 69.97 nA, within its
+       factor of 1.5. The extracted cell's row bias_sleep_current reads
+       0.0774 uA there.
    * - D22. A plain DC step could not hold the replica's offset
      - Sixteen L 0.5 um units with a 100 mV step still left 0.98 dB at
        three sigma over six governed sections.

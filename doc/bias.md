@@ -1,0 +1,111 @@
+# Bias cell
+
+The bias cell `bias` gives the sections of ifvga their sink reference, their cascode line and their common-mode levels, holds the block's sleep header, and takes the block in and out of sleep. `bin/veestepsizer size` sizes it from the gm/ID tables with the chain, writes its schematic `cells/bias.spice` with `sizer/bias.tcl`, and `make bias` tiles it from leaf cells with `layout/bias.tcl`. The gain calibration that trims its reference comes later, and this cell leaves the place for it.
+
+## Circuit
+
+| Part | What it is |
+|---|---|
+| Header | bias_header units in parallel, each a thick-oxide sg13_hv_pmos of 20 fingers of 10 um at L 0.4 um, from vdd to the section supply `supply` |
+| Sleep logic | Two inverters on vdd, each a bias_pullup PMOS over a bias_switch NMOS. The first makes `wake` from `sleep`, the second drives the header's gate |
+| Core | An NMOS beta multiplier of unit_pair devices at L 0.5 um. M1 is one device, diode-connected, and M2 is three devices over an rppd network of unit_res. A PMOS mirror of bias_pmos units at L 2 um copies the core's current 1 to 1 into its two branches, into nbias and into ncas |
+| Start-up | bias_rhigh units from `supply` pull the node `kick` up, and one unit_pair of core devices on the core's gate line pulls it down once the core runs. While `kick` is high, a bias_switch pulls `pcore` down through a second bias_switch that wake closes |
+| Sink reference | One tail_switch, diode-connected on nbias, which every tail and make-up sink of the sections mirrors |
+| Level replicas | vcm1 and vcm2 each come from one side of the replica section's high sub-pair, its load and degeneration networks and two devices with their gates on their drains, over two tail_switch sinks. The input level therefore equals the section's own output level at every corner and temperature |
+| Cascode line | One unit_pair device, diode-connected, carries the reference from the mirror onto the vcm2 replica's tap, which a further tail_switch sink takes away. ncas is the tap plus one cascode VGS, so the make-up sinks see the tails' VDS |
+| Input network | bias_rhigh units of about 250 kohm from inp and inn to vcm1, two a side, and a tap_pullup precharge switch across each |
+| Precharge timer | A bias_trickle PMOS on `pcore` charges four bias_capacitor gates. Two inverters on `supply` hold the precharge switches on until the timer crosses, some microseconds after the core starts |
+| Sleep clamps | bias_switch clamps pull ng, nbias and ncas to vss in sleep, a bias_pullup pulls `pcore` to the supply, a bias_feed switch opens the PMOS diode's feed, and a bias_switch clears the timer |
+
+In sleep the header is off and the section supply falls to a few millivolts, so only the header and the two sleep inverters stay across vdd. The sleep current is their leakage. On the fall of sleep the header turns on, the start-up pulls the core up, the levels follow within a microsecond, and the precharge holds the input pins on vcm1 until the timer lets go. Without the precharge the pins would settle through 500 kohm and the driver's 10 pF, a time constant of 5 us.
+
+The calibration's current DAC trims the reference at nbias. It mirrors `pcore` with switched PMOS units to add current there, or shares the reference with switched NMOS diodes to take it away, so the core needs no redraw.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | Pin supply and ground |
+| sleep | input | High puts the block in sleep, 1.2 V CMOS |
+| supply | output | Section supply behind the header |
+| nbias | output | Gate line of every tail and make-up sink, and the trim input |
+| ncas | output | Gate line of the make-up sinks' cascodes |
+| pcore | output | The core's PMOS gate line, for the calibration's DAC |
+| vcm1 | output | Level of the input pins, also through the input network |
+| vcm2 | output | Level of the coupling pairs |
+| inp, inn | inout | The block's input pins, biased to vcm1 |
+
+## Building the cell
+
+You size, tile and render the cell from the top of the work tree.
+
+```
+bin/veestepsizer size specs/ifvga.tcl
+make bias
+make pictures
+```
+
+The size command writes `build/sizes/ifvga_bias.tcl` with the counts and networks, `build/cells/bias.spice`, and a bias section in `doc/sizing_report.md`. `make bias` runs `layout/bias.tcl` in Magic, which paints the drawing of `layout/bias_plan.tcl` and writes `build/gds/bias.gds`. The floor plan reads only the counts and networks of the sizes file, and states the connections on its own, so that LVS holds two views written apart.
+
+## Sizing
+
+The tool sizes the core's resistor so that the core runs the gain loop's tt 27 C reference at tt 27 C. It reads M1's and M2's VGS from the tables, with M2's drain one PMOS diode VSG and the feed's drop under the section supply. It then takes the least count of bias_pmos units a branch that keeps the ncas feed over its Vdsat and 50 mV at every locked point and crossing, and sizes the core again with that count until the count holds. The header gets as many units as pass the sections' 4 mA budget and the bias's own current within the 30 mV header drop at ss_wcs 1.14 V 95 C, where the kit study found its drop largest.
+
+`doc/sizing_report.md` gives the core at every point, its gm R against tt 27 C and the ratio of its current to the reference that the gain loop sets there. That ratio is the range that the calibration must trim.
+
+## Floor plan
+
+The cell is a row of columns. Each column stacks its leaves upwards, left-aligned, with a channel of metal3 risers on its left, one a net. Every leaf carries its full-width metal2 tracks out to the risers, and runs its substrate tap on metal1 to the column's vss riser. Above all columns, one metal4 bus a net joins the risers of different columns, and the pins sit on the buses.
+
+| Column | What it holds |
+|---|---|
+| Logic | The sleep and timer inverters, the clamps, the start-up switches, the feed and the precharge switches |
+| Core | The core pairs, the start-up sense, the level replica pairs, the cascode and the tail_switch sinks |
+| Mirror | The PMOS diode and nbias units alternating, with the timer's capacitors above |
+| Resistors | The bias_rhigh units, with the unit_res arrays of the core and the replicas above, and beside them the first and ncas mirror units alternating and the timer's charge |
+| Header | The header units in two columns |
+
+The vdd and supply risers and buses are 2.4 um wide and meet each landing with an array of vias, since the header passes the block's current and the kit's metals carry 2 mA/um.
+
+## Benches and rows
+
+Three benches in `benches/bias/` run the extracted cell with the loads that the block hangs on its lines: 32 tail_switch cells on nbias, the sinks that are on at code 15, and 14 cascode gates on ncas. Each is a row of `signoff/ifvga.toml` at tt, ss_wcs and ff_bcs at -25, 27 and 95 C.
+
+| Bench | Row | What it does | Limit |
+|---|---|---|---|
+| wake.sp | wake_corners | Holds sleep high for 2 us, lets it fall and runs to 40 us, with the driver's 10 pF on each input pin | 25 us |
+| startup.sp | startup | Ramps vdd from 0 V in 10 us with sleep low and runs to 60 us | 25 us |
+| sleep.sp | bias_sleep_current | An operating point in sleep, printing the current from vdd | 0.1 uA, the plan's share of the header and every device on vdd |
+
+`benches/bias/settle.tcl` reads each transient's waveforms and prints the settling time. A line is settled once it stays within its band of its value at the end of the run, 1 mV for nbias and ncas and 2 mV for vcm1, vcm2, inp, inn and supply. The figure is the latest line, counted from the fall of sleep or the start of the ramp. A line that still moves in the last 10 us of the run, a missing or garbled waveform file, or a missing column fails the run with no figure. `tests/settle.test` holds each of these cases.
+
+The figures below are from `signoff sim signoff/ifvga.toml wake_bias startup bias_sleep --at temp=-25,27,95` on the extracted cell.
+
+| Corner | wake_us at -25, 27, 95 C | startup_us at -25, 27, 95 C | isleep_ua at -25, 27, 95 C |
+|---|---|---|---|
+| tt | 0.436, 0.467, 0.494 | 10.083, 10.088, 10.091 | 0.00068, 0.0011, 0.0213 |
+| ss_wcs | 0.652, 0.530, 0.601 | 10.102, 10.108, 10.118 | 0.00012, 0.00020, 0.0065 |
+| ff_bcs | 0.372, 0.391, 0.400 | 10.066, 10.068, 10.071 | 0.0036, 0.0060, 0.0774 |
+
+Every figure meets its row. The start-up figure is the 10 us ramp and about 0.1 us more, since the lines follow the supply up. The wake figure leaves out the precharge, which holds the input pins on vcm1 for 7.7 to 10.2 us after the fall of sleep in schematic runs at tt -25 and 27 C and at ss_wcs and ff_bcs -25 and 95 C. The input is shorted to vcm1 while it holds, so the block's own wake row, wake_time, counts it.
+
+`benches/bias/summary.tcl` reads the `values.csv` that a sign-off run or a `signoff sim` leaves and prints the worst value of each figure with its corner and temperature.
+
+## Second simulations
+
+`tests/bias.test` holds the tool against operating points of the cell.
+
+| Figure | Tool | Simulated | Test |
+|---|---|---|---|
+| Sleep current at ff_bcs 95 C, the header and the two sleep inverters from tables of leakage against L | 70.48 nA | 69.97 nA | within a factor of 1.5 |
+| gm R of the core's M1 at the 13 points | see `doc/sizing_report.md` | from the core's operating points | within 3 %, a listed miss at three points |
+
+The leakage tables are swept by `sizer/leakage.tcl` into `build/leakage` and agree with the sleep study's table 1 within 1.7 %. The core's gm R moves with the corner by about the same in both, -9.4 % to +8.8 % from tt 27 C in the simulation at the locked points, and the tool reads 1.6 to 4.0 % lower than the simulation everywhere. The simulated core also runs 3.5 to 7.2 % more current than the tool's, whose PMOS mirror is an ideal 1 to 1 copy. The cause was not isolated.
+
+## Limits and open points
+
+- The calibration, its DAC and the replica gain loop are not built. Until they are, the reference is the core's, which the tool puts at 0.91 to 1.12 times what the loop sets at the locked points, and the wake bench prints no replica gain, so wake_gain_error stays on `signoff/pending`.
+- The core's gm R follows the supply through M2's drain. At ss_wcs -25 C it reads 7.3 % higher at 1.26 V than at 1.14 V in the tool and 7.6 % in the simulation. A calibration at each wake would trim at the supply of that moment, so a later supply step would move the gain.
+- ncas rests on the high state's tap of the replica, while the make-up sinks conduct in the low state, whose tap sits a little differently.
+- The bench's loads are the tail_switch cells and an ideal capacitor for the cascode gates, not the sections themselves.
+- Electromigration is not checked by sign-off. The header's tracks, the vdd and supply risers and buses are sized for 2 mA/um, and the other lines carry at most a few hundred microamperes on 0.36 um of metal.
