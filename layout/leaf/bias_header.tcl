@@ -7,12 +7,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # names it, or says that the value is a project choice. The kit holds a
 # thick-oxide device to the thin values of Cnt.f and Gat.c (its layout rules,
 # its KLayout deck and Magic's deck agree), so only the gate length, the well
-# and the implant round the gate grow. Magic writes the ThickGateOx marker
-# itself, 0.27 um round every thick-oxide diffusion (TGO.a).
+# and the implant round the gate grow, and leaf::mos_row draws the row.
+# Magic writes the ThickGateOx marker itself, 0.27 um round every
+# thick-oxide diffusion (TGO.a).
 namespace eval leaf {
     variable hv_gate_length 0.40        ;# Least 3.3 V PFET length (Gat.a4)
-    variable hv_contact_to_gate 0.11    ;# Cont on Activ to GatPoly, thick oxide too (Cnt.f)
-    variable hv_poly_endcap 0.18        ;# GatPoly past Activ, thick oxide too (Gat.c)
     variable hv_well_enclosure 0.62     ;# NWell enclosure of P+Activ in ThickGateOx (NW.c1)
     variable hv_well_tie_enclosure 0.62 ;# NWell enclosure of its N+Activ tie in ThickGateOx (NW.e1)
     variable hv_tie_to_gate 0.43        ;# Gate to the well's N+Activ tie: pSD.i1 0.40 plus pSD.d1 0.03, as Magic checks it
@@ -51,53 +50,6 @@ proc leaf::bias_header_ceil {value} {
     return [expr {ceil($value * 100.0 - 1e-6) / 100.0}]
 }
 
-# Draw a row of thick-oxide PMOS fingers on one diffusion
-# This is mos_row with the thick-oxide types, which Magic needs to write the
-# ThickGateOx marker and to extract an sg13_hv_pmos. The row starts at x0
-# with its diffusion from y0 to y0 + width. Returns a dict with the strip
-# centres (strips), the gate spans (gates) and the diffusion's right edge
-# (right).
-proc leaf::bias_header_row {x0 y0 width length fingers} {
-    variable contact
-    variable hv_contact_to_gate
-    variable diffusion_end
-    variable hv_poly_endcap
-    variable gate_bar_gap
-
-    set y1 [expr {$y0 + $width}]
-    set poly_top [expr {$y1 + $gate_bar_gap}]
-
-    # Collect strip and gate positions
-    set strips {}
-    set gates {}
-    set x [expr {$x0 + $diffusion_end}]
-    for {set finger 0} {$finger <= $fingers} {incr finger} {
-        lappend strips [expr {$x + $contact / 2.0}]
-        set x [expr {$x + $contact + $hv_contact_to_gate}]
-        if {$finger < $fingers} {
-            lappend gates [list $x [expr {$x + $length}]]
-            set x [expr {$x + $length + $hv_contact_to_gate}]
-        }
-    }
-    set right [expr {$x - $hv_contact_to_gate + $diffusion_end}]
-
-    # Paint diffusion and gates
-    rect hvpdiff $x0 $y0 $right $y1
-    foreach gate $gates {
-        lassign $gate g0 g1
-        rect poly $g0 [expr {$y0 - $hv_poly_endcap}] $g1 $y0
-        rect hvpfet $g0 $y0 $g1 $y1
-        rect poly $g0 $y1 $g1 $poly_top
-    }
-
-    # Paint source and drain contacts
-    foreach xc $strips {
-        contact hvpdc [expr {$xc - $contact / 2.0}] [expr {$y0 + $diffusion_end}] \
-            [expr {$xc + $contact / 2.0}] [expr {$y1 - $diffusion_end}]
-    }
-    return [dict create strips $strips gates $gates right $right]
-}
-
 # Draw a well tie as tall as the row
 # The tie is plain hvnsd, as tap_pullup's is plain nsd, since Magic writes an
 # ntap with nBuLay under the whole well. Returns its centre.
@@ -133,7 +85,7 @@ proc leaf::bias_header_draw {parameters} {
     variable gate_bar_height
     variable strap_half_width
     variable well_tie_gap
-    variable hv_contact_to_gate
+    variable contact_to_gate
     variable hv_well_enclosure
     variable hv_well_tie_enclosure
     variable hv_tie_to_gate
@@ -188,14 +140,14 @@ proc leaf::bias_header_draw {parameters} {
     set strip_top [expr {$row_top - $diffusion_end + $metal_endcap}]
     set well_left [expr {$foreign_well_space - $tile_gap}]
     set tie_width [expr {$contact + 2 * $diffusion_end}]
-    set strip_to_gate [expr {$diffusion_end + $contact + $hv_contact_to_gate}]
+    set strip_to_gate [expr {$diffusion_end + $contact + $contact_to_gate}]
     set tie_gap [expr {max($well_tie_gap, $hv_tie_to_gate - $strip_to_gate)}]
     set left_tie [expr {$well_left + $hv_well_tie_enclosure}]
     set row_left [expr {$left_tie + $tie_width + $tie_gap}]
 
     # Check that the straps fit between strips
     # Too few fingers for the current would widen the straps into each other.
-    set strip_pitch [expr {$contact + 2 * $hv_contact_to_gate + [dict get $parameters length]}]
+    set strip_pitch [expr {$contact + 2 * $contact_to_gate + [dict get $parameters length]}]
     if {$strap_width > $strip_pitch - $wide_metal1_space + 1e-6} {
         error "leaf: bias_header straps of $strap_width um for $strip_current mA leave under M1.e's $wide_metal1_space um between strips"
     }
@@ -212,7 +164,7 @@ proc leaf::bias_header_draw {parameters} {
     # Draw the device
     # Strips alternate source and drain from a source at each end. Sources go
     # to s and drains to d.
-    set row [bias_header_row $row_left $row_bottom $finger_width \
+    set row [mos_row hvpmos $row_left $row_bottom $finger_width \
         [dict get $parameters length] $fingers]
     set strips [dict get $row strips]
     set index 0

@@ -13,13 +13,6 @@ proc leaf::bias_switch_check {parameters} {
     return $parameters
 }
 
-# Tie a strip down to a track
-proc leaf::bias_switch_to_track {row_bottom xc track} {
-    variable strap_overlap
-    strap $xc $track [expr {$row_bottom + $strap_overlap}]
-    via $xc $track
-}
-
 # Draw the switch
 # The frame is tap_pullup's without the well: the body is the substrate, tied
 # to vss by the tap.
@@ -52,8 +45,8 @@ proc leaf::bias_switch_draw {parameters} {
     set row [mos_row nmos $margin $row_bottom [dict get $parameters width] \
         [dict get $parameters length] 1]
     lassign [dict get $row strips] drain_strip source_strip
-    bias_switch_to_track $row_bottom $drain_strip $track_d
-    bias_switch_to_track $row_bottom $source_strip $track_s
+    strip_to_track $row_bottom $drain_strip $track_d
+    strip_to_track $row_bottom $source_strip $track_s
 
     # Tie the gate bar to the track over it
     lassign [gate_bar [dict get $row gates] $bar_bottom] x0 y0 x1 y1

@@ -168,6 +168,26 @@ proc leaf::strap {xc y0 y1} {
     rect metal1 [expr {$xc - $strap_half_width}] $y0 [expr {$xc + $strap_half_width}] $y1
 }
 
+# Strap a strip down to a track below its row
+proc leaf::strip_to_track {row_bottom xc track} {
+    variable strap_overlap
+    strap $xc $track [expr {$row_bottom + $strap_overlap}]
+    via $xc $track
+}
+
+# Magic types of each kind of MOS row
+# Each kind gives its diffusion, its diffusion contact and its device. The
+# kit holds a thick-oxide device to the thin values of Cnt.f and Gat.c, so
+# a thick-oxide row differs only in its types, which Magic needs to write
+# the ThickGateOx marker and to extract an sg13_hv_pmos.
+namespace eval leaf {
+    variable row_types {
+        nmos {ndiff ndiffc nmos}
+        pmos {pdiff pdiffc pmos}
+        hvpmos {hvpdiff hvpdc hvpfet}
+    }
+}
+
 # Draw a row of MOS fingers on one diffusion
 # The row starts at x0 with its diffusion from y0 to y0 + width. Fingers
 # alternate source and drain strips, so an even finger count puts a source
@@ -180,9 +200,12 @@ proc leaf::mos_row {kind x0 y0 width length fingers} {
     variable diffusion_end
     variable poly_endcap
     variable gate_bar_gap
+    variable row_types
 
-    set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
-    set cut [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
+    if {![dict exists $row_types $kind]} {
+        error "leaf: a MOS row is one of [join [dict keys $row_types] {, }], not $kind"
+    }
+    lassign [dict get $row_types $kind] diffusion cut device
     set y1 [expr {$y0 + $width}]
     set poly_top [expr {$y1 + $gate_bar_gap}]
 
@@ -205,7 +228,7 @@ proc leaf::mos_row {kind x0 y0 width length fingers} {
     foreach gate $gates {
         lassign $gate g0 g1
         rect poly $g0 [expr {$y0 - $poly_endcap}] $g1 $y0
-        rect $kind $g0 $y0 $g1 $y1
+        rect $device $g0 $y0 $g1 $y1
         rect poly $g0 $y1 $g1 $poly_top
     }
 

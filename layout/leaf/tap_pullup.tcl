@@ -18,13 +18,6 @@ proc leaf::tap_pullup_check {parameters} {
     return $parameters
 }
 
-# Tie a strip down to a track
-proc leaf::tap_pullup_to_track {row_bottom xc track} {
-    variable strap_overlap
-    strap $xc $track [expr {$row_bottom + $strap_overlap}]
-    via $xc $track
-}
-
 # Give the width of a well tie as tall as the row
 # It holds one contact with Cnt.c on both sides, or more on the 5 nm grid
 # where the row is too short for the least Activ area.
@@ -70,8 +63,8 @@ proc leaf::tap_pullup_draw {parameters} {
     set row [mos_row pmos $well_enclosure $row_bottom [dict get $parameters width] \
         [dict get $parameters length] 1]
     lassign [dict get $row strips] drain_strip source_strip
-    tap_pullup_to_track $row_bottom $drain_strip $track_d
-    tap_pullup_to_track $row_bottom $source_strip $track_vdd
+    strip_to_track $row_bottom $drain_strip $track_d
+    strip_to_track $row_bottom $source_strip $track_vdd
 
     # Draw the well tie beside the source
     # The tie is plain nsd, since Magic writes an ntap with nBuLay under the
