@@ -19,7 +19,7 @@ The bias cell `bias` gives the sections of ifvga their sink reference, their cas
 
 In sleep the header is off and the section supply falls to a few millivolts, so only the header and the two sleep inverters stay across vdd. The sleep current is their leakage. On the fall of sleep the header turns on, the start-up pulls the core up, the levels follow within a microsecond, and the precharge holds the input pins on vcm1 until the timer lets go. Without the precharge the pins would settle through 500 kohm and the driver's 10 pF, a time constant of 5 us.
 
-The calibration's current DAC trims the reference at nbias. It mirrors `pcore` with switched PMOS units to add current there, or shares the reference with switched NMOS diodes to take it away, so the core needs no redraw.
+The gain calibration is to trim the reference at nbias, which is the trim input. Its current DAC can mirror `pcore` with switched PMOS units to add current there, or share the reference with switched NMOS diodes to take it away, so the core needs no redraw. Neither is built yet.
 
 ## Ports
 
