@@ -158,6 +158,23 @@ test extblock-resistor {extblock covers the one resistor of unit_res} -body {
     extblock_copy unit_res
 } -match glob -result {extblock: *unit_res.gds: 1 EXTBlock shapes}
 
+test extblock-rhigh {extblock covers bias_rhigh's resistor and repeats its pSD as nSD} -body {
+    extblock_copy bias_rhigh
+} -match glob -result {extblock: *bias_rhigh.gds: 1 EXTBlock shapes, 1 nSD shapes for rhigh}
+
+test extblock-no-schematic {extblock refuses a resistor cell whose schematic it cannot find} -body {
+    set path [file join $work orphan_res.gds]
+    exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+layout.top_cell().name = "orphan_res"
+layout.write(sys.argv[2])
+} [file join $root build gds unit_res.gds] $path
+    exec $python $script $path 2>@1
+} -returnCodes error -match glob -result {*has no schematic*orphan_res.spice*}
+
 test extblock-no-resistor {extblock refuses a layout with no resistor} -body {
     extblock_copy unit_pair
 } -returnCodes error -match glob -result {*has no rppd body on PolyRes*}
