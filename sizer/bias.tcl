@@ -37,7 +37,7 @@ namespace eval bias {
     # mirror branch that the sizing may choose between. The core runs on
     # the unit_pair devices at L 0.5 um and a PMOS mirror at L 2 um, since
     # M2's drain follows the supply and the pair unit's L 0.13 um moved gm R
-    # with it by 11 % over the supply range.
+    # with it by 13 % over the supply range in the tool.
     variable core_multiple 3
     variable core_length 5e-7
     variable pmos_width 10e-6
