@@ -44,38 +44,7 @@ xbias vdd 0 sleep supply nbias ncas pcore vcm1 vcm2 inp inn bias
 cncas ncas 0 {cascode_gates * cascode_gate}
 
 * sinks on at code 15
-xsink1 supply nbias vdd 0 0 tail_switch
-xsink2 supply nbias vdd 0 0 tail_switch
-xsink3 supply nbias vdd 0 0 tail_switch
-xsink4 supply nbias vdd 0 0 tail_switch
-xsink5 supply nbias vdd 0 0 tail_switch
-xsink6 supply nbias vdd 0 0 tail_switch
-xsink7 supply nbias vdd 0 0 tail_switch
-xsink8 supply nbias vdd 0 0 tail_switch
-xsink9 supply nbias vdd 0 0 tail_switch
-xsink10 supply nbias vdd 0 0 tail_switch
-xsink11 supply nbias vdd 0 0 tail_switch
-xsink12 supply nbias vdd 0 0 tail_switch
-xsink13 supply nbias vdd 0 0 tail_switch
-xsink14 supply nbias vdd 0 0 tail_switch
-xsink15 supply nbias vdd 0 0 tail_switch
-xsink16 supply nbias vdd 0 0 tail_switch
-xsink17 supply nbias vdd 0 0 tail_switch
-xsink18 supply nbias vdd 0 0 tail_switch
-xsink19 supply nbias vdd 0 0 tail_switch
-xsink20 supply nbias vdd 0 0 tail_switch
-xsink21 supply nbias vdd 0 0 tail_switch
-xsink22 supply nbias vdd 0 0 tail_switch
-xsink23 supply nbias vdd 0 0 tail_switch
-xsink24 supply nbias vdd 0 0 tail_switch
-xsink25 supply nbias vdd 0 0 tail_switch
-xsink26 supply nbias vdd 0 0 tail_switch
-xsink27 supply nbias vdd 0 0 tail_switch
-xsink28 supply nbias vdd 0 0 tail_switch
-xsink29 supply nbias vdd 0 0 tail_switch
-xsink30 supply nbias vdd 0 0 tail_switch
-xsink31 supply nbias vdd 0 0 tail_switch
-xsink32 supply nbias vdd 0 0 tail_switch
+xsinks supply nbias vdd 0 0 tail_switch m=32
 
 .control
 * run the start-up

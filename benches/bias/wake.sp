@@ -6,10 +6,12 @@ Bias wake from sleep
 * time from them. The sleep column marks the fall of sleep for that script.
 *
 * The driver, a 0 V source behind rsource on each side, reaches the inp and
-* inn pins through ccouple a side. The 32 tail_switch cells are the sinks
-* that are on at code 15, each with its drain on the internal supply, en on
-* the pin supply and enb at 0 V. The make-up sinks' cascodes load ncas with
-* 14 gates of the unit_pair device, 10 um in two fingers at L 0.5 um. One
+* inn pins through ccouple a side. One tail_switch of m 32 stands for the
+* 32 sinks that are on at code 15, its drain on the internal supply, en on
+* the pin supply and enb at 0 V. It reads the same figures as 32 separate
+* instances did, to the wake time's 0.1 us and the sleep current's 4
+* digits. The make-up sinks' cascodes load ncas with 14 gates of the
+* unit_pair device, 10 um in two fingers at L 0.5 um. One
 * gate is the device's cgg with both overlaps, as benches/gmid/sweep.sp
 * adds them, read from an operating point at tt 27 C with the gate at ncas
 * (0.78 V), the source at the vcm2 replica's tap (0.36 V) and the drain at
@@ -51,38 +53,7 @@ xbias vdd 0 sleep supply nbias ncas pcore vcm1 vcm2 inp inn bias
 cncas ncas 0 {cascode_gates * cascode_gate}
 
 * sinks on at code 15
-xsink1 supply nbias vdd 0 0 tail_switch
-xsink2 supply nbias vdd 0 0 tail_switch
-xsink3 supply nbias vdd 0 0 tail_switch
-xsink4 supply nbias vdd 0 0 tail_switch
-xsink5 supply nbias vdd 0 0 tail_switch
-xsink6 supply nbias vdd 0 0 tail_switch
-xsink7 supply nbias vdd 0 0 tail_switch
-xsink8 supply nbias vdd 0 0 tail_switch
-xsink9 supply nbias vdd 0 0 tail_switch
-xsink10 supply nbias vdd 0 0 tail_switch
-xsink11 supply nbias vdd 0 0 tail_switch
-xsink12 supply nbias vdd 0 0 tail_switch
-xsink13 supply nbias vdd 0 0 tail_switch
-xsink14 supply nbias vdd 0 0 tail_switch
-xsink15 supply nbias vdd 0 0 tail_switch
-xsink16 supply nbias vdd 0 0 tail_switch
-xsink17 supply nbias vdd 0 0 tail_switch
-xsink18 supply nbias vdd 0 0 tail_switch
-xsink19 supply nbias vdd 0 0 tail_switch
-xsink20 supply nbias vdd 0 0 tail_switch
-xsink21 supply nbias vdd 0 0 tail_switch
-xsink22 supply nbias vdd 0 0 tail_switch
-xsink23 supply nbias vdd 0 0 tail_switch
-xsink24 supply nbias vdd 0 0 tail_switch
-xsink25 supply nbias vdd 0 0 tail_switch
-xsink26 supply nbias vdd 0 0 tail_switch
-xsink27 supply nbias vdd 0 0 tail_switch
-xsink28 supply nbias vdd 0 0 tail_switch
-xsink29 supply nbias vdd 0 0 tail_switch
-xsink30 supply nbias vdd 0 0 tail_switch
-xsink31 supply nbias vdd 0 0 tail_switch
-xsink32 supply nbias vdd 0 0 tail_switch
+xsinks supply nbias vdd 0 0 tail_switch m=32
 
 .control
 * run the wake

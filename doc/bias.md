@@ -69,7 +69,7 @@ The vdd and supply risers and buses are 2.4 um wide and meet each landing with a
 
 ## Benches and rows
 
-Three benches in `benches/bias/` run the extracted cell with the loads that the block hangs on its lines: 32 tail_switch cells on nbias, the sinks that are on at code 15, and 14 cascode gates on ncas. Each is a row of `signoff/ifvga.toml` at tt, ss_wcs and ff_bcs at -25, 27 and 95 C.
+Three benches in `benches/bias/` run the extracted cell with the loads that the block hangs on its lines: the 32 tail_switch sinks that are on at code 15 on nbias, as one instance of m 32, and 14 cascode gates on ncas. Each is a row of `signoff/ifvga.toml` at tt, ss_wcs and ff_bcs at -25, 27 and 95 C.
 
 | Bench | Row | What it does | Limit |
 |---|---|---|---|
@@ -83,9 +83,9 @@ The figures below are from `signoff sim signoff/ifvga.toml wake_bias startup bia
 
 | Corner | wake_us at -25, 27, 95 C | startup_us at -25, 27, 95 C | isleep_ua at -25, 27, 95 C |
 |---|---|---|---|
-| tt | 0.436, 0.467, 0.494 | 10.083, 10.088, 10.091 | 0.00068, 0.0011, 0.0213 |
-| ss_wcs | 0.652, 0.530, 0.601 | 10.102, 10.108, 10.118 | 0.00012, 0.00020, 0.0065 |
-| ff_bcs | 0.372, 0.391, 0.400 | 10.066, 10.068, 10.071 | 0.0036, 0.0060, 0.0774 |
+| tt | 0.436, 0.470, 0.495 | 10.084, 10.085, 10.091 | 0.00068, 0.0011, 0.0213 |
+| ss_wcs | 0.654, 0.528, 0.602 | 10.102, 10.108, 10.118 | 0.00012, 0.00020, 0.0065 |
+| ff_bcs | 0.372, 0.389, 0.400 | 10.065, 10.068, 10.069 | 0.0036, 0.0060, 0.0774 |
 
 Every figure meets its row. The start-up figure is the 10 us ramp and about 0.1 us more, since the lines follow the supply up. The wake figure leaves out the precharge, which holds the input pins on vcm1 for 7.7 to 10.2 us after the fall of sleep in schematic runs at tt -25 and 27 C and at ss_wcs and ff_bcs -25 and 95 C. The input is shorted to vcm1 while it holds, so the block's own wake row, wake_time, counts it.
 
@@ -107,5 +107,5 @@ The leakage tables are swept by `sizer/leakage.tcl` into `build/leakage` and agr
 - The calibration, its DAC and the replica gain loop are not built. Until they are, the reference is the core's, which the tool puts at 0.91 to 1.12 times what the loop sets at the locked points, and the wake bench prints no replica gain, so wake_gain_error stays on `signoff/pending`.
 - The core's gm R follows the supply through M2's drain. At ss_wcs -25 C it reads 7.3 % higher at 1.26 V than at 1.14 V in the tool and 7.6 % in the simulation. A calibration at each wake would trim at the supply of that moment, so a later supply step would move the gain.
 - ncas rests on the high state's tap of the replica, while the make-up sinks conduct in the low state, whose tap sits a little differently.
-- The bench's loads are the tail_switch cells and an ideal capacitor for the cascode gates, not the sections themselves.
+- The bench's loads are a tail_switch of m 32 and an ideal capacitor for the cascode gates, not the sections themselves.
 - Electromigration is not checked by sign-off. The header's tracks, the vdd and supply risers and buses are sized for 2 mA/um, and the other lines carry at most a few hundred microamperes on 0.36 um of metal.
