@@ -274,8 +274,8 @@ test core-run {the core runs and starts at every point and crossing} -body {
 # Hold gm R of the core's unit device
 # The simulated R is the core resistor's voltage over M2's current, and
 # the prediction is bias::core_at's at the point's conditions. M2's VDS
-# is printed beside it, the simulated one against the tool's M1 gate less
-# the resistor's drop.
+# is printed beside it, the simulated one against bias::core_drain's less
+# the resistor's drop, at the tool's current.
 test core-gm-r "the tool's gm R of M1 is within [expr {round($gm_r_tolerance * 100)}] % of the simulated one at every point and crossing" -body {
     set rows [dict create]
     dict for {label conditions} $core_points {
@@ -286,7 +286,8 @@ test core-gm-r "the tool's gm R of M1 is within [expr {round($gm_r_tolerance * 1
             predicted [dict get $predicted gm_r] resistance $resistance current [dict get $figures core_current] \
             predicted_resistance [dict get $predicted resistance] predicted_current [dict get $predicted current] \
             drain [expr {[dict get $figures second_drain] - [dict get $figures resistor_voltage]}] \
-            predicted_drain [expr {[dict get $predicted vgs] - [dict get $predicted current] * [dict get $predicted resistance]}]]
+            predicted_drain [expr {[bias::core_drain $conditions [dict get $predicted current] \
+                [dict get $bias core pmos_units]] - [dict get $predicted current] * [dict get $predicted resistance]}]]
     }
     set typical [dict get $rows "tt 27"]
 
