@@ -1,18 +1,12 @@
 # Thesis layer
 
-# The bipolar equations of the dual gain state stage (section 3.1 of the
-# reference thesis) and of its emitter follower (section 3.3), in SI units,
-# with the worked 24/0 dB example of sections 3.1.4 and 3.3.1 and the Re
-# column of Table 3.1. Each equation procedure checks its inputs and fails
-# with the quantity and its bound.
-
 source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval thesis {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Printed units as multiples of SI
-    variable scales [dict create ohm 1 kohm 1e3 uA 1e-6 V/V 1 dB 1 ppm/C 1e-6 ppm/K 1e-6]
+    variable scales [dict create ohm 1 kohm 1e3 uA 1e-6 mA 1e-3 V/V 1 dB 1 ppm/C 1e-6 ppm/K 1e-6]
 }
 
 # Fail unless a quantity is above zero
@@ -124,13 +118,18 @@ proc thesis::tracking_error_db {gain degeneration collector_resistance tracking}
 }
 
 # Equations 3.25, 3.26 and 3.40, gain change over the temperature swing
-# Take the warm end of the swing, as the thesis does, and return the size of
-# the change. The cold end differs slightly, 0.326 dB against 0.314 dB for
-# the 24 dB state.
-proc thesis::temperature_error_db {coefficient swing} {
+# Take the warm end of the swing, as the thesis does, and keep the sign of
+# the coefficient. The cold end differs slightly, 0.326 dB against 0.314 dB
+# for the 24 dB state.
+proc thesis::temperature_change_db {coefficient swing} {
     set ratio [expr {1.0 + $swing * $coefficient}]
     positive "gain ratio over the temperature swing" $ratio V/V
-    return [expr {abs(20.0 * log10($ratio))}]
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# Size of the gain change over the temperature swing
+proc thesis::temperature_error_db {coefficient swing} {
+    return [expr {abs([temperature_change_db $coefficient $swing])}]
 }
 
 # Equation 3.30, follower current for the load slew
@@ -183,6 +182,17 @@ proc thesis::follower_output_resistance {thermal_voltage current collector_resis
     return [expr {double($source) * $resistor / ($source + $resistor)}]
 }
 
+# Least and greatest gain of a state
+# Each error is a signed shift of the nominal gain in dB, so the order of
+# the list does not matter.
+proc thesis::gain_bounds {nominal_db errors_db} {
+    if {[llength $errors_db] == 0} {
+        error "thesis: no errors to bound a gain of $nominal_db dB"
+    }
+    return [list [expr {$nominal_db + [tcl::mathfunc::min {*}$errors_db]}] \
+        [expr {$nominal_db + [tcl::mathfunc::max {*}$errors_db]}]]
+}
+
 # Read the example's inputs
 proc thesis::inputs {spec} {
     set inputs [dict create]
@@ -210,6 +220,13 @@ proc thesis::add {figures_name name value unit source} {
     upvar 1 $figures_name figures
     variable scales
     dict set figures $name [list [expr {$value / [dict get $scales $unit]}] $unit $source]
+}
+
+# One figure of a figures dict in SI units
+proc thesis::si {figures name} {
+    variable scales
+    lassign [dict get $figures $name] value unit
+    return [expr {$value * [dict get $scales $unit]}]
 }
 
 # Work the 24/0 dB example of sections 3.1.4 and 3.3.1
@@ -315,11 +332,6 @@ proc thesis::example {spec} {
     add figures follower_input_resistance $input kohm 3.41
     set output [follower_output_resistance $thermal_voltage $current $load $beta $resistor]
     add figures follower_output_resistance $output ohm 3.42
-
-    # Size the Re column of Table 3.1
-    foreach gain_db $table_gains_db {
-        add figures table_degeneration_$gain_db [table_degeneration $spec $gain_db] ohm "Table 3.1"
-    }
     return $figures
 }
 
@@ -340,6 +352,158 @@ proc thesis::table_degeneration {spec gain_db} {
     return [degeneration $impedance [expr {pow(10.0, $gain_db / 20.0)}] $emitter_resistance $intrinsic]
 }
 
+# One row of Table 3.1
+# Takes a stage's figures as the table prints them, in SI units: the load
+# and Rc || ZL, the tail and Re of each state, the high state's gain in dB
+# and the follower. Adds the follower gain and each state's nominal, least
+# and greatest gain and gain error, each rounded to the step the table
+# prints before a later column uses it.
+proc thesis::table_row {figures_name inputs stage} {
+    upvar 1 $figures_name figures
+    dict with inputs {}
+    dict with stage {}
+    set name [format %g $gain_db]
+
+    # Find the follower gain and temperature change, equations 3.32 and 3.33
+    set follower_gain [follower_gain_db $load $beta $thermal_voltage $follower_current $follower_resistor]
+    add figures table_follower_gain_$name $follower_gain dB "Table 3.1"
+    set follower_gain [printed $follower_gain 0.001]
+    set coefficient [printed [follower_temperature_coefficient $follower_current $follower_resistor \
+        $boltzmann $charge] 1e-6]
+    set follower_change [printed [temperature_change_db $coefficient $temperature_swing] 0.001]
+
+    # Bound each state's gain
+    # The stage's and the follower's temperature changes add with their
+    # signs, so the follower's negative coefficient takes some of the
+    # stage's away. Table 3.1 matches only this way.
+    foreach state {low high} state_db [list $low_gain_db $gain_db] tail $tails degeneration $degenerations {
+        set gain [printed [expr {pow(10.0, $state_db / 20.0)}] 0.01]
+        set intrinsic [intrinsic_resistance [expr {$tail / 2.0}] $thermal_voltage]
+        set coefficient [printed [gain_temperature_coefficient $impedance $load $degeneration \
+            $intrinsic $emitter_resistance $resistor_coefficient] 1e-6]
+        set change [printed [temperature_change_db $coefficient $temperature_swing] 0.001]
+        set tracking [printed [tracking_error_db $gain $degeneration $load $resistor_tracking] 0.001]
+        set error [expr {$rolloff_db + abs($change + $follower_change) + $tracking}]
+        lassign [gain_bounds $state_db [list [expr {$follower_gain - $error}] [expr {$follower_gain + $error}]]] \
+            least greatest
+        add figures table_gain_nominal_${state}_$name $state_db dB "Table 3.1"
+        add figures table_gain_least_${state}_$name $least dB "Table 3.1"
+        add figures table_gain_greatest_${state}_$name $greatest dB "Table 3.1"
+        add figures table_gain_error_${state}_$name $error dB "Table 3.1"
+    }
+}
+
+# Work Table 3.1 of section 3.4.2
+# Takes the worked example's figures, whose 24/0 dB stage is the table's
+# first row and whose 0 dB state every other row shares. The table states
+# I_EF and R_EF of the 12/0, 6/0 and 3/0 dB rows, so those come from the
+# specification. Returns a dict of figure name to value, unit and source.
+proc thesis::table {spec example} {
+    set inputs [inputs $spec]
+    set figures [dict create]
+
+    # Take the shared load as the example prints it
+    set shared [dict create load [printed [si $example load_resistor] 1] \
+        impedance [printed [si $example output_impedance] 1]]
+
+    # List the stages
+    # Each entry is the stage's high state, the tails and Re of both states
+    # and the follower, unrounded as the table's columns show them.
+    set low_tail [si $example tail_current_low]
+    set low_degeneration [si $example degeneration_low]
+    set stages [list [list [dict get $inputs high_gain_db] $low_tail [dict get $inputs high_tail] \
+        $low_degeneration [si $example degeneration_high] \
+        [si $example follower_current] [si $example follower_resistor]]]
+    foreach gain_db [dict get $inputs table_gains_db] {
+        set name [format %g $gain_db]
+        lappend stages [list $gain_db $low_tail $low_tail $low_degeneration [table_degeneration $spec $gain_db] \
+            [spec::number $spec table_follower_current_$name] [spec::number $spec table_follower_resistor_$name]]
+    }
+
+    # Work each row
+    set least 0.0
+    set greatest 0.0
+    set nominal 0.0
+    foreach stage $stages {
+        lassign $stage gain_db tail_low tail_high degeneration_low degeneration_high current resistor
+        set name [format %g $gain_db]
+
+        # Add the columns the row takes from before
+        add figures table_load_resistor_$name [si $example load_resistor] ohm "Table 3.1"
+        add figures table_tail_low_$name $tail_low mA "Table 3.1"
+        add figures table_tail_high_$name $tail_high mA "Table 3.1"
+        add figures table_degeneration_low_$name $degeneration_low ohm "Table 3.1"
+        add figures table_degeneration_high_$name $degeneration_high ohm "Table 3.1"
+        add figures table_follower_current_$name $current uA "Table 3.1"
+        add figures table_follower_resistor_$name $resistor kohm "Table 3.1"
+
+        # Work the gain columns from the printed figures
+        table_row figures $inputs [dict merge $shared [dict create gain_db $gain_db \
+            tails [list [printed $tail_low 1e-6] [printed $tail_high 1e-6]] \
+            degenerations [list [printed $degeneration_low 1] [printed $degeneration_high 1]] \
+            follower_current [printed $current 1e-6] follower_resistor [printed $resistor 1e3]]]
+
+        # Sum the high states as printed
+        set nominal [expr {$nominal + $gain_db}]
+        set least [expr {$least + [printed [value $figures table_gain_least_high_$name] 0.001]}]
+        set greatest [expr {$greatest + [printed [value $figures table_gain_greatest_high_$name] 0.001]}]
+    }
+
+    # Find the block's total errors, section 3.4.2
+    add figures table_total_low_error [expr {$least - $nominal}] dB "section 3.4.2"
+    add figures table_total_high_error [expr {$greatest - $nominal}] dB "section 3.4.2"
+    return $figures
+}
+
+# Work the example and Table 3.1
+proc thesis::figures {spec} {
+    set example [example $spec]
+    return [dict merge $example [table $spec $example]]
+}
+
+# Print Table 3.1 in the thesis's own layout
+# Each stage takes two lines, its 0 dB state and its high state.
+proc thesis::print_table {figures} {
+    set columns "%-8s %8s %8s %8s %8s %8s %8s %8s %8s %8s %10s"
+    puts [format $columns Stage Rc I_tail Re I_EF R_EF A_V,EF A_V,nom A_V,min A_V,max dA_V]
+    puts [format $columns "" ohm mA ohm uA kohm dB dB dB dB dB]
+    foreach key [dict keys $figures table_load_resistor_*] {
+        set name [string range $key [string length table_load_resistor_] end]
+
+        # Print the 0 dB state with the stage's own columns
+        set row [list "$name/0 dB" [format %.1f [value $figures $key]]]
+        lappend row [format %.4f [value $figures table_tail_low_$name]] \
+            [format %.1f [value $figures table_degeneration_low_$name]] \
+            [format %.1f [value $figures table_follower_current_$name]] \
+            [format %.2f [value $figures table_follower_resistor_$name]] \
+            [format %+.3f [value $figures table_follower_gain_$name]]
+        puts [format $columns {*}[concat $row [gain_columns $figures low $name]]]
+
+        # Print the high state
+        set row [list "" "" [format %.4f [value $figures table_tail_high_$name]] \
+            [format %.1f [value $figures table_degeneration_high_$name]] "" "" ""]
+        puts [format $columns {*}[concat $row [gain_columns $figures high $name]]]
+    }
+    puts ""
+    puts [format "Total low-gain error %+.3f dB, total high-gain error %+.3f dB (section 3.4.2)" \
+        [value $figures table_total_low_error] [value $figures table_total_high_error]]
+}
+
+# Value of one figure in its printed unit
+proc thesis::value {figures name} {
+    return [lindex [dict get $figures $name] 0]
+}
+
+# Gain columns of one state of a Table 3.1 row
+proc thesis::gain_columns {figures state name} {
+    set columns {}
+    foreach column {nominal least greatest} {
+        lappend columns [format %+.3f [value $figures table_gain_${column}_${state}_$name]]
+    }
+    lappend columns [format +/-%.3f [value $figures table_gain_error_${state}_$name]]
+    return $columns
+}
+
 # Run the thesis-example command
 # Returns 0 with the table printed, 1 with the error on stderr and 2 with
 # the usage line.
@@ -354,25 +518,31 @@ proc thesis::main {arguments} {
         set path [lindex $arguments 0]
     }
 
-    # Work the example
-    if {[catch {example [spec::read $path]} figures]} {
+    # Work the example and the table
+    if {[catch {figures [spec::read $path]} figures]} {
         puts stderr $figures
         return 1
     }
 
-    # Print the table
+    # Print the example
     # Name a specification inside the work tree from its top.
     set shown [file normalize $path]
     if {[string first $root/ $shown] == 0} {
         set shown [string range $shown [string length $root/] end]
     }
-    puts "Worked 24/0 dB example of the thesis, sections 3.1.4, 3.3.1 and 3.4.2"
+    puts "Worked 24/0 dB example of the thesis, sections 3.1.4 and 3.3.1"
     puts "Inputs from $shown"
     puts ""
     puts [format "%-34s %12s  %-6s %s" figure value unit equation]
-    dict for {name figure} $figures {
+    dict for {name figure} [dict filter $figures script {name figure} {expr {![string match table_* $name]}}] {
         lassign $figure value unit source
         puts [format "%-34s %12.5g  %-6s %s" $name $value $unit $source]
     }
+
+    # Print Table 3.1
+    puts ""
+    puts "Table 3.1 of section 3.4.2, resistor values and gains of the four stages"
+    puts ""
+    print_table $figures
     return 0
 }

@@ -40,3 +40,13 @@ dict set spec follower_peak_swing 0.30
 dict set spec supply_min 4.75
 dict set spec vbe_max 0.8
 dict set spec vst_max 0.3
+
+# Followers of Table 3.1
+# The table states I_EF and R_EF for the 12/0, 6/0 and 3/0 dB stages
+# rather than working them from equations 3.30 and 3.31.
+dict set spec table_follower_current_12 66e-6
+dict set spec table_follower_resistor_12 39e3
+dict set spec table_follower_current_6 66e-6
+dict set spec table_follower_resistor_6 39e3
+dict set spec table_follower_current_3 198e-6
+dict set spec table_follower_resistor_3 13e3

@@ -1,10 +1,5 @@
 # Thesis layer tests
 
-# Every figure of the worked example is computed from
-# specs/thesis_example.tcl and held against the printed figures in
-# tests/fixtures/thesis_example.txt. No figure is read back from anywhere
-# else.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer thesis.tcl]
 
@@ -89,6 +84,15 @@ proc mismatches {figures fixture} {
     return $names
 }
 
+# Text of the example specification
+proc case_spec {} {
+    global example_spec
+    set handle [open $example_spec]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Run the command line
 # Returns the exit status and the output with stderr folded in.
 proc run_command {args} {
@@ -106,18 +110,22 @@ proc run_command {args} {
     return [list $status [regsub {\n?child process exited abnormally$} $output ""]]
 }
 
-# Work the example and read the fixture once
-puts "thesis: working the example from $example_spec"
+# Work the example and the table, and read the fixture once
+# Every figure is computed from specs/thesis_example.tcl and held against
+# the printed one in tests/fixtures/thesis_example.txt, never read back.
+puts "thesis: working the example and Table 3.1 from $example_spec"
 set spec [spec::read $example_spec]
-set figures [thesis::example $spec]
+set figures [thesis::figures $spec]
 set fixture [read_fixture $fixture_path]
 puts "thesis: [dict size $figures] figures computed, [dict size $fixture] in the fixture"
 
-# Figures of the worked example
+# Figures of the worked example and Table 3.1
+# Each figure is a test of its own, so that a printed figure that does not
+# follow from the printed inputs is listed alone.
 
-test thesis-figures {the example and the fixture hold the same figures, all matching} -body {
-    mismatches $figures $fixture
-} -result {}
+test thesis-figures {the computed figures and the fixture hold the same names} -body {
+    list [lsort [dict keys $figures]] [lsort [dict keys $fixture]]
+} -match glob -result [list [lsort [dict keys $fixture]] *]
 
 dict for {name line} $fixture {
     test thesis-figure-$name "$name matches the thesis" -body [format {
@@ -167,6 +175,52 @@ test thesis-printed-tail {the printed form of equation 3.12 misses the low-state
         expr {$name in $missed}
     }
 } -result {1 1 0 0}
+
+# Stated followers of Table 3.1
+
+test table-follower-garbled {a stage's I_EF that is no number is refused} -body {
+    set garbled $spec
+    dict set garbled table_follower_current_12 66uA
+    thesis::figures $garbled
+} -returnCodes error -result {spec: table_follower_current_12 is not a number: 66uA}
+
+test table-follower-missing {a stage without its R_EF is refused} -body {
+    set lacking $spec
+    dict unset lacking table_follower_resistor_3
+    thesis::figures $lacking
+} -returnCodes error -result {spec: table_follower_resistor_3 is missing}
+
+test table-follower-zero {a stage's I_EF of 0 is refused by equation 3.32} -body {
+    set zero $spec
+    dict set zero table_follower_current_6 0
+    thesis::figures $zero
+} -returnCodes error -result {thesis: follower current of 0 A is not above 0 A}
+
+# Least and greatest gain of a row
+
+test gain-bounds-low-first {unequal errors, the lower first, give the least and the greatest} -body {
+    thesis::gain_bounds 12.0 {-0.5 0.25}
+} -result {11.5 12.25}
+
+test gain-bounds-high-first {unequal errors, the higher first, give the same bounds} -body {
+    thesis::gain_bounds 12.0 {0.25 -0.5}
+} -result {11.5 12.25}
+
+test gain-bounds-none {a gain with no errors is refused} -body {
+    thesis::gain_bounds 12.0 {}
+} -returnCodes error -result {thesis: no errors to bound a gain of 12.0 dB}
+
+test table-row-follower {the row's bounds move with the follower gain and its error} -body {
+    set row [dict create load 845.0 impedance 825.0 gain_db 12.0 tails {740e-6 740e-6} \
+        degenerations {753.0 136.0} follower_current 66e-6 follower_resistor 39e3]
+    set worked [dict create]
+    thesis::table_row worked [thesis::inputs $spec] $row
+    set follower [lindex [dict get $worked table_follower_gain_12] 0]
+    set error [lindex [dict get $worked table_gain_error_high_12] 0]
+    puts [format "thesis: 12 dB row, follower %.4f dB, error %.3f dB" $follower $error]
+    format "%.3f %.3f" [expr {[lindex [dict get $worked table_gain_least_high_12] 0] - 12.0}] \
+        [expr {[lindex [dict get $worked table_gain_greatest_high_12] 0] - 12.0}]
+} -result {-0.642 0.464}
 
 # Limits of the equations
 
@@ -295,7 +349,13 @@ test fixture-missing-line {a fixture that lacks a figure fails the comparison} -
     set handle [open $path w]
     puts -nonewline $handle [regsub -line {^output_impedance\s.*\n} $text ""]
     close $handle
-    mismatches $figures [read_fixture $path]
+
+    # Keep what the trimmed fixture adds to the full one's mismatches
+    set full [mismatches $figures $fixture]
+    lmap name [mismatches $figures [read_fixture $path]] {
+        if {$name in $full} continue
+        set name
+    }
 } -result output_impedance
 
 test fixture-garbled {a fixture value that is no number is refused} -body {
@@ -315,9 +375,22 @@ test fixture-absent {a missing fixture is refused} -body {
 test command-example {thesis-example prints the table and exits 0} -body {
     lassign [run_command thesis-example] status output
     puts $output
-    list $status [regexp -all -line {^\S+\s+-?[0-9.]+\s+\S+\s+\S.*$} $output] \
-        [regexp -line {^load_resistor\s+844\.5\s+ohm\s+3\.16$} $output]
-} -result {0 25 1}
+    list $status [regexp -all -line {^[a-z_]+\s+-?[0-9.]+\s+\S+\s+\S.*$} $output] \
+        [regexp -line {^load_resistor\s+844\.5\s+ohm\s+3\.16$} $output] \
+        [regexp -all -line {^\d+/0 dB\s+844\.5\s} $output] \
+        [regexp -line {^Total low-gain error -2\.456 dB, total high-gain error \+1\.684 dB} $output]
+} -result {0 22 1 4 1}
+
+test command-follower-missing {thesis-example with a stage's I_EF missing stops with one line} -body {
+    set folder [run_folder thesis_follower]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder no_follower.tcl]
+    set handle [open $path w]
+    puts $handle [regsub -line {^dict set spec table_follower_current_6 .*$} [case_spec] ""]
+    close $handle
+    run_command thesis-example $path
+} -result {1 {spec: table_follower_current_6 is missing}}
 
 test command-missing-spec {thesis-example with a missing spec exits 1} -body {
     run_command thesis-example [file join $root specs nowhere.tcl]

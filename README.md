@@ -21,7 +21,7 @@ The tool's own command line is `bin/veestepsizer`.
 | Command | What it does |
 |---|---|
 | `bin/veestepsizer tables ?options?` | Sweeps the gm/ID tables into `build/gmid`, a line for each ngspice run (`make tables` runs it on 4 workers) |
-| `bin/veestepsizer thesis-example ?spec?` | Prints the thesis's worked 24/0 dB example, computed from its stated inputs |
+| `bin/veestepsizer thesis-example ?spec?` | Prints the thesis's worked 24/0 dB example and its Table 3.1, computed from their stated inputs |
 | `bin/veestepsizer structure ?options?` | Runs the structure study, writes `sizes/ifvga.tcl` and `doc/structure_study.md` (`make study` runs it) |
 | `bin/veestepsizer size spec ?options?` | Sizes the chain over the corners from a cold start, tables included, then the bias, and writes `build/sizes`, the section and bias schematics in `build/cells` and `doc/sizing_report.md` (`make size` runs it) |
 | `bin/veestepsizer chain-bench ?options?` | Runs the chain bench on the written sections at the `ci` or `crossings` points and records its figures in `sizes/chain_bench.tcl` |
@@ -40,7 +40,7 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Leaf characterisation | `benches/leaf/*.sp`, `sizer/characterise.tcl`, `tests/leaf.test` | Each extracted cell against a hand calculation, with its samples and curves kept and the match histogram drawn by `make histogram` |
 | Unit size exploration | `benches/explore/`, `doc/leaf_exploration.md` | Run by `make explore` |
 | gm/ID tables | `sizer/gmid.tcl`, `benches/gmid/`, `tests/gmid.test` | Swept by `make tables`, with a lookup checked against direct ngspice runs |
-| Thesis layer | `sizer/thesis.tcl`, `specs/thesis_example.tcl`, `tests/thesis.test` | Reproduces the worked 24/0 dB example and the Re column of Table 3.1 |
+| Thesis layer | `sizer/thesis.tcl`, `specs/thesis_example.tcl`, `tests/thesis.test` | Reproduces the worked 24/0 dB example and Table 3.1 with its total errors, with the printed figures that do not follow from their inputs listed as misses |
 | MOS form and structure study | `sizer/mosform.tcl`, `sizer/structure.tcl`, `sizer/study.tcl`, `tests/mosform.test`, `tests/structure.test` | Chooses the sections of each stage, reported in `doc/structure_study.md` |
 | Section netlists and benches | `sizer/emit.tcl`, `sizer/bench.tcl`, `sizer/spread.tcl`, `sizer/compare.tcl`, `benches/section/`, `tests/section.test` | Each chosen section's predicted gain, roll-off, pole, offset, noise and compression against ngspice |
 | Pair unit at L 0.13 um | `unit_pair_130`, drawn by `layout/leaf/unit_pair.tcl`, `cells/unit_pair_130.spice` | Drawn, clean in DRC and LVS, extracted |
