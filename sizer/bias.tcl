@@ -58,7 +58,7 @@ namespace eval bias {
     variable startup_units 4
 
     # Precharge timer
-    # A bias_trickle PMOS on pcore charges two bias_capacitor gates, so the
+    # A bias_trickle PMOS on pcore charges the bias_capacitor gates, so the
     # timer starts only once the core runs and holds the precharge for some
     # microseconds after it, past the end of a supply ramp.
     variable timer_capacitors 4
@@ -311,7 +311,7 @@ proc bias::report_lines {bias result drawing} {
     lappend lines [format "The header is %d bias_header units, each passing %.0f uA within the header drop at %s C, for %.2f mA of sections' budget and bias current." \
         [dict get $bias header_units] [expr {1e6 * [dict get $bias header_unit_current]}] \
         [join $bias::header_point " "] [expr {1e3 * [dict get $bias header_current]}]] ""
-    lappend lines "The table gives the core from the tables at every point, its gm R against tt 27 C, and the ratio of its current to the reference that the gain loop sets there. tests/bias.test holds the gm R against operating points of the cell." ""
+    lappend lines "The table gives the core from the tables at every point, its gm R against tt 27 C, and the ratio of its current to the reference that the gain loop sets there. tests/bias.test holds the gm R and the core current against operating points of the cell." ""
     lappend lines "| Point | Core current (uA) | gm R of M1 | Against tt 27 C | Loop's reference (uA) | Core over loop |" "|---|---|---|---|---|---|"
     set typical [dict get $bias typical_gm_r]
     set least Inf

@@ -505,13 +505,53 @@ proc emit::section {design} {
 }
 
 # Write a file of lines
-# Makes its folder first. Returns the path.
+# Makes its folder first. Returns the path. While a run stages its files,
+# the lines go to the path's temporary file beside it instead, and
+# emit::commit renames that over the path.
 proc emit::write_lines {path lines} {
+    variable staged
     file mkdir [file dirname $path]
-    set handle [open $path w]
+    set target $path
+    if {[info exists staged]} {
+        set target [temporary $path]
+        dict set staged $path $target
+    }
+    set handle [open $target w]
     puts $handle [join $lines \n]
     close $handle
     return $path
+}
+
+# Temporary file of a path
+proc emit::temporary {path} {
+    return $path.partial
+}
+
+# Stage the files that write_lines writes from here on
+proc emit::stage {} {
+    variable staged
+    set staged [dict create]
+}
+
+# Rename the staged files over their paths
+proc emit::commit {} {
+    variable staged
+    dict for {path target} $staged {
+        file rename -force $target $path
+    }
+    unset staged
+}
+
+# Delete the staged files
+# The files already at the paths stay as they were.
+proc emit::discard {} {
+    variable staged
+    if {[info exists staged]} {
+        dict for {path target} $staged {
+            file delete $target
+        }
+        unset staged
+    }
 }
 
 # Ports of a leaf cell, from its schematic
@@ -818,15 +858,7 @@ proc emit::report {path data} {
     lappend lines "| Section | State | W (um) | L (um) | Current a side (uA) | Rc (ohm) | Re (ohm) | alpha | k | Ceiling over target | Gain at $inputs_frequency MHz, predicted / simulated (dB) | Roll-off, predicted / simulated (dB) | Sink VDS margin, predicted / simulated (mV) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
-        dict with row {}
-        set units [expr {$state eq "high" ? [dict get $design units] : [dict get $design low_units]}]
-        lappend lines [format "| %s | %s | %d | %.2f | %.1f | %.0f | %.0f | %.2f | %.2f | %.2f | %.2f / %.2f | %.3f / %.3f | %.0f / %.0f |" \
-            $name $state [expr {$units * 10}] [expr {[dict get $design length] * 1e6}] \
-            [expr {$units * [dict get $operating unit] * 1e6}] [dict get $operating load] \
-            [dict get $operating degeneration] [expr {double([dict get $design low_units]) / [dict get $design units]}] \
-            [dict get $design k] $ceiling [dict get $predicted gain_70mhz_db] [dict get $simulated gain_70mhz_db] \
-            [dict get $predicted rolloff_db] [dict get $simulated rolloff_db] \
-            [expr {[dict get $predicted sink_margin] * 1e3}] [expr {[dict get $simulated sink_margin] * 1e3}]]
+        lappend lines [section_row $row]
     }
     lappend lines ""
 
@@ -852,6 +884,21 @@ proc emit::report {path data} {
     }
     lappend lines ""
     return [report_candidates $path $lines $data]
+}
+
+# Row of one section state in the study report
+# The row holds the state's design, operating point and ceiling with the
+# predicted and simulated figures of its AC bench.
+proc emit::section_row {row} {
+    dict with row {}
+    set units [expr {$state eq "high" ? [dict get $design units] : [dict get $design low_units]}]
+    return [format "| %s | %s | %d | %.2f | %.1f | %.0f | %.0f | %.2f | %.2f | %.2f | %.2f / %.2f | %.3f / %.3f | %.0f / %.0f |" \
+        $name $state [expr {$units * 10}] [expr {[dict get $design length] * 1e6}] \
+        [expr {$units * [dict get $operating unit] * 1e6}] [dict get $operating load] \
+        [dict get $operating degeneration] [expr {double([dict get $design low_units]) / [dict get $design units]}] \
+        [dict get $design k] $ceiling [dict get $predicted gain_70mhz_db] [dict get $simulated gain_70mhz_db] \
+        [dict get $predicted rolloff_db] [dict get $simulated rolloff_db] \
+        [expr {[dict get $predicted sink_margin] * 1e3}] [expr {[dict get $simulated sink_margin] * 1e3}]]
 }
 
 # Best stretch figures of the chains that meet every binding check

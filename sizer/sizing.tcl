@@ -101,35 +101,47 @@ proc sizing::main {arguments} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # Write the sizes, the cells and the report
+    # Each file goes to a temporary file beside its path, and all of them
+    # are renamed over their paths only once the report is written, so an
+    # error on the way leaves the outputs of the run before.
     set name [dict get $spec name]
     set out [file join $root [dict get $options -out]]
     set sizes_path [file join $out sizes $name.tcl]
     set predicted_path [file join $out sizes ${name}_predicted.tcl]
-    emit::chain_sizes_file $sizes_path $result $command
-    emit::chain_predictions $predicted_path $result $command
-    set cells {}
-    dict for {type design} [chain::types [dict get $result chain]] {
-        lappend cells [emit::cell_file [file join $out cells section_$type.spice] $design \
-            [dict get $options spec]]
-    }
     set bias_path [file join $out sizes ${name}_bias.tcl]
-    bias::sizes_file $bias_path $bias $command
-    lappend cells [bias::cell_file [file join $out cells bias.spice] $bias [dict get $options spec]]
-
-    # Plan the section cells from the sizes just written
-    set plans [dict create]
-    dict for {type design} [chain::types [dict get $result chain]] {
-        if {[catch {plan::section [plan::design $sizes_path $type]} drawing]} {
-            set drawing [dict create refused $drawing]
+    set cells {}
+    emit::stage
+    if {[catch {
+        emit::chain_sizes_file $sizes_path $result $command
+        emit::chain_predictions $predicted_path $result $command
+        dict for {type design} [chain::types [dict get $result chain]] {
+            lappend cells [emit::cell_file [file join $out cells section_$type.spice] $design \
+                [dict get $options spec]]
         }
-        dict set plans $type $drawing
+        bias::sizes_file $bias_path $bias $command
+        lappend cells [bias::cell_file [file join $out cells bias.spice] $bias [dict get $options spec]]
+
+        # Plan the section cells from the sizes just written
+        # The plans read the temporary files, and a refusal names the path.
+        set plans [dict create]
+        dict for {type design} [chain::types [dict get $result chain]] {
+            if {[catch {plan::section [plan::design [emit::temporary $sizes_path] $type]} drawing]} {
+                set drawing [dict create refused [string map [list [emit::temporary $sizes_path] $sizes_path] $drawing]]
+            }
+            dict set plans $type $drawing
+        }
+        if {[catch {plan::bias [plan::bias_design [emit::temporary $bias_path]]} drawing]} {
+            set drawing [dict create refused [string map [list [emit::temporary $bias_path] $bias_path] $drawing]]
+        }
+        emit::chain_report [file join $root [dict get $options -report]] $result [dict create command $command \
+            seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure] plans $plans \
+            bias [bias::report_lines $bias $result $drawing]]
+        emit::commit
+    } message]} {
+        emit::discard
+        puts stderr "size: [lindex [split $message \n] 0]"
+        return 1
     }
-    if {[catch {plan::bias [plan::bias_design $bias_path]} drawing]} {
-        set drawing [dict create refused $drawing]
-    }
-    emit::chain_report [file join $root [dict get $options -report]] $result [dict create command $command \
-        seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure] plans $plans \
-        bias [bias::report_lines $bias $result $drawing]]
     foreach path [concat [list $sizes_path $predicted_path $bias_path] $cells] {
         puts "size: wrote [file join [dict get $options -out] [file tail [file dirname $path]] [file tail $path]]"
     }

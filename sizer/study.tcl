@@ -60,12 +60,7 @@ proc study::main {arguments} {
     set points [dict get $result points]
 
     # Weigh the chosen chain in full
-    foreach chain [dict get $result chains] {
-        if {[llength [dict get $chain sections]] > 0} {
-            set chosen $chain
-            break
-        }
-    }
+    set chosen [first_chain [dict get $result chains]]
     set chosen [structure::name_sections [structure::weigh $chosen $inputs $points 1]]
     set summary [structure::summary $chosen $inputs]
     puts "study: chosen [structure::describe $chosen]"
@@ -83,6 +78,18 @@ proc study::main {arguments} {
         inputs $inputs rows $rows shared $shared seconds [expr {[clock seconds] - $started}]]
     puts "study: wrote [dict get $options -sizes] and [dict get $options -report]"
     return 0
+}
+
+# Pick the chosen chain
+# The study's chains come best first, and a form with no passing section
+# type keeps a chain without sections, so the first with sections wins.
+proc study::first_chain {chains} {
+    foreach chain $chains {
+        if {[llength [dict get $chain sections]] > 0} {
+            return $chain
+        }
+    }
+    error "study: no chain of the study has sections"
 }
 
 # Load of a section in its chain

@@ -19,10 +19,14 @@ source [file join $root sizer leakage.tcl]
 # of wide fingers for the cell's narrow sleep logic, and the cell's header
 # sees a few mV less than the full supply, so it holds to a factor only.
 # An error of 3 % in gm R moves a section's gain by at most 0.26 dB, well
-# inside D15's spread of -8.7 % to +7.2 % that the tool must follow.
+# inside D15's spread of -8.7 % to +7.2 % that the tool must follow. The
+# report divides the core's current by the loop's reference and gives the
+# trim range as the reciprocals of that ratio, so a current within 10 %
+# holds each end of the range within 11 %.
 set table_tolerance 0.03
 set sum_factor 1.5
 set gm_r_tolerance 0.03
+set current_tolerance 0.10
 
 # ngspice runs at a time
 set workers 2
@@ -224,15 +228,16 @@ test sleep-ff "the tool's sleep sum at ff_bcs 95 C is within a factor of $sum_fa
     list [expr {$ratio <= $sum_factor}] [expr {$ratio >= 1.0 / $sum_factor}]
 } -result {1 1}
 
-test sleep-tt {the tool's sleep sum at tt 27 C and the cell's operating point are both read} -body {
+test sleep-tt "the tool's sleep sum at tt 27 C is within a factor of $sum_factor of the cell's operating point" -body {
     set typical [mosform::point tt 27 $spec]
     set simulated [sleep_run tt_27 $typical]
     set sum [leakage::sum $sleeping $typical]
+    set ratio [expr {$sum / [dict get $simulated sleep_current]}]
     puts [format "  tt 27 C: sleep current %.4g nA simulated, %.4g nA summed, ratio %.3f, internal supply %.3f mV" \
-        [expr {[dict get $simulated sleep_current] * 1e9}] [expr {$sum * 1e9}] \
-        [expr {$sum / [dict get $simulated sleep_current]}] [expr {[dict get $simulated internal_supply] * 1e3}]]
-    expr {$sum > 0 && $sum < Inf}
-} -result 1
+        [expr {[dict get $simulated sleep_current] * 1e9}] [expr {$sum * 1e9}] $ratio \
+        [expr {[dict get $simulated internal_supply] * 1e3}]]
+    list [expr {$ratio <= $sum_factor}] [expr {$ratio >= 1.0 / $sum_factor}]
+} -result {1 1}
 
 # Run the core at every point and crossing
 # Each run keeps M1's current and gm, the core resistor's voltage and
@@ -271,32 +276,36 @@ test core-run {the core runs and starts at every point and crossing} -body {
     set core_failed
 } -result {}
 
-# Hold gm R of the core's unit device
+# Compare the core with the tool at a point
 # The simulated R is the core resistor's voltage over M2's current, and
 # the prediction is bias::core_at's at the point's conditions. M2's VDS
 # is printed beside it, the simulated one against bias::core_drain's less
 # the resistor's drop, at the tool's current.
-test core-gm-r "the tool's gm R of M1 is within [expr {round($gm_r_tolerance * 100)}] % of the simulated one at every point and crossing" -body {
-    set rows [dict create]
-    dict for {label conditions} $core_points {
-        set figures [dict get $core_figures [dict get $names $label]]
-        set resistance [expr {[dict get $figures resistor_voltage] / [dict get $figures resistor_current]}]
-        set predicted [bias::core_at [dict get $bias core] $conditions]
-        dict set rows $label [dict create simulated [expr {[dict get $figures core_gm] * $resistance}] \
-            predicted [dict get $predicted gm_r] resistance $resistance current [dict get $figures core_current] \
-            predicted_resistance [dict get $predicted resistance] predicted_current [dict get $predicted current] \
-            drain [expr {[dict get $figures second_drain] - [dict get $figures resistor_voltage]}] \
-            predicted_drain [expr {[bias::core_drain $conditions [dict get $predicted current] \
-                [dict get $bias core pmos_units]] - [dict get $predicted current] * [dict get $predicted resistance]}]]
-    }
-    set typical [dict get $rows "tt 27"]
+proc core_row {label} {
+    global core_points core_figures names bias
+    set conditions [dict get $core_points $label]
+    set figures [dict get $core_figures [dict get $names $label]]
+    set resistance [expr {[dict get $figures resistor_voltage] / [dict get $figures resistor_current]}]
+    set predicted [bias::core_at [dict get $bias core] $conditions]
+    return [dict create simulated [expr {[dict get $figures core_gm] * $resistance}] \
+        predicted [dict get $predicted gm_r] resistance $resistance current [dict get $figures core_current] \
+        predicted_resistance [dict get $predicted resistance] predicted_current [dict get $predicted current] \
+        drain [expr {[dict get $figures second_drain] - [dict get $figures resistor_voltage]}] \
+        predicted_drain [expr {[bias::core_drain $conditions [dict get $predicted current] \
+            [dict get $bias core pmos_units]] - [dict get $predicted current] * [dict get $predicted resistance]}]]
+}
 
-    # Print each point against tt 27 C
-    set gaps [dict create]
-    puts "  point                   gm R sim  vs tt 27   gm R tool  vs tt 27   gap       I1 sim/tool (uA)  R sim/tool (ohm)   VDS2 sim/tool (V)"
-    dict for {label row} $rows {
+# Hold gm R of the core's unit device
+# One test a point, each printing its point against tt 27 C.
+set gm_r_gaps [dict create]
+puts "bias: gm R of M1 at each point against tt 27 C"
+puts "  point                   gm R sim  vs tt 27   gm R tool  vs tt 27   gap       I1 sim/tool (uA)  R sim/tool (ohm)   VDS2 sim/tool (V)"
+dict for {label conditions} $core_points {
+    test core-gm-r-[dict get $names $label] "the tool's gm R of M1 at $label is within [expr {round($gm_r_tolerance * 100)}] % of the simulated one" -body {
+        set row [core_row $label]
+        set typical [core_row "tt 27"]
         set gap [expr {[dict get $row predicted] / [dict get $row simulated] - 1.0}]
-        dict set gaps $label $gap
+        dict set gm_r_gaps $label $gap
         puts [format "  %-22s  %.4f   %+6.2f %%   %.4f     %+6.2f %%   %+6.2f %%  %6.2f / %6.2f   %6.1f / %6.1f   %.3f / %.3f" \
             $label [dict get $row simulated] \
             [expr {100 * ([dict get $row simulated] / [dict get $typical simulated] - 1.0)}] \
@@ -304,18 +313,27 @@ test core-gm-r "the tool's gm R of M1 is within [expr {round($gm_r_tolerance * 1
             [expr {100 * $gap}] [expr {[dict get $row current] * 1e6}] [expr {[dict get $row predicted_current] * 1e6}] \
             [dict get $row resistance] [dict get $row predicted_resistance] \
             [dict get $row drain] [dict get $row predicted_drain]]
-    }
+        expr {abs($gap) <= $gm_r_tolerance}
+    } -result 1
+}
 
-    # Name the worst point
-    lassign [worst_point $gaps] worst gap
-    puts [format "  worst point %s, the tool %+.2f %% from the simulation" $worst [expr {100 * $gap}]]
-    set past {}
-    dict for {label gap} $gaps {
-        if {abs($gap) > $gm_r_tolerance} {
-            lappend past $label
-        }
-    }
-    set past
-} -result {}
+# Name the worst point
+if {[dict size $gm_r_gaps] > 0} {
+    lassign [worst_point $gm_r_gaps] worst gap
+    puts [format "bias: worst gm R point %s, the tool %+.2f %% from the simulation" $worst [expr {100 * $gap}]]
+}
+
+# Hold the core's current
+# The simulated current is M1's, from the same runs, and the tool's is
+# bias::core_at's at the point's conditions.
+dict for {label conditions} $core_points {
+    test core-current-[dict get $names $label] "the tool's core current at $label is within [expr {round($current_tolerance * 100)}] % of the simulated one" -body {
+        set row [core_row $label]
+        set gap [expr {[dict get $row predicted_current] / [dict get $row current] - 1.0}]
+        puts [format "  %s: core current %.2f uA simulated, %.2f uA in the tool, %+.2f %%" $label \
+            [expr {[dict get $row current] * 1e6}] [expr {[dict get $row predicted_current] * 1e6}] [expr {100 * $gap}]]
+        expr {abs($gap) <= $current_tolerance}
+    } -result 1
+}
 
 cleanupTests

@@ -81,13 +81,83 @@ test pins {the drawing labels every port of the schematic once} -body {
     lsort [lmap pin [dict get $drawing pins] {lindex $pin 0}]
 } -result {inn inp nbias ncas pcore sleep supply vcm1 vcm2 vdd vss}
 
-test power-risers {the vdd and supply risers are 2.4 um wide metal3} -body {
-    set widths [lsort -unique -real [lmap shape [dict get $drawing shapes] {
+# Check the riser and bus widths of one power net
+# The net's bus is the metal4 wire under its pin, and its risers are the
+# metal3 wires that end on the bus's top edge within its length. Every
+# column that uses the net needs one riser.
+proc power_faults {drawing design net width} {
+    set pins [lsearch -all -inline -index 0 [dict get $drawing pins] $net]
+    if {[llength $pins] != 1} {
+        return [list "$net has [llength $pins] pins"]
+    }
+    lassign [lindex $pins 0] - - px0 py0 px1 py1
+    set x [expr {($px0 + $px1) / 2.0}]
+    set y [expr {($py0 + $py1) / 2.0}]
+
+    # Find the bus under the pin
+    set buses [lmap shape [dict get $drawing shapes] {
         lassign $shape layer x0 y0 x1 y1
-        expr {$layer eq "metal3" && $x1 - $x0 > 1.0 ? [format %.2f [expr {$x1 - $x0}]] : [continue]}
-    }]]
-    set widths
-} -result 2.4
+        expr {$layer eq "metal4" && $x0 <= $x && $x <= $x1 && $y0 <= $y && $y <= $y1 ? $shape : [continue]}
+    }]
+    if {[llength $buses] != 1} {
+        return [list "$net has [llength $buses] metal4 wires under its pin"]
+    }
+    lassign [lindex $buses 0] - bus_x0 bus_y0 bus_x1 bus_y1
+
+    # Find the risers that end on it
+    set risers [lmap shape [dict get $drawing shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        set centre [expr {($x0 + $x1) / 2.0}]
+        expr {$layer eq "metal3" && $y1 == $bus_y1 && $bus_x0 <= $centre && $centre <= $bus_x1 ? $shape : [continue]}
+    }]
+    set widths [lmap riser $risers {
+        lassign $riser - x0 - x1
+        format %.2f [expr {$x1 - $x0}]
+    }]
+    set columns 0
+    foreach {column place items} [plan::bias_columns $design] {
+        if {$net in [plan::column_nets $items]} {
+            incr columns
+        }
+    }
+    set bus [format %.2f [expr {$bus_y1 - $bus_y0}]]
+    puts "bias_plan: $net risers [join $widths { }] um in $columns columns, bus $bus um"
+
+    set faults {}
+    if {[llength $widths] != $columns} {
+        lappend faults "$net has [llength $widths] risers in $columns columns"
+    }
+    foreach riser $widths {
+        if {$riser != [format %.2f $width]} {
+            lappend faults "$net has a $riser um riser"
+        }
+    }
+    if {$bus != [format %.2f $width]} {
+        lappend faults "$net has a $bus um bus"
+    }
+    return $faults
+}
+
+test power-risers {every column that uses vdd or supply has a 2.4 um metal3 riser of that net} -body {
+    set design [plan::bias_design $sizes_path]
+    set faults {}
+    foreach net $plan::power_nets {
+        lappend faults {*}[power_faults $drawing $design $net $plan::power_width]
+    }
+    list $plan::power_nets $plan::power_width $faults
+} -result {{vdd supply} 2.4 {}}
+
+test power-risers-narrow {a supply drawn as a signal net fails} -body {
+    set design [plan::bias_design $sizes_path]
+    set saved $plan::power_nets
+    set plan::power_nets {vdd}
+    try {
+        set narrow [plan::bias $design]
+    } finally {
+        set plan::power_nets $saved
+    }
+    power_faults $narrow $design supply 2.4
+} -match glob -result {{supply has a 0.36 um riser}*{supply has a 0.36 um bus}}
 
 test header-last {40 header units, the cell's most, are planned} -body {
     dict get [plan::bias_design [sizes_case header_last header_units 40]] header_units

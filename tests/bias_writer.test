@@ -137,23 +137,124 @@ test header-thick {the header is a thick-oxide PMOS with its source on the pin s
     list $model $sources
 } -result {1 {{vdd supply}}}
 
-test header-count {the header passes the sections' budget and the bias within its drop} -body {
-    set units [dict get $bias header_units]
-    set current [expr {$units * [dict get $bias header_unit_current]}]
-    puts [format "  %d units pass %.2f mA at the drop, for %.2f mA" $units [expr {1e3 * $current}] \
-        [expr {1e3 * [dict get $bias header_current]}]]
-    expr {$current >= [dict get $bias header_current]
-        && ($units - 1) * [dict get $bias header_unit_current] < [dict get $bias header_current]}
-} -result 1
-
-test header-past {a block current one header unit past the cell's 40 units is refused} -body {
+# Size the header at the cell's limit
+# The header gets the block current, the sections' budget and the bias's
+# own current, over one unit's current, rounded up, and refuses more units
+# than the cell holds. The sections' budget is set so that the block is
+# 0.01 of a unit either side of the 40 units of the cell.
+test header-inside "a block of [expr {$plan::most_header_units - 0.01}] header units' worth with the bias's own current gets $plan::most_header_units units" -body {
     set saved [dict get $spec section_current_ma]
-    set unit [bias::header_unit_current $spec]
-    dict set spec section_current_ma [expr {1e3 * 40.5 * $unit}]
+    set unit [dict get $bias header_unit_current]
+    set block [expr {($plan::most_header_units - 0.01) * $unit}]
+    dict set spec section_current_ma [expr {1e3 * ($block - [dict get $bias own_current])}]
+    set failed [catch {bias::size $spec $result} sized]
+    dict set spec section_current_ma $saved
+    puts [format "  %.4f mA of block, %.4f mA of it the bias's own, at %.1f uA a unit" \
+        [expr {1e3 * $block}] [expr {1e3 * [dict get $bias own_current]}] [expr {1e6 * $unit}]]
+    list $failed [expr {$failed ? $sized : [dict get $sized header_units]}]
+} -result [list 0 $plan::most_header_units]
+
+test header-past "a block of [expr {$plan::most_header_units + 0.01}] header units' worth with the bias's own current is refused" -body {
+    set saved [dict get $spec section_current_ma]
+    set unit [dict get $bias header_unit_current]
+    set block [expr {($plan::most_header_units + 0.01) * $unit}]
+    dict set spec section_current_ma [expr {1e3 * ($block - [dict get $bias own_current])}]
     set failed [catch {bias::size $spec $result} message]
     dict set spec section_current_ma $saved
-    list $failed [string match "*header units are needed, over the 40*" $message]
+    puts [format "  %.4f mA of block: %s" [expr {1e3 * $block}] $message]
+    list $failed [string match "*[expr {$plan::most_header_units + 1}] header units are needed, over the $plan::most_header_units *" $message]
 } -result {1 1}
+
+# Write the cell of the sizing
+# The runs below load the schematic that bias::cell_file writes from the
+# sizing above, and a copy of it without its last header unit.
+set cell_folder [run_folder bias_writer_cell]
+file delete -force $cell_folder
+set cell [bias::cell_file [file join $cell_folder bias.spice] $bias tests/bias_writer.test]
+set handle [open $cell]
+set text [read $handle]
+close $handle
+set last [dict get $bias header_units]
+if {[regsub -line "^xheader$last\\s.*\n" $text {} fewer_text] != 1} {
+    error "bias test: $cell holds no single line of header unit $last"
+}
+set fewer_folder [run_folder bias_writer_cell_fewer]
+file delete -force $fewer_folder
+set fewer_cell [emit::write_lines [file join $fewer_folder bias.spice] [list [string trimright $fewer_text]]]
+
+# Fill the loaded deck at a point
+# The deck's MOS sections follow the point's process and its resistor
+# and capacitor sections the point's corners.
+proc loaded_deck {conditions} {
+    global root spec
+    set parameters [dict create temp [dict get $conditions temp] supply [dict get $conditions supply] \
+        load [expr {1e-3 * [spec::number $spec section_current_ma 0]}]]
+    set mos mos_[dict get $conditions mos]
+    set sections [dict create cornerMOSlv.lib $mos cornerMOShv.lib $mos \
+        cornerRES.lib res_[dict get $conditions res] cornerCAP.lib cap_[dict get $conditions cap]]
+    return [ngspice::fill [file join $root tests cases bias loaded.sp] $parameters $sections]
+}
+
+# Run the loaded cell at every point and crossing
+# Each run keeps the current from vdd, the header's drop and the ncas
+# feed's VSD and Vdsat.
+set loaded_figures [dict create]
+proc keep_loaded {name folder log} {
+    global loaded_figures
+    set figures [ngspice::figures $log {supply_current header_drop feed_vsd feed_vdsat}]
+    dict for {figure value} $figures {
+        if {!($value > 0 && $value < Inf)} {
+            error "bias test: run in $folder gives $figure $value, not a positive number"
+        }
+    }
+    dict set loaded_figures $name $figures
+}
+set points [dict merge [chain::points $spec] [chain::crossings $spec]]
+set inputs [concat [list $cell] [emit::leaf_files]]
+set loaded_runs {}
+set names [dict create]
+dict for {label conditions} $points {
+    set name [string map {{ } _} $label]
+    dict set names $label $name
+    lappend loaded_runs [dict create name $name folder [run_folder bias_writer_loaded_$name] \
+        deck [loaded_deck $conditions] inputs $inputs]
+}
+puts "bias_writer: tests/cases/bias/loaded.sp on the written cell at [llength $loaded_runs] points on 2 workers"
+flush stdout
+set loaded_failed [ngspice::run_all $loaded_runs 2 keep_loaded]
+
+test loaded-run {the loaded cell runs at every point and crossing} -body {
+    puts "  [llength $loaded_runs] runs in [run_folder bias_writer_loaded_*], [llength $loaded_failed] failed"
+    set loaded_failed
+} -result {}
+
+# Hold the header count against the simulation
+# At the header's point the written cell must keep its drop within the
+# specification's while it passes the sections' budget and its own
+# current, and with one unit fewer it must not, so the count is the least
+# that holds the drop.
+set header_label [join $bias::header_point " "]
+set header_drop [spec::number $spec header_drop 0 0.2]
+
+test header-count "the header's units hold the drop within [expr {1e3 * $header_drop}] mV at $header_label C with the sections' budget and the bias's own current" -body {
+    set figures [dict get $loaded_figures [dict get $names $header_label]]
+    set load [expr {1e-3 * [spec::number $spec section_current_ma 0]}]
+    puts [format "  %d units: %.2f mV drop passing %.3f mA, %.3f mA of it the bias's own, the tool's own %.3f mA" \
+        [dict get $bias header_units] [expr {1e3 * [dict get $figures header_drop]}] \
+        [expr {1e3 * [dict get $figures supply_current]}] [expr {1e3 * ([dict get $figures supply_current] - $load)}] \
+        [expr {1e3 * [dict get $bias own_current]}]]
+    expr {[dict get $figures header_drop] <= $header_drop}
+} -result 1
+
+test header-count-fewer "one header unit fewer lets the drop past [expr {1e3 * $header_drop}] mV at $header_label C" -body {
+    set folder [run_folder bias_writer_header_fewer]
+    set deck [loaded_deck [dict get $points $header_label]]
+    set log [ngspice::run $folder $deck 1 [concat [list $fewer_cell] [emit::leaf_files]]]
+    set figures [ngspice::figures $log {supply_current header_drop}]
+    puts [format "  %d units: %.2f mV drop passing %.3f mA" [expr {[dict get $bias header_units] - 1}] \
+        [expr {1e3 * [dict get $figures header_drop]}] [expr {1e3 * [dict get $figures supply_current]}]]
+    expr {[dict get $figures header_drop] > $header_drop}
+} -result 1
 
 # Scale the core current at the binding point until the chosen count loses
 # The ncas feed has least room at the ss with res_bcs crossing at 95 C,
@@ -207,11 +308,23 @@ test pmos-order {the least margin is taken whichever point comes first} -body {
     expr {$first == $second && $first == $alone ? "least" : "$first $second $alone"}
 } -result least
 
-test pmos-margin {the chosen mirror count keeps the ncas feed in saturation at every point} -body {
-    puts [format "  %d bias_pmos units a branch, %.1f mV over Vdsat and margin at the worst point" \
-        [dict get $bias pmos_units] [expr {1e3 * [dict get $bias pmos_margin]}]]
-    expr {[dict get $bias pmos_margin] >= 0}
-} -result 1
+# Hold the ncas feed's margin against the simulation
+# The feed of the written cell, loaded with the sections' budget, must keep
+# its VSD over its simulated Vdsat and the margin at every point. The
+# tool's margin at the point is printed beside it.
+dict for {label conditions} $points {
+    set name [dict get $names $label]
+    test pmos-margin-$name "the chosen bias_pmos units keep the ncas feed [expr {round(1e3 * $mosform::margin)}] mV over its Vdsat at $label in simulation" -body {
+        set figures [dict get $loaded_figures $name]
+        set simulated [expr {[dict get $figures feed_vsd] - [dict get $figures feed_vdsat] - $mosform::margin}]
+        set tool [bias::pmos_margin $replica [dict create $label $conditions] [dict get $bias cores] \
+            [dict get $bias pmos_units]]
+        puts [format "  %s: VSD %.1f mV, Vdsat %.1f mV, margin left %.1f mV simulated, %.1f mV in the tool" $label \
+            [expr {1e3 * [dict get $figures feed_vsd]}] [expr {1e3 * [dict get $figures feed_vdsat]}] \
+            [expr {1e3 * $simulated}] [expr {1e3 * $tool}]]
+        expr {$simulated >= 0}
+    } -result 1
+}
 
 test core-typical {the core runs the chain's tt 27 C reference at tt 27 C within the network's rounding} -body {
     set current [dict get $bias cores "tt 27" current]
@@ -225,6 +338,28 @@ test core-no-point {a chain result without its tt 27 C point is refused} -body {
     set broken [dict create chain [dict get $result chain] results [dict create "ss_wcs 95" {reference 5e-5}]]
     list [catch {bias::size $spec $broken} message] $message
 } -result {1 {bias: the chain result holds no tt 27 C point}}
+
+# Read the trim range of the report
+# Two points whose cores run 0.8 and 1.2 times the loop's reference there,
+# 40 uA against 50 uA at tt 27 C and 48 uA against 40 uA at ss_wcs 95 C, so
+# the calibration trims from 1 / 1.2 = 0.833 to 1 / 0.8 = 1.250 times the
+# core's current.
+proc trim_line {cores} {
+    global bias
+    set result [dict create results [dict create "tt 27" {reference 50e-6} "ss_wcs 95" {reference 40e-6}]]
+    set lines [bias::report_lines [dict replace $bias cores $cores] $result {refused {no floor plan in this test}}]
+    set line [lsearch -inline -glob $lines "The calibration must trim*"]
+    puts "  $line"
+    return $line
+}
+
+test report-trim-forward {the trim range of the report runs between the reciprocals of the least and greatest ratio, least first} -body {
+    trim_line {"tt 27" {current 40e-6 gm_r 0.79} "ss_wcs 95" {current 48e-6 gm_r 0.72}}
+} -result {The calibration must trim the reference from 0.833 to 1.250 times the core's current.}
+
+test report-trim-reversed {the trim range of the report runs between the reciprocals of the least and greatest ratio, greatest first} -body {
+    trim_line {"ss_wcs 95" {current 48e-6 gm_r 0.72} "tt 27" {current 40e-6 gm_r 0.79}}
+} -result {The calibration must trim the reference from 0.833 to 1.250 times the core's current.}
 
 test written-equal {the committed bias schematic is the one the writer gives for the built sizes} -body {
     set built [file join $root build cells bias.spice]

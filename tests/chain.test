@@ -63,20 +63,43 @@ test gain-error-inside {a gain error just inside the limit passes} -body {
     refusals {tt 27} [shifted [expr {[dict get $inputs gain_error_db] - [dict get $inputs calibration_share_db] - 0.001}]]
 } -result {}
 
-test step-past {a step just under 2 dB is refused} -body {
+# Move codes 8 to 15 by the same change, so only the step from 7 to 8 moves
+proc stepped {change} {
     set result [figures]
     for {set code 8} {$code < 16} {incr code} {
-        dict set result codes $code gain_70_db [expr {3.0 * $code - 1.001}]
-        dict set result codes $code gain_1_db [expr {3.0 * $code - 1.001}]
+        dict set result codes $code gain_70_db [expr {3.0 * $code + $change}]
+        dict set result codes $code gain_1_db [expr {3.0 * $code + $change}]
     }
-    refusals {tt 27} $result
+    return $result
+}
+
+test step-past {a step just under 2 dB is refused} -body {
+    refusals {tt 27} [stepped -1.001]
 } -result {{tt 27 C: step from code 7 to 8 is 2.00 dB, outside 2.0 to 4.0 dB}}
+
+test step-inside {a step just over 2 dB passes} -body {
+    refusals {tt 27} [stepped -0.999]
+} -result {}
+
+test step-past-above {a step of 4.001 dB is refused} -body {
+    refusals {tt 27} [stepped 1.001]
+} -result {{tt 27 C: step from code 7 to 8 is 4.00 dB, outside 2.0 to 4.0 dB}}
+
+test step-inside-above {a step of 3.999 dB passes} -body {
+    refusals {tt 27} [stepped 0.999]
+} -result {}
 
 test current-past {a code whose sections draw just over their share is refused} -body {
     set result [figures]
     dict set result codes 15 current [expr {[dict get $inputs section_current_ma] * 1e-3 + 1e-6}]
     refusals {tt 27} $result
 } -match glob -result {{tt 27 C, code 15: the sections draw 4.00 mA, 0.00 mA over their 4.00 mA}}
+
+test current-inside {a code whose sections draw just under their share passes} -body {
+    set result [figures]
+    dict set result codes 15 current [expr {[dict get $inputs section_current_ma] * 1e-3 - 1e-6}]
+    refusals {tt 27} $result
+} -result {}
 
 test droop-ss-past {a droop just over the allocation at ss_wcs is refused} -body {
     set result [figures]
@@ -96,11 +119,35 @@ test offset-past {an output offset sigma just over its budget is refused} -body 
     refusals {tt 27} $result
 } -result {{tt 27 C: output offset sigma 14.0 mV, 0.0 mV over 14.0 mV}}
 
+test offset-inside {an output offset sigma just under its budget passes} -body {
+    set result [figures]
+    dict set result offsets output [expr {[dict get $inputs offset_sigma_mv] * 1e-3 - 1e-6}]
+    refusals {tt 27} $result
+} -result {}
+
 test level-step-past {an output level step just over 20 mV is refused} -body {
     set result [figures]
     dict set result level_steps [list [expr {[dict get $inputs level_step] + 1e-5}]]
     refusals {tt 27} $result
 } -result {{tt 27 C: section 1 (stage 1, 6db) steps its output 20.0 mV between its states, over 20 mV}}
+
+test level-step-inside {an output level step just under 20 mV passes} -body {
+    set result [figures]
+    dict set result level_steps [list [expr {[dict get $inputs level_step] - 1e-5}]]
+    refusals {tt 27} $result
+} -result {}
+
+test level-step-down-past {an output level step just over 20 mV downwards is refused} -body {
+    set result [figures]
+    dict set result level_steps [list [expr {-[dict get $inputs level_step] - 1e-5}]]
+    refusals {tt 27} $result
+} -result {{tt 27 C: section 1 (stage 1, 6db) steps its output -20.0 mV between its states, over 20 mV}}
+
+test level-step-down-inside {an output level step just under 20 mV downwards passes} -body {
+    set result [figures]
+    dict set result level_steps [list [expr {-[dict get $inputs level_step] + 1e-5}]]
+    refusals {tt 27} $result
+} -result {}
 
 test headroom-worst-code {a boundary is refused at its worst code, whichever code comes first} -body {
     set result [figures]
@@ -132,6 +179,32 @@ test reasons-grouped {a section reason met at several codes is refused once with
     }
     refusals {tt 27} $result
 } -result {{tt 27 C, codes 2, 6: section 1 (6 dB) low state: sink margin -3 mV}}
+
+# Chain bench lines of the report
+# A made-up record of one point whose gain is exactly 3 dB a code, inside
+# every locked limit, with its worst sink just either side of the margin.
+proc bench_record {margin} {
+    set codes [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set codes $code [dict create gain_70mhz_db [expr {3.0 * $code}] idd_ma 1.0]
+    }
+    return [dict create case [dict create command "bin/veestepsizer chain-bench -points ci" codes $codes \
+        steps [lrepeat 15 3.0] droop_db 0.3 worst_margin $margin worst_sink xsection8.xtaillow1.xsink]]
+}
+
+proc bench_misses {margin} {
+    set misses [lsearch -all -inline [emit::chain_bench_lines $::inputs {} [bench_record $margin]] "- *"]
+    puts "chain: worst sink at [expr {$margin * 1e3}] mV: $misses"
+    return $misses
+}
+
+test bench-margin-short {a worst sink 1 mV under the margin is listed with how far short it is} -body {
+    bench_misses 0.049
+} -result {{- headroom at case: xsection8.xtaillow1.xsink has 49 mV of VDS over Vdsat, 1 mV short of 50 mV}}
+
+test bench-margin-inside {a worst sink 1 mV over the margin is not listed} -body {
+    bench_misses 0.051
+} -result {}
 
 # Crossings of the specification
 test crossings-supply {a crossing's supply moves its section supply by the same header drop} -body {

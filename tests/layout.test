@@ -10,12 +10,97 @@ set script [file join $root layout leaf extblock.py]
 set work [run_folder layout]
 file mkdir $work
 
-# Run extblock on a copy of one built cell
-proc extblock_copy {cell} {
-    global root python script work
+# Change one layer of a GDS in place
+# The change is clear, to drop the layer's shapes, shift dy, to move them up
+# by dy um, or from layer datatype, to add the shapes of another layer.
+set layer_editor {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+target = layout.layer(int(sys.argv[2]), int(sys.argv[3]))
+change = sys.argv[4]
+for cell in layout.each_cell():
+    shapes = cell.shapes(target)
+    if change == "clear":
+        shapes.clear()
+    elif change == "shift":
+        shapes.transform(db.Trans(0, round(float(sys.argv[5]) / layout.dbu)))
+    elif change == "from":
+        shapes.insert(db.Region(cell.shapes(layout.layer(int(sys.argv[5]), int(sys.argv[6])))))
+    else:
+        sys.exit(f"layer editor: no change {change}")
+layout.write(sys.argv[1])
+}
+
+# Copy one built cell without what extblock adds
+# The build has already run extblock on the built cell, so the copy drops
+# its EXTBlock (111/0) and nSD (7/0) before extblock runs on it again.
+proc bare_copy {cell} {
+    global root python work layer_editor
     set copy [file join $work $cell.gds]
     file copy -force [file join $root build gds $cell.gds] $copy
-    return [exec $python $script $copy 2>@1]
+    foreach layer {111 7} {
+        exec $python -c $layer_editor $copy $layer 0 clear 2>@1
+    }
+    return $copy
+}
+
+# Run extblock on a copy of one built cell
+proc extblock_copy {cell} {
+    global python script
+    return [exec $python $script [bare_copy $cell] 2>@1]
+}
+
+# Read the resistor layers of a GDS
+# The implant is the pSD (14/0) over the PolyRes (128/0) body, as extblock
+# finds it. Areas are in um2.
+set resistor_reader {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+def region(layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
+body = region(128)
+extblock = region(111)
+nsd = region(7)
+implant = region(14).interacting(body)
+area = layout.dbu ** 2
+print("body %.4f uncovered %.4f extblock %d nsd %d apart %.4f" % (body.area() * area,
+    (body - extblock).area() * area, extblock.count(), nsd.count(), (nsd ^ implant).area() * area))
+}
+
+# Check the resistor layers of a GDS that extblock wrote
+# EXTBlock (111/0) must cover the body. Under rhigh nSD must be the very
+# implant, and under rppd there must be no nSD.
+proc resistor_layers {path model} {
+    global python resistor_reader
+    set figures [exec $python -c $resistor_reader $path 2>@1]
+    set number {([0-9]+\.[0-9]+)}
+    if {![regexp "^body $number uncovered $number extblock (\\d+) nsd (\\d+) apart $number\$" $figures \
+            -> body uncovered extblock nsd apart]} {
+        error "layout: the resistor reader printed '$figures' for $path"
+    }
+    puts "layout: [file tail $path] $model, $figures"
+    set faults {}
+    if {!($body > 0)} {
+        lappend faults "no PolyRes body"
+    }
+    if {$extblock == 0} {
+        lappend faults "no EXTBlock"
+    } elseif {$uncovered > 0} {
+        lappend faults "$uncovered um2 of the body outside EXTBlock"
+    }
+    if {$model eq "rhigh" && $nsd == 0} {
+        lappend faults "no nSD"
+    } elseif {$model eq "rhigh" && $apart > 0} {
+        lappend faults "nSD and the implant $apart um2 apart"
+    } elseif {$model eq "rppd" && $nsd > 0} {
+        lappend faults "nSD under rppd"
+    }
+    return $faults
 }
 
 # Read a built cell's name, pins and gate lengths
@@ -161,6 +246,49 @@ test extblock-resistor {extblock covers the one resistor of unit_res} -body {
 test extblock-rhigh {extblock covers bias_rhigh's resistor and repeats its pSD as nSD} -body {
     extblock_copy bias_rhigh
 } -match glob -result {extblock: *bias_rhigh.gds: 1 EXTBlock shapes, 1 nSD shapes for rhigh}
+
+test extblock-resistor-layers {the GDS that extblock writes for unit_res has the body under EXTBlock and no nSD} -body {
+    extblock_copy unit_res
+    resistor_layers [file join $work unit_res.gds] rppd
+} -result {}
+
+test extblock-rhigh-layers {the GDS that extblock writes for bias_rhigh has the body under EXTBlock and nSD equal to its pSD} -body {
+    extblock_copy bias_rhigh
+    resistor_layers [file join $work bias_rhigh.gds] rhigh
+} -result {}
+
+test extblock-layers-missing {an rhigh GDS without EXTBlock and nSD fails} -body {
+    resistor_layers [bare_copy bias_rhigh] rhigh
+} -result {{no EXTBlock} {no nSD}}
+
+test extblock-layers-uncovered {an EXTBlock moved 1 um off the body fails} -body {
+    extblock_copy unit_res
+    set path [file join $work unit_res.gds]
+    exec $python -c $layer_editor $path 111 0 shift 1.0 2>@1
+    resistor_layers $path rppd
+} -match glob -result {{0.* um2 of the body outside EXTBlock}}
+
+test extblock-layers-shifted {an nSD moved 0.1 um off the rhigh implant fails} -body {
+    extblock_copy bias_rhigh
+    set path [file join $work bias_rhigh.gds]
+    exec $python -c $layer_editor $path 7 0 shift 0.1 2>@1
+    resistor_layers $path rhigh
+} -match glob -result {{nSD and the implant * um2 apart}}
+
+test extblock-layers-rppd-nsd {an nSD over the rppd implant fails} -body {
+    extblock_copy unit_res
+    set path [file join $work unit_res.gds]
+    exec $python -c $layer_editor $path 7 0 from 14 0 2>@1
+    resistor_layers $path rppd
+} -result {{nSD under rppd}}
+
+test extblock-layers-garbled {a GDS that does not read fails} -body {
+    set path [file join $work garbled.gds]
+    set handle [open $path w]
+    puts $handle "not a layout"
+    close $handle
+    resistor_layers $path rppd
+} -returnCodes error -match glob -result {*garbled.gds*}
 
 test extblock-no-schematic {extblock refuses a resistor cell whose schematic it cannot find} -body {
     set path [file join $work orphan_res.gds]

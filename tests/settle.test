@@ -47,12 +47,14 @@ proc line_times {result} {
 # to its final value between 2 and 3 us. vcm1 reads 0.915 V at 4 us and
 # 0.919 V at 5 us against 0.920 V final, so it enters its 2 mV band at
 # 0.918 V, 4 + (0.918 - 0.915) / (0.919 - 0.915) = 4.75 us, and the wake
-# time is 4.75 - 2 = 2.75 us.
+# time is 4.75 - 2 = 2.75 us. The event is the last sample with sleep
+# still high, 2 us, which settle::measure gives in s.
 test settle-hand {a settled wake gives the time worked out by hand} -body {
     set result [settle::measure [file join $cases settled.data] wake]
     report settled $result 2.75
-    list [dict get $result figure] [format %.4f [dict get $result value]] [format %.4f [dict get $result event]]
-} -result {wake_us 2.7500 0.0000}
+    puts [format "settle: settled event %.4f us, by hand 2.0000 us" [expr {1e6 * [dict get $result event]}]]
+    list [dict get $result figure] [format %.4f [dict get $result value]] [format %.4f [expr {1e6 * [dict get $result event]}]]
+} -result {wake_us 2.7500 2.0000}
 
 # nbias steps from 0 to 0.35 V between 2 and 3 us, so it enters its 1 mV
 # band at 2 + 0.349 / 0.35 us, 0.9971 us after the fall of sleep.
@@ -133,6 +135,29 @@ test settle-short {a file of too few rows fails} -body {
     settle::measure [file join $cases short.data] wake
 } -returnCodes error -match glob -result {settle: *short.data has 3 rows in its last 10 us, fewer than the 10 that show a line settled}
 
+# ends_short.data: sleep is last high at 10.01 us and the run ends at
+# 20 us, 9.99 us after the event, so the hold window of 10 us would reach
+# back before the fall of sleep.
+test settle-ends-short {a run that ends 9.99 us after the event fails} -body {
+    settle::measure [file join $cases ends_short.data] wake
+} -returnCodes error -match glob -result {settle: *ends_short.data ends 9.990 us after the fall of sleep, short of the 10 us that must show every line settled}
+
+# ends_inside.data: sleep is last high at 9.99 us and every line steps to
+# its final value by 9.995 us, in a run that ends at 20 us, 10.01 us after
+# the event. ncas enters its 1 mV band last, at 0.779 / 0.78 of the step,
+# 0.005 * 0.779 / 0.78 = 0.00499 us after the event.
+test settle-ends-inside {a run that ends 10.01 us after the event is measured} -body {
+    set result [settle::measure [file join $cases ends_inside.data] wake]
+    report ends_inside $result 0.0050
+    list [format %.4f [dict get $result value]] [format %.4f [expr {1e6 * [dict get $result event]}]]
+} -result {0.0050 9.9900}
+
+# time_repeated.data is settled.data with the row of 15 us at 14 us, the
+# time of the row before it.
+test settle-time-repeated {a time equal to the one before fails} -body {
+    settle::measure [file join $cases time_repeated.data] wake
+} -returnCodes error -match glob -result {settle: *time_repeated.data line 17 has a time that does not rise: 1.4000000000e-05}
+
 test settle-no-event {a wake file whose sleep never falls fails} -body {
     settle::measure [file join $cases no_fall.data] wake
 } -returnCodes error -match glob -result {settle: the sleep column of *no_fall.data never leaves its first value, so the run does not show the fall of sleep}
@@ -173,5 +198,18 @@ test summary-figure {a values file without the sleep current fails with status 1
 test summary-garbled {a value that is no number fails with status 1} -body {
     run_script summary.tcl [list [file join $cases values_garbled.csv]]
 } -match glob -result {1 {summary: *values_garbled.csv line 6 has a value that is no finite number: 31.2x}}
+
+# values_header.csv holds the lines of values_forward.csv without its
+# gain row, with the value and unit columns swapped in the header and in
+# every line.
+test summary-header {a values file with the unit before the value fails with status 1} -body {
+    run_script summary.tcl [list [file join $cases values_header.csv]]
+} -match glob -result {1 {summary: *values_header.csv does not begin with the header row,where,value,unit,netlist}}
+
+# values_no_temperature.csv names no temperature in the place of its
+# ff_bcs wake line.
+test summary-temperature {a bias line without its temperature fails with status 1} -body {
+    run_script summary.tcl [list [file join $cases values_no_temperature.csv]]
+} -match glob -result {1 {summary: *values_no_temperature.csv line 4 names no corner and temperature: ff_bcs ccouple=10p}}
 
 cleanupTests

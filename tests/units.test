@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer units.tcl]
 source [file join $root sizer bench.tcl]
+source [file join $root layout plan.tcl]
 
 # Segment
 test segment-hand {a unit_res segment reads rsh l / (w + 12 nm) plus two heads at res_typ, 27 C} -body {
@@ -86,6 +87,14 @@ test round-length {a pair length with no unit_pair cell is refused} -body {
     units::round [dict replace $design length 2.5e-7]
 } -returnCodes error -result {emit: no unit_pair cell is drawn at L 0.25u}
 
+test round-length-under {a pair length of 0.129 um, just under the unit_pair_130 cell, is refused} -body {
+    units::round [dict replace $design length 1.29e-7]
+} -returnCodes error -result {emit: no unit_pair cell is drawn at L 0.129u}
+
+test round-length-least {a pair length of 0.13 um takes the unit_pair_130 cell} -body {
+    emit::pair_cell [dict get [units::round [dict replace $design length 1.3e-7]] length]
+} -result unit_pair_130
+
 test round-missing {a design without re_low is refused} -body {
     units::round [dict remove $design re_low]
 } -returnCodes error -result {units: design has no re_low}
@@ -93,6 +102,21 @@ test round-missing {a design without re_low is refused} -body {
 test round-units {a fractional unit count is refused} -body {
     units::round [dict replace $design units 1.5]
 } -returnCodes error -result {units: design six has units of '1.5', not a whole count of at least 1}
+
+# Most units of the floor plan
+# Four units a side are the most that layout/plan.tcl holds. The rounded
+# section goes into a sizes file of its own, which the floor plan reads.
+test round-units-most {a section of four units a side is rounded and fits the floor plan} -body {
+    set rounded [units::round [dict replace $design units 4]]
+    set path [file join [run_folder units_most] sizes.tcl]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [list dict set sizes section1 $rounded]
+    close $handle
+    set planned [plan::design $path six]
+    puts "units: four units a side planned as $planned"
+    list [dict get $planned units] [dict get $planned low_units] [dict get $planned makeup]
+} -result {4 1 3}
 
 # Leaf-form netlist
 test leaf-section {a rounded section is written from leaf cells only} -body {

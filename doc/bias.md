@@ -93,12 +93,18 @@ Every figure meets its row. The start-up figure is the 10 us ramp and about 0.1 
 
 ## Second simulations
 
-`tests/bias.test` holds the tool against operating points of the cell.
+`tests/bias.test` and `tests/bias_writer.test` hold the tool against operating points of the cell.
 
 | Figure | Tool | Simulated | Test |
 |---|---|---|---|
-| Sleep current at ff_bcs 95 C, the header and the two sleep inverters from tables of leakage against L | 70.48 nA | 69.97 nA | within a factor of 1.5 |
-| gm R of the core's M1 at the 13 points | see `doc/sizing_report.md` | from the core's operating points | within 3 %, a listed miss at three points |
+| Sleep current at ff_bcs 95 C, the header and the two sleep inverters from tables of leakage against L | 70.48 nA | 69.97 nA | `sleep-ff`, within a factor of 1.5 |
+| Sleep current at tt 27 C | 0.1914 nA | 0.1943 nA | `sleep-tt`, within a factor of 1.5 |
+| gm R of the core's M1 at the 13 points | see `doc/sizing_report.md` | from the core's operating points | `core-gm-r-<point>`, within 3 %, listed misses at tt -25 C, ff_bcs -25 C and the ff with res_wcs crossing at -25 C |
+| Core current at the 13 points | see `doc/sizing_report.md` | 2.75 % to 6.73 % above the tool, most at ff_bcs -25 C | `core-current-<point>`, within 10 % |
+| Header drop at ss_wcs 95 C with the sections' budget drawn from the section supply | 16 units for 4.44 mA | 28.23 mV with 16 units, 30.20 mV with 15 | `header-count` holds 16 units within the 30 mV drop, and `header-count-fewer` shows 15 past it |
+| VSD of the ncas feed over its Vdsat and the 50 mV margin at the 13 points | least 24.1 mV left, at the ss with res_bcs crossing at 95 C | 22.3 mV left there | `pmos-margin-<point>`, at least 0 mV left |
+
+`tclsh tests/bias.test` and `tclsh tests/bias_writer.test` printed these figures on the cell of `cells/bias.spice`.
 
 The leakage tables are swept by `sizer/leakage.tcl` into `build/leakage` and agree with the sleep study's table 1 within 1.7 %. The core's gm R moves with the corner by about the same in both, -9.4 % to +8.8 % from tt 27 C in the simulation at the locked points, and the tool reads 1.6 to 4.0 % lower than the simulation everywhere. The simulated core also runs 3.5 to 7.2 % more current than the tool's, whose PMOS mirror is an ideal 1 to 1 copy. The cause was not isolated.
 
