@@ -1,16 +1,16 @@
 # Bias tiler
 
-# Draws the bias cell from the leaf cells' GDS and the floor plan of
-# layout/bias_plan.tcl through layout/paint.tcl, and writes
-# build/gds/bias.gds. The sizes file comes from BIAS_SIZES, because Magic
-# passes no arguments to a script. Magic ends a batch script with status 0
-# even when the script fails, so the build runs under a catch that exits 1.
+# Take the sizes file from BIAS_SIZES
+# Magic passes no arguments to a script.
 if {![info exists env(BIAS_SIZES)]} {
     puts stderr "bias: BIAS_SIZES must name the bias sizes file"
     exit 1
 }
 set folder [file dirname [file normalize [info script]]]
 set gds [file join [pwd] build gds]
+
+# Build under a catch that exits 1
+# Magic ends a batch script with status 0 even when the script fails.
 if {[catch {
     # Plan the cell
     source [file join $folder bias_plan.tcl]

@@ -1,22 +1,5 @@
 # Bias floor plan
 
-# The floor plan of the bias cell, in plain Tcl so that the Magic tiler
-# (layout/bias.tcl) draws it. The counts and networks of the bias sizes
-# file are its only input, and the connections below are its own, so LVS
-# holds it against the schematic that sizer/bias.tcl writes.
-#
-#   plan::bias_design path   the counts and networks of a bias sizes file,
-#                            checked
-#   plan::bias design        the drawing, as plan::section returns it
-#
-# The cell is a row of columns from left to right. Each column stacks its
-# leaves or resistor arrays upwards, all left-aligned, and a channel of
-# metal3 risers on its left holds one riser for each net that the column
-# uses. Every leaf carries its full-width metal2 tracks out to their
-# risers, and every leaf's substrate tap runs on metal1 to the column's
-# vss riser. Above all columns, one metal4 bus for each net joins its
-# risers in different columns, and the cell's pins sit on the buses.
-
 source [file join [file dirname [file normalize [info script]]] plan.tcl]
 
 namespace eval plan {

@@ -1,14 +1,12 @@
 # Drawing painter
 
-# Paints a drawing of the floor plans in layout/plan.tcl and
-# layout/bias_plan.tcl into a new Magic cell from the leaf cells' GDS, and
-# writes build/gds/<cell>.gds. Read-only leaf cells keep every layer of
-# their GDS, the EXTBlock that extblock.py adds among them.
 namespace eval paint {}
 
 # Paint a drawing as a cell and write its GDS
 proc paint::cell {cell drawing gds} {
     # Read the leaves as they were built
+    # Read-only leaf cells keep every layer of their GDS, among them the
+    # EXTBlock that extblock.py adds.
     drc off
     gds readonly true
     gds rescale false

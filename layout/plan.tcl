@@ -1,22 +1,5 @@
 # Section floor plan
 
-# The floor plan of a section cell, in plain Tcl so that the Magic tiler
-# (layout/section.tcl) draws it and the size command reports it. The unit
-# counts of the sizes file are its only input.
-#
-#   plan::design  sizes_path type    the first section of that type in the
-#                                    sizes file, its counts checked
-#   plan::section design             the drawing: instances, shapes, vias,
-#                                    pins and elements, in microns
-#
-# The cell is symmetric about x = 0, the inp side on the left. A centre
-# column holds the tail rows at the bottom and the pair rows above them. A
-# channel of vertical risers runs on each side of it, and beyond each
-# channel a wing holds that side's three resistor arrays. Metal1 and metal2
-# belong to the leaf cells, the straps and the track extensions. Metal3
-# runs the risers, one net each, and metal4 the horizontal wires from a
-# resistor array's ends to its risers.
-
 source [file join [file dirname [file normalize [info script]]] leaf unit_pair.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizer spec.tcl]
 

@@ -1,10 +1,5 @@
 # Layout picture
 
-# Renders a GDS to a PNG with KLayout's Python module and the kit's layer
-# colours, every level of the hierarchy shown.
-#
-#   python3 layout/render.py CELL.gds CELL.png
-
 import os
 import sys
 

@@ -1,10 +1,7 @@
 # Section tiler
 
-# Draws one section cell from the leaf cells' GDS and the floor plan of
-# layout/plan.tcl through layout/paint.tcl, and writes
-# build/gds/<cell>.gds. The cell comes from SECTION_CELL and the sizes file
-# from SECTION_SIZES, because Magic passes no arguments to a script. Magic ends a batch script with status 0 even when
-# the script fails, so the build runs under a catch that exits 1.
+# Take the cell from SECTION_CELL and the sizes file from SECTION_SIZES
+# Magic passes no arguments to a script.
 if {![info exists env(SECTION_CELL)] || ![info exists env(SECTION_SIZES)]} {
     puts stderr "section: SECTION_CELL and SECTION_SIZES must name the cell and the sizes file"
     exit 1
@@ -12,6 +9,9 @@ if {![info exists env(SECTION_CELL)] || ![info exists env(SECTION_SIZES)]} {
 set cell $env(SECTION_CELL)
 set folder [file dirname [file normalize [info script]]]
 set gds [file join [pwd] build gds]
+
+# Build under a catch that exits 1
+# Magic ends a batch script with status 0 even when the script fails.
 if {[catch {
     # Plan the cell
     source [file join $folder plan.tcl]

@@ -1,45 +1,5 @@
 # Section benches
 
-# A second simulation of a section netlist with real mirrored sinks, to hold
-# the sizing layer's predicted gain, roll-off and pole against. Each bench is
-# a deck in benches/section that runs by hand with its defaults; the Tcl
-# fills a copy for each run folder with the conditions, writes the section
-# netlist with emit::section_file, puts it into the run folder as
-# section.spice beside copies of the leaf cells' schematics, and reads the
-# deck's named figures. Without a folder a run goes to
-# build/bench/<bench>_<name>_<state>.
-#
-#   bench::ac design conditions load ?folder?
-#       Operating point and AC run of one section in one state. load is {}
-#       for open outputs, {capacitance C} for C from each output to ground,
-#       or {section design state high|low} for a second section on the
-#       outputs, DC-coupled, whose own outputs carry 150 fF each. Returns a
-#       dict of gain_1mhz_db, gain_70mhz_db, rolloff_db, f3db_hz,
-#       output_level, input_level, cascode, tail_vds, tail_vdsat,
-#       sink_margin, pair_current and supply_current.
-#
-#   bench::transfer design conditions ?folder?
-#       DC transfer of one section in one state, open outputs. Returns a dict
-#       of slope_gain (V/V at zero input), compression_input_v,
-#       compression_output_v, compression_side, and the operating point
-#       figures output_level, input_level, cascode, tail_vds, tail_vdsat,
-#       sink_margin, pair_current and supply_current.
-#
-# Conditions, merged over bench::conditions:
-#
-#   temp           degrees C
-#   mos, res, cap  model sections mos_<mos>, res_<res>, cap_<cap>
-#   supply         the section's supply in V, behind the header
-#   reference      current of each sink, and so of each pair unit device, A
-#   input_level    input common mode in V, or follow: the section's own
-#                  output level, as in a chain of equal sections
-#   cascode        cascode line in V, or solve: the state's tail VDS plus the
-#                  VGS of a cascode replica at the reference current
-#   state          high or low
-#   bleed_reference  current of each bleed finger, A, from a diode of one
-#                  finger at the design's bleed length; 0 ties pbias to the
-#                  supply
-
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] emit.tcl]
 

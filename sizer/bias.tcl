@@ -1,30 +1,5 @@
 # Bias sizing and schematic
 
-# Sizes the bias of a chain from the gm/ID tables and writes the bias cell
-# from leaf cells. The bias holds the constant-gm core with its start-up,
-# the sink reference nbias, the cascode line ncas, the level replicas vcm1
-# and vcm2, the input network with its precharge, the sleep header and the
-# sleep logic.
-#
-#   bias::size spec result
-#       The bias of a sized chain, result being chain::size's. Returns a
-#       dict of counts and networks, and the core's figures at every point
-#       and crossing of the result.
-#   bias::core_at core conditions
-#       The core's current and the gm R of its unit device at a point,
-#       solved from the tables.
-#   bias::netlist bias
-#       The lines of the bias subcircuit.
-#   bias::sleeping bias
-#       The devices that stay across the pin supply in sleep, off, each as
-#       a device name, its width and length in m and its count.
-#
-# The core is an NMOS beta multiplier. M1 is one cascode unit, diode-
-# connected, and M2 is core_multiple cascode units over an rppd network. The
-# PMOS mirror copies its current 1 to 1 into nbias and into the ncas
-# branch, so nbias carries the core's current, and the gain calibration
-# later adds its trim current at nbias through pcore's mirror.
-
 source [file join [file dirname [info script]] mosform.tcl]
 source [file join [file dirname [info script]] units.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout bias_plan.tcl]

@@ -1,23 +1,5 @@
 # Chain over corners
 
-# Sizes every section of a block in the structure that the study chose,
-# rounds it to leaf cells and checks the whole chain at every locked corner
-# and at both ends of the temperature range, with the reference that the
-# gain loop sets at each. The loop's replica is the highest-gain section's
-# high state, held at a target raised by the chain's mean loss at the
-# signal frequency (D24). The checks split the gain error, droop, offset,
-# current and sleep budgets over the sections and refuse a chain that
-# breaks one, naming the section, the point and the margin.
-#
-#   chain::inputs spec            the budgets and limits a chain is held to
-#   chain::points spec            the checked points, label to conditions
-#   chain::build spec sizes inputs
-#                                 the sections sized again from the tables
-#   chain::round chain            the chain rounded to leaf cells
-#   chain::size spec sizes        all of the above and every check; returns
-#                                 a dict of inputs, ideal, chain, rounding,
-#                                 centre, results and refusals
-
 source [file join [file dirname [info script]] structure.tcl]
 source [file join [file dirname [info script]] units.tcl]
 

@@ -1,37 +1,5 @@
 # Chain bench
 
-# The second simulation that the chain layer's gain predictions are held
-# against. The four stages run from the written section netlists with their
-# real coupling pairs and rhigh bias, and a replica loop sets the sink
-# reference, as the block's bias calibration will. One ngspice run of
-# benches/chain/chain.sp covers all 16 codes at one point.
-#
-#   chainbench::run chain points workers ?folder?
-#       Runs each point in folder/<label>, build/chain/<label> by default,
-#       at most workers at a time. Returns a dict of label to its figures:
-#           codes             code to gain_70mhz_db, gain_1mhz_db, idd_ma,
-#                             idd_bias_ma, margins (sink path to VDS less
-#                             Vdsat in V) and worst_margin
-#           steps             the 15 steps at 70 MHz, code c + 1 less c, dB
-#           droop_db          1 MHz less 70 MHz at code 15
-#           reference         the reference current that the loop set, A
-#           replica_gain_db, replica_error_db, replica_ac_gain_db
-#           bias_levels       vcm<k> to its level in V, k the fed section
-#           worst_margin, worst_sink, worst_code
-#       A failed run, a missing figure, a figure that is not a finite
-#       number, a loop that leaves more than loop_limit dB or an unknown
-#       condition is an error that names the point and the figure.
-#
-#   chainbench::main arguments
-#       bin/veestepsizer chain-bench ?-points ci|crossings|all? ?-workers n?
-#       ?-sizes path? ?-cells folder? ?-record path?
-#
-# A chain is a dict of sections (dicts of name, stage 1 to 4 and coupled 0
-# or 1, in signal order), files (the SPICE files that define each
-# section_<name>), replica (the section type whose high state the replica
-# is) and target_db. Section k is the instance xsection<k>, vcm<k> biases
-# the coupling pair ahead of section k, and vcm1 biases the input pins.
-
 source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval chainbench {

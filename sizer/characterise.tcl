@@ -1,9 +1,5 @@
 # Leaf cell characterisation
 
-# Each leaf cell's extracted netlist is simulated in its bench of
-# benches/leaf and held against one hand calculation from the kit's own model
-# figures and the cell's schematic sizes. The tolerances are given here once.
-
 source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval characterise {

@@ -1,10 +1,5 @@
 # Section predictions for the benches
 
-# Predicts what each section bench prints, from the MOS form at the bench's
-# own conditions, so that a test can hold the two against each other. The
-# schematic benches carry no wiring, so the predictions leave it out unless
-# given, as for an extracted cell that carries its own.
-
 source [file join [file dirname [info script]] structure.tcl]
 
 namespace eval compare {

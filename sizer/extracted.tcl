@@ -1,51 +1,5 @@
 # Section cell benches
 
-# The second simulation of a written section cell, from its netlist file,
-# held against the tool's prediction for the same circuit. The netlist is
-# the leaf-form schematic in cells/ or the flat extracted netlist in
-# build/extracted/, and benches/section/leaf_ac.sp runs either, since it
-# reads no device inside the cell. Each run gets its own folder and one
-# ngspice thread, and runs go in parallel up to a worker count.
-#
-#   extracted::designs sizes_path spec
-#       The rounded designs that the size command wrote, by type, each with
-#       the load that its first place in the chain sees: the next section
-#       in its high state, or the block's load capacitance for the last.
-#
-#   extracted::netlist path type
-#       Checks the netlist file of a section type and returns its path.
-#
-#   extracted::run jobs workers
-#       Runs each job, a dict of name, netlist, design, conditions, load,
-#       folder and, where a schematic stands in for an extracted cell,
-#       wiring in F on each output, at most workers at a time. Returns a dict of name to
-#       {figures dict} or {fault message}, so that one failed job leaves the
-#       others their figures.
-#
-#   extracted::figures_of outcome name
-#       The figures of one job of run's outcome, or its fault as an error.
-#
-#   extracted::read_ac log folder
-#       The deck's figures out of a run's log.
-#
-#   extracted::port_wiring path type
-#       The wiring capacitance of a flat extracted section cell on its
-#       outputs and on its inputs, in F, each the mean of the two sides.
-#
-#   extracted::node_wiring sizes_path folder
-#       The wiring on each section output of the chain, its own output
-#       wiring and the next section's input wiring, and the largest of them,
-#       which the chain takes in as wiring_capacitance.
-#
-#   extracted::gap kind predicted simulated tolerance
-#       The gap of a gain (kind gain, predicted less simulated in dB) or a
-#       pole (kind pole, predicted over simulated less 1) and whether it
-#       lies within the tolerance.
-#
-# The conditions are those of bench::ac, and the load is {}, {capacitance C}
-# or {section design state high|low}, where a section load must be the same
-# cell as the one under test.
-
 source [file join [file dirname [info script]] compare.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 

@@ -1,10 +1,5 @@
 # gm/ID tables
 
-# The tables hold sg13_lv_nmos and sg13_lv_pmos at the leaf cells' finger
-# width over VGS, VDS, VSB and L, one table for each device, corner and
-# temperature. All figures are in SI units and all voltages are magnitudes,
-# so a PMOS table reads like an NMOS one.
-
 source [file join [file dirname [info script]] ngspice.tcl]
 
 # Read kit parameters with the characterisation's reader

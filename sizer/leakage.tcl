@@ -1,26 +1,5 @@
 # Off leakage tables
 
-# Tables of the off leakage per metre of width against L, for the devices
-# that can stay across the pin supply in sleep, at one corner, supply and
-# temperature. benches/bias/leakage.sp sweeps them as the sleep study did
-# (studies/sleep-and-replica.md, section 1), and the sleep sum reads them
-# in L, since the lv NMOS leaks most near L 0.5 um and least at 0.13 um.
-#
-#   leakage::table ?corner supply temperature?
-#       The table at a point, by default design review D5's ff, 1.26 V and
-#       95 C, read from build/leakage or swept there when it is missing or
-#       holds other lengths.
-#   leakage::read path
-#       One table file as a dict of corner, supply, temperature and
-#       devices, each device a dict of lengths and values.
-#   leakage::at table device length
-#       The leakage per metre of one device, interpolated in L.
-#   leakage::sum devices point
-#       The sleep current of bias::sleeping's devices at a point's mos,
-#       supply and temp, in A.
-#
-# All values are SI, so a leakage of 1 nA/um reads 1e-3 A/m.
-
 source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval leakage {

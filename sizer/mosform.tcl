@@ -1,12 +1,5 @@
 # MOS form of the stage equations
 
-# The thesis equations of sections 3.1.2 and 3.1.3 with table values in
-# place of the bipolar terms. A section is two NMOS sub-pairs on shared
-# gates and drains, each with Re from its sources to a centre-tap sink, and
-# rppd loads. Every conductance and capacitance comes from the gm/ID tables
-# at the device's own VDS and VSB, and every resistor from the kit's rppd
-# card at the corner and temperature. All values are SI.
-
 source [file join [file dirname [info script]] gmid.tcl]
 source [file join [file dirname [info script]] emit.tcl]
 source [file join [file dirname [info script]] spec.tcl]

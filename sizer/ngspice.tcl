@@ -1,9 +1,5 @@
 # ngspice runner
 
-# Each run gets its own folder, one thread and a fixed seed. A run that
-# ngspice fails, or whose output lacks a figure that the caller asks for,
-# raises an error that names the folder.
-
 namespace eval ngspice {
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 

@@ -1,12 +1,5 @@
 # Size command
 
-# Runs the whole tool from a cold start: sweeps the gm/ID tables where they
-# are missing, sizes the chain in the structure that the study chose,
-# checks it over the corners, and writes the sizes file, the section
-# schematics and the sizing report. `bin/veestepsizer size` and `make`
-# call it. Everything is read and checked before anything is written, so a
-# bad input stops with one line and leaves no partial output.
-
 source [file join [file dirname [info script]] chain.tcl]
 source [file join [file dirname [info script]] bias.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout bias_plan.tcl]

@@ -1,9 +1,5 @@
 # Specification reader
 
-# A specification is a Tcl file of `dict set spec key value` lines. It runs
-# in a safe child interpreter, so it can set values but cannot open files,
-# run programs or leave anything behind in the tool.
-
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }

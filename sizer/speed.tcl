@@ -1,11 +1,5 @@
 # Speed benchmark
 
-# Times one ngspice run of the benchmark grid, the full gm/ID table sweep
-# on one worker and on the default worker count, the sizing from a cold
-# start and the CI on a clean clone, and writes the figures to
-# sizes/speed.tcl for the sizing report. Every time is the wall time of a whole command or ngspice run,
-# start-up included.
-
 source [file join [file dirname [info script]] gmid.tcl]
 
 namespace eval speed {

@@ -1,13 +1,5 @@
 # Offset and noise runs
 
-# The sizing layer predicts the output offset sigma of a DC-coupled run of
-# sections and the input noise of the first section. The two procedures here
-# measure the same figures in ngspice on the section netlists of emit.tcl,
-# so that each prediction is held against a second simulation.
-#
-#   spread::offset designs conditions samples seed_base workers ?folder?
-#   spread::noise design conditions load ?folder?
-
 source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval spread {

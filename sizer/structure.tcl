@@ -1,13 +1,5 @@
 # Structure study
 
-# Chooses how each stage of a block is built: how many sections of what
-# gain, with which pair length, gm/ID, degeneration, bleed, degeneration
-# capacitor and coupling. Sections are sized at the design point with the
-# MOS form and then weighed as whole chains at the study's points, with the
-# reference that the gain loop sets at each. A chain passes when it meets
-# every binding budget, and of those that meet the most stretch rows the
-# one with the least current wins.
-
 source [file join [file dirname [info script]] mosform.tcl]
 
 namespace eval structure {

@@ -1,9 +1,5 @@
 # Structure study command
 
-# Runs the structure study, writes the chosen structure's sizes file, runs
-# the AC bench of each chosen section state at the design point and writes
-# the sizing report. `bin/veestepsizer structure` and `make study` call it.
-
 source [file join [file dirname [info script]] compare.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 

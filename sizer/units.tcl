@@ -1,26 +1,5 @@
 # Leaf cell rounding
 
-# Rounds each device and resistor of a section to whole leaf cells, so that
-# the netlist and the tiled layout hold exactly what the chain was checked
-# with. Pair and sink counts are whole already. A resistor becomes unit_res
-# segments, a series chain of groups with each group's segments in
-# parallel, so its value is the segment's times a sum of unit fractions.
-#
-#   units::resistor value ?corner temperature?
-#       The network nearest to a resistance in ohm at a resistor corner and
-#       temperature, res_typ and 27 C unless given.
-#       Returns a dict of groups (the parallel count of each group in the
-#       series chain), segments, resistance (the network's value at
-#       res_typ and 27 C), error (relative to the value asked for, where it
-#       was asked) and the segment's w and l in m,
-#       from which mosform::network_at reads it at any corner.
-#
-#   units::round design ?conditions?
-#       The design with rc, re and re_low replaced by their networks'
-#       values at res_typ and 27 C and a resistors key that holds each
-#       network, matched at the conditions' res and temp. A design that
-#       needs a device with no leaf cell is refused, naming it.
-
 source [file join [file dirname [info script]] characterise.tcl]
 source [file join [file dirname [info script]] mosform.tcl]
 

@@ -1,14 +1,5 @@
 # Section writer and bench tests
 
-# The writer's refusals, a netlist that ngspice parses, and the AC and
-# transfer benches on the 6 dB section of the structure study
-# (/work/shared/studies/structure-candidates.md): L 0.13 um, two units a
-# side, one in the low sub-pair, no bleed. Its resistors are set so that they
-# have the study's values at res_wcs and 95 C, and its low-state degeneration
-# is found by a short search for 0 dB at ss, 1.14 V less the 30 mV header,
-# 95 C and the study's 54.6 uA a unit. Each corner runs both states, with
-# open outputs and with a copy of the section in its high state as the load.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer bench.tcl]
 

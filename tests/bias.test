@@ -1,13 +1,5 @@
 # Bias cell tests
 
-# Holds the off leakage tables against the sleep study, the tool's sleep
-# sum against an operating point of the bias cell in sleep (design review
-# D5, D14 and D21), and the core's gm R against operating points of the
-# cell awake at the nine locked points and the four crossings (D15). The
-# cell is cells/bias.spice on the leaf schematics of cells, and its sizes
-# are the ones that `bin/veestepsizer size specs/ifvga.tcl` wrote to
-# build/sizes/ifvga_bias.tcl. The tests of the pieces come first.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer chain.tcl]
 source [file join $root sizer bias.tcl]

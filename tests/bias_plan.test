@@ -1,9 +1,5 @@
 # Bias floor plan tests
 
-# These read the bias sizes file that `make size` wrote and plan the bias
-# cell in plain Tcl. The tiler's refusals run on copies of that file with
-# one count changed, and one of them runs through Magic as well.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root layout bias_plan.tcl]
 

@@ -1,10 +1,5 @@
 # Bias writer tests
 
-# These size the bias of the chain that `make size` wrote and read the
-# schematic that sizer/bias.tcl writes from it. They hold the sleep
-# structure that design review D5, D14 and D21 ask for, and the sizing's
-# own refusals just past each limit.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer chain.tcl]
 source [file join $root sizer bias.tcl]

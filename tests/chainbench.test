@@ -1,12 +1,5 @@
 # Chain bench tests
 
-# The bench's refusals, its reading of logs kept from a run, the text of
-# the chain netlist it writes, the rhigh geometry against ngspice, one run
-# of the stand-in chain at tt 27 C and a short run whose loop cannot reach
-# its target. The stand-in is written from
-# sizes/ifvga.tcl by emit.tcl, with the six section as the replica at
-# 6.4 dB, until the size command writes the chain itself.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer chainbench.tcl]
 

@@ -1,10 +1,5 @@
 # Chain second simulation tests
 
-# Holds the chain's predictions, which `bin/veestepsizer size` wrote into
-# build/sizes/ifvga_predicted.tcl, against the chain bench on the written
-# section netlists at tt 27 C and ss_wcs 95 C, and the predicted offset of
-# the DC-coupled part against 40 mismatch samples at tt 27 C.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer chainbench.tcl]
 source [file join $root sizer chain.tcl]

@@ -1,12 +1,5 @@
 # Extracted section tests
 
-# Holds the AC bench of the written section cells, run on their extracted
-# netlists with their real sinks, against the tool's prediction for the
-# rounded designs that the size command wrote: the gain of each state at
-# 70 MHz and the pole of the highest-gain state, at tt 27 C and ss_wcs
-# 95 C (D12 and D19 after extraction). The tests of the bench's own
-# measurement code come first.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer extracted.tcl]
 

@@ -1,8 +1,5 @@
 # Built layout tests
 
-# These read the GDS that `make leaf` wrote, and run extblock on copies, so
-# the build is left as it was.
-
 source [file join [file dirname [info script]] common.tcl]
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]

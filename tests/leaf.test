@@ -1,8 +1,5 @@
 # Leaf cell characterisation tests
 
-# Each cell's netlist is the one signoff extracts from the built layout, so
-# `make extract` must run first. A missing netlist fails here.
-
 source [file join [file dirname [info script]] common.tcl]
 
 set extracted [file join $root build extracted]

@@ -1,8 +1,5 @@
 # Leaf unit size tests
 
-# These source the cell scripts in a plain tclsh, which only works while the
-# scripts define procedures and draw nothing as they load.
-
 source [file join [file dirname [info script]] common.tcl]
 
 foreach cell {unit_pair tail_switch unit_res} {

@@ -1,9 +1,5 @@
 # Section floor plan tests
 
-# These read the sizes file that `make size` wrote and plan both section
-# types in plain Tcl. The tiler's own refusals run on copies of that file
-# with one count changed, and one of them runs through Magic as well.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root layout plan.tcl]
 

@@ -1,11 +1,5 @@
 # Project test runner
 
-# Runs every tests/*.test file, or those of the folder given, each in its
-# own tclsh, prints each test's result as it comes, and closes on one line
-# of counts. A failing test named in
-# tests/misses is a listed miss, printed with its reason, and does not fail
-# the run. A file that dies before tcltest's summary fails the run.
-
 # Take the test folder from the command line
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]

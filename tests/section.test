@@ -1,12 +1,5 @@
 # Section comparison tests
 
-# Each chosen section of sizes/ifvga.tcl is sized again by the tool and held
-# against ngspice runs of its netlist with real mirrored sinks: gain and
-# roll-off of each state, the pole of the highest-gain state, the low state
-# over temperature, the offset of the DC-coupled part over 40 seeds, the
-# first section's noise and one low state's compression. The kit study's
-# 12 dB bleed section is held against its AC run as well.
-
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root sizer compare.tcl]
 source [file join $root sizer bench.tcl]

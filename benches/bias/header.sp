@@ -1,7 +1,4 @@
 Header unit at its drop
-* One bias_header unit, on with its gate at 0 V, its source at the pin
-* supply and its drain held header_drop below it. The current is what one
-* unit passes within the chain's headroom budget.
 
 .param temp = 95
 .param supply = 1.14

@@ -1,9 +1,4 @@
 Off leakage of one device
-* One device held off with the whole supply across it. An NMOS has its
-* gate, source and bulk at 0 V and its drain at the supply. A PMOS has its
-* gate, source and n-well at the supply and its drain at 0 V. The drain
-* current includes the junction and gate currents. sizer/leakage.tcl sets
-* the model of xdevice and the parameters below for each device and length.
 
 .param temp = 95
 .param supply = 1.26

@@ -1,25 +1,5 @@
 # Bias settling time
 
-# Usage: tclsh benches/bias/settle.tcl wake|startup ?folder?
-# Reads the waveforms that benches/bias/wake.sp or startup.sp wrote into
-# the run folder, $SIGNOFF_DIR unless a folder is given, and prints the
-# time that the bias lines take to settle as wake_us or startup_us. A
-# missing or garbled file, a missing column, too few rows and a line that
-# still moves in the hold window at the end of the run each fail with
-# status 1 and one line on stderr, and no figure is printed.
-#
-#   settle::measure path mode
-#       Reads one data file and returns a dict of figure, value (in us),
-#       event (the time of the fall of sleep or the start of the supply
-#       ramp, in s) and signals (each line's final value and settling
-#       time in s).
-#
-# A line's final value is its value at the end of the run. It is settled
-# from the time it last enters its band about that value, interpolated
-# between the samples on either side. The figure is the latest of those
-# times over the lines, counted from the event. The event is the last
-# sample at which the mode's drive column still holds its first value.
-
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
     sizer ngspice.tcl]
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \

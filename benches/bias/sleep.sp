@@ -1,12 +1,8 @@
 Bias sleep current
-* The bias cell in sleep with the 32 sinks that are on at code 15, as in
-* benches/bias/wake.sp, run to an operating point. The header is off, and
-* the current from the pin supply vdd is the leakage of the header and of
-* every device tied straight to vdd. The sleep source's own current is not
-* counted. The ncas load and the coupling capacitors carry no current at an
-* operating point, so the deck leaves them and the driver out.
 
 * supply and sleep
+* The deck leaves out the driver, the coupling capacitors and the ncas load
+* of benches/bias/wake.sp, since they carry no current at an operating point.
 vsupply vdd 0 {vdd}
 vsleep sleep 0 {vdd}
 

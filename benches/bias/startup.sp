@@ -1,16 +1,7 @@
 Bias start-up from a supply ramp
-* The bias cell starts from a supply that rises from 0 V to vdd in 10 us,
-* with sleep held low, into the loads of benches/bias/wake.sp. The run goes
-* on long enough to show every line settled over its last 10 us. The input
-* pins settle last, through rhigh and ccouple, and reach their band near
-* 40 us at ss_wcs -25 C, so the run takes 60 us to measure them there. The
-* waveforms go to startup.data in the run folder, where
-* benches/bias/settle.tcl reads the start-up time from them. The vdd column
-* marks the start of the ramp for that script.
-*
-* The driver, the sinks and the ncas load are those of benches/bias/wake.sp,
-* where the ncas load is worked out.
 
+* cascode gate capacitance and count
+* The load is that of benches/bias/wake.sp, where it is worked out.
 .param cascode_gate = 37.0f
 .param cascode_gates = 14
 
@@ -50,10 +41,13 @@ xsinks supply nbias vdd 0 0 tail_switch m=32
 * run the start-up
 * The step is at most 100 ns, which cuts the points of a run tenfold
 * against 10 ns, and settle.tcl still reads the settling time to about
-* 0.1 us between samples.
+* 0.1 us between samples. The run lasts 60 us because the input pins settle
+* last, through rhigh and ccouple, and reach their band near 40 us at
+* ss_wcs -25 C.
 tran 100n 60u
 
 * keep the waveforms
+* Keep the vdd column, since settle.tcl finds the start of the ramp in it.
 set wr_vecnames
 set wr_singlescale
 wrdata startup.data v(vdd) v(nbias) v(ncas) v(vcm1) v(vcm2) v(inp) v(inn) v(supply)

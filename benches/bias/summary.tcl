@@ -1,20 +1,5 @@
 # Bias datasheet summary
 
-# Usage: tclsh benches/bias/summary.tcl values.csv
-# Reads the spec/values.csv that `signoff run` or `signoff sim` leaves and
-# prints the worst wake time, start-up time and sleep current of the bias
-# with the corner and temperature where each falls. The largest value is
-# the worst for all three. A missing file, a missing figure and a garbled
-# line of a bias row each fail with status 1 and one line on stderr. The
-# lines of other rows are passed over.
-#
-#   summary::read_values path
-#       Returns a dict of bias row name to a list of {value corner
-#       temperature unit netlist}, one for each line of that row.
-#   summary::worst values
-#       Returns a dict of figure to its worst {value corner temperature
-#       unit netlist}.
-
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
     sizer spec.tcl]
 

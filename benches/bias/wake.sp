@@ -1,23 +1,11 @@
 Bias wake from sleep
-* The bias cell wakes from sleep into the loads that the block hangs on its
-* lines. Sleep is held high for 2 us and falls, and the run goes on long
-* enough to show every line settled over its last 10 us. The waveforms go to
-* wake.data in the run folder, where benches/bias/settle.tcl reads the wake
-* time from them. The sleep column marks the fall of sleep for that script.
-*
-* The driver, a 0 V source behind rsource on each side, reaches the inp and
-* inn pins through ccouple a side. One tail_switch of m 32 stands for the
-* 32 sinks that are on at code 15, its drain on the internal supply, en on
-* the pin supply and enb at 0 V. It reads the same figures as 32 separate
-* instances did, to the wake time's 0.1 us and the sleep current's 4
-* digits. The make-up sinks' cascodes load ncas with 14 gates of the
-* unit_pair device, 10 um in two fingers at L 0.5 um. One
-* gate is the device's cgg with both overlaps, as benches/gmid/sweep.sp
-* adds them, read from an operating point at tt 27 C with the gate at ncas
-* (0.78 V), the source at the vcm2 replica's tap (0.36 V) and the drain at
-* a section output (0.91 V). That gives 37.0 fF a gate, and ncas takes 14
-* of them, 518 fF.
 
+* cascode gate capacitance and count
+* The make-up sinks' cascodes load ncas with gates of the unit_pair device,
+* 10 um in two fingers at L 0.5 um. A gate is the device's cgg with
+* both overlaps, as benches/gmid/sweep.sp adds them, read from an operating
+* point at tt 27 C with the gate at ncas (0.78 V), the source at the vcm2
+* replica's tap (0.36 V) and the drain at a section output (0.91 V).
 .param cascode_gate = 37.0f
 .param cascode_gates = 14
 
@@ -53,6 +41,9 @@ xbias vdd 0 sleep supply nbias ncas pcore vcm1 vcm2 inp inn bias
 cncas ncas 0 {cascode_gates * cascode_gate}
 
 * sinks on at code 15
+* One tail_switch of m 32 stands for the 32 sinks, since it read the same
+* figures as 32 separate instances did, to the wake time's 0.1 us and the
+* sleep current's 4 digits.
 xsinks supply nbias vdd 0 0 tail_switch m=32
 
 .control
@@ -63,6 +54,7 @@ xsinks supply nbias vdd 0 0 tail_switch m=32
 tran 100n 40u
 
 * keep the waveforms
+* Keep the sleep column, since settle.tcl finds the fall of sleep in it.
 set wr_vecnames
 set wr_singlescale
 wrdata wake.data v(sleep) v(nbias) v(ncas) v(vcm1) v(vcm2) v(inp) v(inn) v(supply)

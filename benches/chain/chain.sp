@@ -1,34 +1,4 @@
 Chain gain over the codes
-* The whole chain of sections from their written netlists, at one corner and
-* temperature, for all 16 gain codes. The driver's 1 V differential source
-* reaches the inp and inn pins through input_capacitance a side, and rhigh
-* resistors bias the pins to vcm1. The chain netlist chain.spice, written by
-* the Tcl, places the sections in signal order with the cmim and rhigh
-* coupling pairs, a bias source vcm<k> for each pair and a cascode replica
-* for each section. The last section drives outp and outn, each loaded by
-* load_capacitance.
-*
-* Every tail and make-up sink mirrors the tail_switch diode on nbias, which
-* carries the reference current. A replica section in its high state, with
-* its input common mode following its own output common mode, takes a DC
-* step from one divider, and the reference is set so that its output step
-* equals a second divider's tap, as the block's bias calibration will.
-*
-* The error amplifier is an iteration of operating points in the control
-* block, a secant step on the reference current against the replica's gain
-* in dB, not a behavioural source of large gain. The iteration keeps each
-* operating point free of a high-gain loop through the whole bias network,
-* keeps the replica's AC drive out of nbias, stops within loop_tolerance
-* and reports a loop that does not settle as an error. The behavioural
-* form was not tried.
-*
-* The bias levels and the reference are solved together at code 15, each
-* vcm<k> at the output level of the section it feeds, and held for every
-* code. chain_levels.spice moves the levels in each pass,
-* chain_gates.spice sets the gate lines of one code, chain_margins.spice
-* prints the active sinks' VDS less Vdsat for one code, and
-* chain_biases.spice prints the levels. The Tcl writes all four and sets
-* the cell of xreplica.
 
 * conditions, sizes and the loop's starting points and limits
 .param temp = 27
@@ -75,9 +45,9 @@ Chain gain over the codes
 .lib cornerCAP.lib cap_typ
 
 * supplies
-* The sections and the replica sit behind the header, which is not built
-* yet, so each takes an ideal source at the supply less header_drop. The
-* bias branches and the gate lines take the pin supply.
+* The bench holds no header, so the sections and the replica each take an
+* ideal source at the supply less header_drop. The bias branches and the
+* gate lines take the pin supply.
 vsections vsection 0 {supply - header_drop}
 vreplica vreplica 0 {supply - header_drop}
 vbias bias 0 {supply}
@@ -178,6 +148,10 @@ let gains_1mhz = vector(16)
 let gains_70mhz = vector(16)
 
 * solve the reference and the bias levels at code 15
+* The error amplifier is this iteration of operating points rather than a
+* behavioural source of large gain, so that no operating point holds a
+* high-gain loop through the whole bias network and the replica's AC drive
+* stays out of nbias.
 while pass < passes
   alter iref dc = $&reference
   op

@@ -1,6 +1,4 @@
 rhigh resistance
-* One rhigh of bar 0 between a probe source and ground, its body tied to
-* ground, read at a small DC bias. The Tcl sets its width and length.
 
 .param temp = 27
 .param width = 0.5u

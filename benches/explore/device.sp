@@ -1,6 +1,4 @@
 Unit device probe
-* One sg13_lv_nmos unit at a given VDS and VSB, biased where gm/ID meets
-* the target. Serves the unit_pair device and the tail_switch sink.
 
 .param temp = 27
 .param length = 0.5u

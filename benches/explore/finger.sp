@@ -1,6 +1,4 @@
 Finger width probe
-* ID/W of sg13_lv_nmos and sg13_lv_pmos against finger width at fixed bias.
-* Total width is fingers times finger width, set by the driver.
 
 .param temp = 27
 .param finger = 5u

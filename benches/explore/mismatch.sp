@@ -1,6 +1,4 @@
 Device mismatch probe
-* Current mismatch of one sg13_lv_nmos unit over 512 samples at a fixed
-* bias, against the figure the kit's mismatch sigmas predict.
 
 .param temp = 27
 .param length = 0.5u

@@ -1,6 +1,4 @@
 Resistor segment probe
-* One rppd segment (bar 0) at a small DC bias against sheet times squares
-* plus two heads, read from the model card.
 
 .param temp = 27
 .param width = 1u

@@ -1,6 +1,4 @@
 Resistor mismatch probe
-* One rppd segment (bar 0) at a small DC bias over 512 mismatch samples,
-* and the same segment from the mismatch section with mismatch off.
 
 .param temp = 27
 .param width = 1u

@@ -1,9 +1,5 @@
 # Leaf cell exploration
 
-# Usage: tclsh benches/explore/run.tcl ?workers?
-# Runs the decks beside this file in ngspice, one run folder each under
-# build/explore, and prints the result tables.
-
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
     sizer ngspice.tcl]
 

@@ -1,13 +1,4 @@
 gm/ID speed grid
-* The speed benchmark's grid in one run. A cell holds one sg13_lv_nmos of
-* the leaf cells' finger width on its own bulk source, one cell for each
-* length and VSB, and one dc run sweeps VGS and VDS for every cell. Each
-* cell writes ID, gm, gds, gmb, Cgg, Cgd and Cdd to grid_<cell> for
-* sizer/speed.tcl, which times the run.
-*
-* sizer/speed.tcl writes each block from "begin cell" to "end cell" once for
-* every cell, as sizer/gmid.tcl does for the sweep. Run by hand, the deck
-* sweeps its one cell cell_0 at the length and VSB below.
 
 .param temp = 27
 .param length = 0.5u

@@ -1,10 +1,4 @@
 gm/ID point check
-* The sweep's two devices at one bias point, read without their operating
-* point figures where a terminal run gives the figure. ID is the drain
-* terminal current of an operating point, and the conductances and
-* capacitances come from AC runs at 1 MHz that drive the gate, the drain and
-* the bulk in turn. Vdsat and the white drain noise sid are the operating
-* point's own, and a noise run gives the drain noise at two frequencies.
 
 .param temp = 27
 .param length = 0.5u

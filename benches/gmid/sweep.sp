@@ -1,16 +1,4 @@
 gm/ID sweep
-* One cell for each length and VSB of a corner and temperature, all in one
-* run. A cell holds one sg13_lv_nmos and one sg13_lv_pmos of the leaf cells'
-* finger width, each on its own bulk source, and a copy of each device that
-* is longer by the kit's length mismatch step. The PMOS sees the same
-* magnitudes through inverting sources. One dc run sweeps VGS and VDS for
-* every cell, and each cell's table quantities go to sweep_<cell> for
-* sizer/gmid.tcl.
-*
-* sizer/gmid.tcl writes each block from "begin cell" to "end cell" once for
-* every cell of the grid, with cell_0 renamed and {length} and {vsb} set to
-* the cell's values. Run by hand, the deck sweeps its one cell cell_0 at the
-* length and VSB below.
 
 .param temp = 27
 .param length = 0.5u

@@ -1,10 +1,5 @@
 # Match sample histogram
 
-# Usage: tclsh benches/leaf/histogram.tcl samples.csv picture.png
-# Reads the unit_pair samples that the match bench kept, prints their mean
-# and sigma, and draws their histogram with the normal curve of the same mean
-# and sigma in gnuplot.
-
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
     sizer characterise.tcl]
 

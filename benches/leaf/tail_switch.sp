@@ -1,7 +1,4 @@
 tail_switch mirror
-* One tail_switch against a reference diode that has the sink's finger width
-* and length and twice its fingers, so the sink carries half the reference.
-* The sink's drain follows the diode's voltage, so both sit at one VDS.
 
 .param temp = 27
 .param supply = 1.2

@@ -1,7 +1,4 @@
 tap_pullup on and off
-* One tap_pullup beside a bare sg13_lv_pmos of the schematic's sizes, both
-* with the drain held at the same voltage from the section supply. The bare
-* device's current is the figure that the cell's on current is held against.
 
 .param temp = 27
 .param supply = 1.17

@@ -1,8 +1,4 @@
 unit_pair bias
-* One unit_pair on the nominal model with its devices as diodes, device b
-* carrying one percent more current than device a. The gate step over the
-* current step gives ID/gm, which turns the kit's current mismatch into a
-* gate voltage sigma.
 
 .param temp = 27
 .param supply = 1.2

@@ -1,8 +1,4 @@
 unit_pair match
-* Four hundred copies of unit_pair, each running both devices as diodes at
-* one current. The kit draws every device's mismatch once while the deck is
-* parsed, so the copies are the samples of the gate voltage difference. The
-* runner adds the seed under the title, and the samples stay in samples.data.
 
 .param temp = 27
 .param supply = 1.2
@@ -15,6 +11,8 @@ unit_pair match
 .include unit_pair.spice
 
 * one sample
+* Each copy of the cell is one sample, since the kit draws every device's
+* mismatch once while the deck is parsed.
 .subckt sample vdd
 ia vdd a {current}
 ib vdd b {current}

@@ -1,6 +1,4 @@
 unit_res resistance
-* One unit_res with its heads between a probe source and ground, read at a
-* small DC bias.
 
 .param temp = 27
 .param probe = 0.1

@@ -1,14 +1,4 @@
 Section AC gain
-* One section (xdut) in one gain state, driven by a differential AC source of
-* 1 V around its input level. Its outputs are open, or loaded by a
-* capacitance to ground each, or drive a second section (xload) DC-coupled,
-* whose own outputs carry 150 fF each and which shares the bench's bias
-* lines. Every sink mirrors a tail_switch diode that carries the reference
-* current. The cascode line is set, or solved as the state's tail VDS plus
-* the VGS of a cascode replica at the reference current. The input level is
-* set, or follows the section's own output level, as in a chain of equal
-* sections. A few operating points solve both before the AC run.
-* The Tcl sets the section cells of xdut and xload.
 
 .param temp = 27
 .param supply = 1.17

@@ -1,17 +1,4 @@
 Leaf section AC gain
-* One section cell (xdut) in one gain state, from its netlist file, the
-* leaf-form schematic or the extracted netlist. A differential AC source of
-* 1 V drives it around its own output level. Its outputs are open, or
-* loaded by a capacitance to ground each, or drive a second instance of the
-* same cell (xload) DC-coupled, whose own outputs carry 150 fF each and
-* which shares the bench's bias lines. Every sink of both cells mirrors a
-* tail_switch diode that carries the reference current. The cascode line is
-* set, or solved as the state's tail VDS plus the VGS of a cascode replica
-* at the reference current.
-* The deck reads no device inside the cell, since an extracted netlist
-* names its devices afresh. It reads only the centre-tap nets taphigh and
-* taplow, which both netlists name. The Tcl sets the netlist's .include
-* line and the cells of xdut and xload.
 
 .param temp = 27
 .param supply = 1.17
@@ -121,6 +108,8 @@ end
 op
 
 * print the operating point
+* Read no device inside the cell, since an extracted netlist names its
+* devices afresh. Both netlists name the centre-tap nets taphigh and taplow.
 let output_level = (v(outp)+v(outn))/2
 let input_level = (v(inp)+v(inn))/2
 let cascode = v(ncas)

@@ -1,8 +1,4 @@
 Section input noise
-* One section in its high state, driven differentially through a 50 ohm
-* resistor a side around the input level. dut.spice holds the section's
-* instance xdut and its load on outp and outn: nothing, a capacitor a side
-* or a section with its own state lines. The spectrum stays in noise.data.
 
 .param temp = 27
 .param supply = 1.17

@@ -1,10 +1,4 @@
 Section chain offset
-* A DC-coupled chain of sections, every one in its high state, with both
-* inputs of the first at the input level. The kit draws the mismatch of
-* every device while the deck is parsed, so one run is one sample, and the
-* runner sets the seed under the title. chain.spice holds the section
-* instances, xsection1 to xsection<sections>, whose outputs are s<k>p and
-* s<k>n and, for the last one, outp and outn.
 
 .param temp = 27
 .param supply = 1.17
@@ -20,6 +14,9 @@ Section chain offset
 * ngspice reads temp only through .temp, not as a .param alone
 .temp {temp}
 
+* take the mismatch sections
+* The kit draws every device's mismatch once while the deck is parsed, so
+* one run is one sample, and the runner writes its seed under the title.
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ

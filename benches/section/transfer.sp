@@ -1,12 +1,4 @@
 Section DC transfer
-* One section (xdut) in one gain state with open outputs, its differential
-* input swept around its input level. The bias is that of ac.sp: every sink
-* mirrors a tail_switch diode at the reference current, the cascode line is
-* set or solved as the state's tail VDS plus a cascode replica's VGS, and
-* the input level is set or follows the section's own output level. Both are
-* solved at zero input and held through the sweep. The curve is kept, and
-* the Tcl reads the slope and the compression point from it.
-* The Tcl sets the section cell of xdut.
 
 .param temp = 27
 .param supply = 1.17

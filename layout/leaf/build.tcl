@@ -1,14 +1,16 @@
 # Leaf cell build entry
 
-# Magic ends a batch script with status 0 even when the script fails, so the
-# build runs under a catch that turns any error into status 1. The cell comes
-# from LEAF_CELL because Magic passes no arguments to a script.
+# Take the cell from LEAF_CELL
+# Magic passes no arguments to a script.
 if {![info exists env(LEAF_CELL)]} {
     puts stderr "leaf: LEAF_CELL names no cell to build"
     exit 1
 }
 set cell $env(LEAF_CELL)
 set folder [file dirname [info script]]
+
+# Build under a catch that turns any error into status 1
+# Magic ends a batch script with status 0 even when the script fails.
 if {[catch {
     # Find the script and sizes of the cell
     source [file join $folder draw.tcl]

@@ -1,22 +1,5 @@
 # Leaf drawing procedures
 
-# Each leaf cell is a script layout/leaf/<cell>.tcl that sources this file
-# and supplies three procedures, after the pattern of Magic's toolkit.tcl:
-#
-#   leaf::<cell>_defaults {}            returns the unit sizes as a dict
-#   leaf::<cell>_check    {parameters}  returns the sizes, or an error that
-#                                       names the first illegal value
-#   leaf::<cell>_draw     {parameters}  paints the cell into Magic's edit cell
-#
-# leaf::parameters merges a caller's sizes over the defaults and checks
-# them, so every draw gets one complete and legal dict. The scripts only
-# define procedures, so a plain tclsh can source them to read the defaults.
-# All coordinates are in microns on the 5 nm grid.
-#
-# A variant is a further cell that another cell's script draws with some of
-# its sizes changed. The table in leaf::variants names each variant's script
-# and sizes, and leaf::recipe resolves any cell name through it.
-
 # Rule set
 # Each comment names the rule that its value holds, as the kit's KLayout deck
 # in libs.tech/klayout/tech/drc/rule_decks names it, or says that the value

@@ -1,15 +1,5 @@
 # EXTBlock and nSD for poly resistors
 
-# Magic writes rppd without the EXTBlock layer that the kit's deck needs to
-# see a resistor, so this adds it over the pSD that encloses each resistor,
-# which is where the kit's own resistor cell draws it. Magic writes rhigh
-# without EXTBlock and without nSD, and the deck wants nSD identical to the
-# pSD there (Rhi.b), so an rhigh body gets both over that same pSD.
-#
-# Magic writes an rhigh body with the very layers of an rppd body, so the GDS
-# alone cannot tell them apart. The cell's schematic in cells/, which LVS
-# matches the layout against, names the model instead.
-
 import sys
 from pathlib import Path
 
@@ -24,6 +14,8 @@ SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
 
 
 # Name the one poly resistor model of a cell's schematic
+# Magic writes an rhigh body with the very layers of an rppd body, so the
+# model comes from the schematic in cells/ that LVS matches the layout against.
 def resistor_model(path, cell):
     # Read the schematic with its continuation lines joined
     schematic = SCHEMATICS / f"{cell}.spice"
@@ -76,6 +68,9 @@ def main(path):
         sys.exit(f"extblock: {path} has no rppd body on PolyRes, nor an rhigh one")
 
     # Cover the implants, and repeat the pSD as nSD under rhigh
+    # Magic writes both resistors without the EXTBlock that the kit's deck
+    # needs to see a resistor, which the kit's own resistor cell draws over
+    # this pSD, and rhigh without the nSD that Rhi.b wants identical to it.
     added = 0
     doubled = 0
     for cell, implant in implants:

@@ -24,7 +24,7 @@ The tool's own command line is `bin/veestepsizer`.
 | `bin/veestepsizer thesis-example ?spec?` | Prints the thesis's worked 24/0 dB example and its Table 3.1, computed from their stated inputs |
 | `bin/veestepsizer structure ?options?` | Runs the structure study, writes `sizes/ifvga.tcl` and `doc/structure_study.md` (`make study` runs it) |
 | `bin/veestepsizer size spec ?options?` | Sizes the chain over the corners from a cold start, tables included, then the bias, and writes `build/sizes`, the section and bias schematics in `build/cells` and `doc/sizing_report.md` (`make size` runs it) |
-| `bin/veestepsizer chain-bench ?options?` | Runs the chain bench on the written sections at the `ci` or `crossings` points and records its figures in `sizes/chain_bench.tcl` |
+| `bin/veestepsizer chain-bench ?options?` | Runs the chain bench on the written sections at the `ci` or `crossings` points, or both with `all`, and records its figures in `sizes/chain_bench.tcl` |
 
 ## Sign-off
 
@@ -52,7 +52,7 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | Bias cell | `sizer/bias.tcl`, `sizer/leakage.tcl`, `layout/bias_plan.tcl`, `layout/bias.tcl`, `layout/leaf/bias_*.tcl`, `cells/bias*.spice`, `tests/bias*.test` | Sized from the tables, written from leaf cells, tiled by `make bias`, clean in DRC and LVS, extracted, and held to its wake, start-up and sleep rows by `benches/bias/` |
 | Gain calibration, top cell, block benches | | Open, listed in `signoff/pending` |
 
-The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md`, the thesis layer in `doc/thesis_layer.md`, the MOS form with the structure study in `doc/mosform.md`, and the chain, its rounding and the chain bench in `doc/chain.md`, the section layouts in `doc/sections.md`, and the bias cell in `doc/bias.md`. The review findings and what answers each are in `doc/design_review.rst`.
+The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md`, the thesis layer in `doc/thesis_layer.md`, the MOS form with the structure study in `doc/mosform.md`, and the chain, its rounding and the chain bench in `doc/chain.md`, the section layouts in `doc/sections.md`, and the bias cell in `doc/bias.md`. The ngspice runner and the specification reader that every layer shares, and the section benches, are described in `doc/tool.md`. The review findings and what answers each are in `doc/design_review.rst`.
 
 ## Folders
 
@@ -71,4 +71,16 @@ The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The t
 
 ## Tests
 
-`make test` prints a line for each test and closes on a count of passed and failed tests. A test that fails and is named in `tests/misses` with its reason is a listed miss. It is printed with that reason and does not fail the run.
+`make test` prints a line for each test and closes on a count of passed and failed tests. A test that fails and is named in `tests/misses` with its reason is a listed miss. It is printed with that reason and does not fail the run. A file that dies before tcltest's summary fails the run.
+
+`make test` builds what the tests read before it runs them. You run one file with `tclsh tests/NAME.test` from the top of the work tree, or the files of another folder with `tclsh tests/run.tcl FOLDER`, once `make test` has built the following.
+
+| Test files | What they read |
+|---|---|
+| `leaf.test`, `extracted.test`, `bias.test` | The extracted netlists that `make extract` writes into `build/extracted` |
+| `layout.test` | The leaf GDS that `make leaf` writes. extblock runs on copies, so the build is left as it was |
+| `plan.test`, `bias_plan.test`, `bias_writer.test`, `chainsim.test`, `size.test` | The sizes and schematics that `make size` writes into `build/sizes` and `build/cells` |
+| `chain.test`, `section.test`, `structure.test` and the MOS form tests | The gm/ID tables that `make tables` sweeps into `build/gmid` |
+| `leaf_units.test` | The leaf cell scripts, sourced in a plain tclsh, which works only while they define procedures and draw nothing as they load |
+
+`size.test` runs the size command once, in a copy of the tree whose report writer fails on purpose, over a copy of the built outputs, and takes about two minutes.

@@ -45,13 +45,22 @@ make bias
 make pictures
 ```
 
-The size command writes `build/sizes/ifvga_bias.tcl` with the counts and networks, `build/cells/bias.spice`, and a bias section in `doc/sizing_report.md`. `make bias` runs `layout/bias.tcl` in Magic, which paints the drawing of `layout/bias_plan.tcl` and writes `build/gds/bias.gds`. The floor plan reads only the counts and networks of the sizes file, and states the connections on its own, so that LVS holds two views written apart.
+The size command writes `build/sizes/ifvga_bias.tcl` with the counts and networks, `build/cells/bias.spice`, and a bias section in `doc/sizing_report.md`. `make bias` runs `layout/bias.tcl` in Magic, which paints the drawing of `layout/bias_plan.tcl` from the leaf cells' GDS through `layout/paint.tcl` and writes `build/gds/bias.gds`, with Magic's log in `build/log/bias.magic.log`. The sizes file comes from `BIAS_SIZES`, since Magic passes no arguments to a script, and a failure stops the tiler with one line and a status of 1. The floor plan reads only the counts and networks of the sizes file, and states the connections on its own, so that LVS holds two views written apart. `plan::bias_design` reads and checks the counts and networks of a bias sizes file, and `plan::bias` returns the drawing in the form that `plan::section` gives (`doc/sections.md`).
 
 ## Sizing
 
-The tool sizes the core's resistor so that the core runs the gain loop's tt 27 C reference at tt 27 C. It reads M1's and M2's VGS from the tables, with M2's drain one PMOS diode VSG and the feed's drop under the section supply. It then takes the least count of bias_pmos units a branch that keeps the ncas feed over its Vdsat and 50 mV at every locked point and crossing, and sizes the core again with that count until the count holds. The header gets as many units as pass the sections' 4 mA budget and the bias's own current within the 30 mV header drop at ss_wcs 1.14 V 95 C, where the kit study found its drop largest.
+The tool sizes the core's resistor so that the core runs the gain loop's tt 27 C reference at tt 27 C. It reads M1's and M2's VGS from the tables, with M2's drain one PMOS diode VSG and the feed's drop under the section supply. It then takes the least count of bias_pmos units a branch that keeps the ncas feed over its Vdsat and 50 mV at every locked point and crossing, and sizes the core again with that count until the count holds. The header gets as many units as pass the sections' 4 mA budget and the bias's own current within the 30 mV header drop at ss_wcs 1.14 V 95 C, where the kit study found its drop largest. The current of one unit comes from `benches/bias/header.sp`, one bias_header unit on with its gate at 0 V, its source at the pin supply and its drain held `header_drop` below it.
 
 `doc/sizing_report.md` gives the core at every point, its gm R against tt 27 C and the ratio of its current to the reference that the gain loop sets there. That ratio is the range that the calibration must trim.
+
+You can run the sizing's parts from Tcl after sourcing `sizer/bias.tcl`.
+
+| Procedure | Arguments | What it returns |
+|---|---|---|
+| `bias::size` | spec result | The bias of a sized chain, result being what `chain::size` returned, as a dict of counts and networks with the core's figures at every point and crossing of the result |
+| `bias::core_at` | core conditions | The core's current, the VGS of M1, the core's R and the gm R of its unit device M1 at a point, solved from the tables |
+| `bias::netlist` | bias | The lines of the bias subcircuit |
+| `bias::sleeping` | bias | The devices that stay across the pin supply in sleep, off, each as a device name, its width and length in m and its count |
 
 ## Floor plan
 
@@ -69,15 +78,21 @@ The vdd and supply risers and buses are 2.4 um wide and meet each landing with a
 
 ## Benches and rows
 
-Three benches in `benches/bias/` run the extracted cell with the loads that the block hangs on its lines: the 32 tail_switch sinks that are on at code 15 on nbias, as one instance of m 32, and 14 cascode gates on ncas. Each is a row of `signoff/ifvga.toml` at tt, ss_wcs and ff_bcs at -25, 27 and 95 C.
+Three benches in `benches/bias/` run the extracted cell with the loads that the block hangs on its lines: the 32 tail_switch sinks that are on at code 15 on nbias, as one instance of m 32, and 14 cascode gates on ncas, whose capacitance `wake.sp` works out beside its value. Each is a row of `signoff/ifvga.toml` at tt, ss_wcs and ff_bcs at -25, 27 and 95 C.
 
 | Bench | Row | What it does | Limit |
 |---|---|---|---|
 | wake.sp | wake_corners | Holds sleep high for 2 us, lets it fall and runs to 40 us, with the driver's 10 pF on each input pin | 25 us |
 | startup.sp | startup | Ramps vdd from 0 V in 10 us with sleep low and runs to 60 us | 25 us |
-| sleep.sp | bias_sleep_current | An operating point in sleep, printing the current from vdd | 0.1 uA, the plan's share of the header and every device on vdd |
+| sleep.sp | bias_sleep_current | An operating point in sleep, printing the current from vdd without the sleep input's own current. The driver, the coupling capacitors and the ncas load are left out, since they carry no current there | 0.1 uA, the plan's share of the header and every device on vdd |
 
-`benches/bias/settle.tcl` reads each transient's waveforms and prints the settling time. A line is settled once it stays within its band of its value at the end of the run, 1 mV for nbias and ncas and 2 mV for vcm1, vcm2, inp, inn and supply. The figure is the latest line, counted from the fall of sleep or the start of the ramp. A line that still moves in the last 10 us of the run, a missing or garbled waveform file, or a missing column fails the run with no figure. `tests/settle.test` holds each of these cases.
+wake.sp and startup.sp write their waveforms to `wake.data` and `startup.data` in the run folder, and `benches/bias/settle.tcl` reads them there and prints the settling time as wake_us or startup_us. Sign-off runs it after each deck, and you can run it by hand on a run folder.
+
+```
+tclsh benches/bias/settle.tcl wake|startup ?folder?
+```
+
+Without a folder it reads `$SIGNOFF_DIR`. A line's final value is its value at the end of the run, and it is settled once it stays within its band of that value, 1 mV for nbias and ncas and 2 mV for vcm1, vcm2, inp, inn and supply. The time at which it last enters the band is interpolated between the samples on either side. The figure is the latest of these times, counted from the event, the last sample at which the drive column, sleep or vdd, still holds its first value. A line that still moves in the last 10 us of the run, a missing or garbled waveform file, a missing column or too few rows in that window fails the run with status 1 and one line on stderr, and no figure is printed. `tests/settle.test` holds each of these cases. From Tcl, `settle::measure path mode` returns a dict of figure, value in us, event in s and signals, each line's final value and settling time in s.
 
 The figures below are from `signoff sim signoff/ifvga.toml wake_bias startup bias_sleep --at temp=-25,27,95` on the extracted cell.
 
@@ -89,7 +104,18 @@ The figures below are from `signoff sim signoff/ifvga.toml wake_bias startup bia
 
 Every figure meets its row. The start-up figure is the 10 us ramp and about 0.1 us more, since the lines follow the supply up. The wake figure leaves out the precharge, which holds the input pins on vcm1 for 7.7 to 10.2 us after the fall of sleep in schematic runs at tt -25 and 27 C and at ss_wcs and ff_bcs -25 and 95 C. The input is shorted to vcm1 while it holds, so the block's own wake row, wake_time, counts it.
 
-`benches/bias/summary.tcl` reads the `values.csv` that a sign-off run or a `signoff sim` leaves and prints the worst value of each figure with its corner and temperature.
+`benches/bias/summary.tcl` reads the `spec/values.csv` that a sign-off run or a `signoff sim` leaves and prints the worst wake time, start-up time and sleep current with the corner and temperature where each falls. The largest value is the worst for all three.
+
+```
+tclsh benches/bias/summary.tcl values.csv
+```
+
+The lines of other rows are passed over. A missing file, a missing figure and a garbled line of a bias row each fail with status 1 and one line on stderr.
+
+| Procedure | Arguments | What it returns |
+|---|---|---|
+| `summary::read_values` | path | A dict of bias row name to a list of {value corner temperature unit netlist}, one for each line of that row |
+| `summary::worst` | values | A dict of figure to its worst {value corner temperature unit netlist} |
 
 ## Second simulations
 
@@ -106,7 +132,16 @@ Every figure meets its row. The start-up figure is the 10 us ramp and about 0.1 
 
 `tclsh tests/bias.test` and `tclsh tests/bias_writer.test` printed these figures on the cell of `cells/bias.spice`.
 
-The leakage tables are swept by `sizer/leakage.tcl` into `build/leakage` and agree with the sleep study's table 1 within 1.7 %. The core's gm R moves with the corner by about the same in both, -9.4 % to +8.8 % from tt 27 C in the simulation at the locked points, and the tool reads 1.6 to 4.0 % lower than the simulation everywhere. The simulated core also runs 3.5 to 7.2 % more current than the tool's, whose PMOS mirror is an ideal 1 to 1 copy. The cause was not isolated.
+The leakage tables hold the off leakage per metre of width against L of the devices that can stay across the pin supply in sleep, at one corner, supply and temperature. `sizer/leakage.tcl` sweeps them into `build/leakage` with `benches/bias/leakage.sp` as the sleep study did in its section 1, and the sleep sum reads them in L, since the lv NMOS leaks most near L 0.5 um and least at 0.13 um. The deck holds one device off with the whole supply across it. An NMOS has its gate, source and bulk at 0 V and its drain at the supply, and a PMOS has its gate, source and n-well at the supply and its drain at 0 V. The drain current includes the junction and gate currents. All values are SI, so a leakage of 1 nA/um reads 1e-3 A/m. The tables agree with the sleep study's table 1 within 1.7 %.
+
+| Procedure | Arguments | What it returns |
+|---|---|---|
+| `leakage::table` | ?corner supply temperature? | The table at a point, by default the ff, 1.26 V and 95 C of design review D5, read from `build/leakage` or swept there when it is missing or holds other lengths |
+| `leakage::read` | path | One table file as a dict of corner, supply, temperature and devices, each device a dict of lengths and values |
+| `leakage::at` | table device length | The leakage per metre of one device, interpolated in L. A length outside the table is refused |
+| `leakage::sum` | devices point | The sleep current in A of the devices that `bias::sleeping` lists, at a point's mos, supply and temp |
+
+The core's gm R moves with the corner by about the same in both, -9.4 % to +8.8 % from tt 27 C in the simulation at the locked points, and the tool reads 1.6 to 4.0 % lower than the simulation everywhere. The simulated core also runs 3.5 to 7.2 % more current than the tool's, whose PMOS mirror is an ideal 1 to 1 copy. The cause was not isolated.
 
 ## Limits and open points
 

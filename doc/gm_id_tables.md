@@ -77,7 +77,7 @@ A point outside the grid fails with a message that names the axis and the bound 
 
 ## Checking the tables
 
-`tests/gmid.test` holds one lookup for each device, off the grid in VGS, VDS and VSB, against `benches/gmid/point.sp`. That deck reads ID from an operating point and the conductances and capacitances from AC runs at 1 MHz, without the model's operating point figures. Vdsat, sid and sfl have no terminal run, so the deck reads them from the operating point. Its gamma is that sid over 4 k T times the AC run's gm, and its flicker corner is sfl / sid. Every figure must be within 1 %, except gamma within 2 % and the flicker corner within 5 %. These are the errors of the lookup that `tclsh tests/gmid.test` printed.
+`tests/gmid.test` holds one lookup for each device, off the grid in VGS, VDS and VSB, against `benches/gmid/point.sp`. That deck holds the sweep's two devices at one bias point. It reads ID as the drain terminal current of an operating point and the conductances and capacitances from AC runs at 1 MHz that drive the gate, the drain and the bulk in turn, without the model's operating point figures. Vdsat, sid and sfl have no terminal run, so the deck reads them from the operating point. Its gamma is that sid over 4 k T times the AC run's gm, and its flicker corner is sfl / sid. Every figure must be within 1 %, except gamma within 2 % and the flicker corner within 5 %. These are the errors of the lookup that `tclsh tests/gmid.test` printed.
 
 | Device | Point | ID | gm | gds | gmb | Cgg | Cgd | Cdd | Vdsat | gamma | flicker corner |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -100,8 +100,9 @@ The tests read the committed tables in `tests/fixtures/gmid`, tt at 27 C over a 
 | Tables on one worker | `bin/veestepsizer tables -workers 1` into an empty `build/bench/speed_tables_one` | `tables_one_worker_seconds`, `tables_one_worker_points_per_second` |
 | Tables on the default workers | `bin/veestepsizer tables` with the bench's worker count into an empty `build/bench/speed_tables_default` | `tables_workers`, `tables_default_seconds`, `tables_default_points_per_second` |
 | Sizing | `taskset -c 0,1 bin/veestepsizer size specs/ifvga.tcl` in a fresh copy of the work tree, `build/bench/speed_tree`, whose gmid folder is empty | `size_cores`, `size_seconds` |
+| CI | `taskset -c 0,1 env HOME=../home CI=true bash .ci/run` in a clean clone of the committed tree, `build/bench/speed_ci/main`, beside an empty home and a link to the shared folder whose lock signoff compares | `ci_cores`, `ci_seconds` |
 
-The grid is sg13_lv_nmos at tt and 27 C at the lengths of the tables, VSB from 0 to 0.6 V by 0.1 V, VGS from 0 to 1.2 V by 0.025 V and VDS from 0 to 1.2 V by 0.05 V. It saves ID, gm, gds, gmb, Cgg, Cgd and Cdd and writes them with one `wrdata` for each cell. Its target is 2.4 s.
+The grid is sg13_lv_nmos at tt and 27 C at the lengths of the tables, VSB from 0 to 0.6 V by 0.1 V, VGS from 0 to 1.2 V by 0.025 V and VDS from 0 to 1.2 V by 0.05 V. A cell holds one device of the leaf cells' finger width on its own bulk source, one cell for each length and VSB. `sizer/speed.tcl` writes the deck's cell block once for each cell, as the sweep does, and each cell writes ID, gm, gds, gmb, Cgg, Cgd and Cdd to its own file `grid_<cell>` with one `wrdata`. Run by hand, the deck sweeps its one cell at its own `length` and `vsb`. Its target is 2.4 s.
 
 A point is one device at one bias point. The grid has 35 devices at 1225 bias points, 42875 points. The full sweep has 9 runs of 45 cells, each cell with four devices, at 1176 bias points, 1905120 points.
 

@@ -16,7 +16,19 @@ Every section of ifvga is tiled from hand-drawn leaf cells, so the unit sizes be
 | bias_header | one sg13_hv_pmos in its own n-well with ThickGateOx | 200 um | 0.4 um | 20 of 10 um | 372.1 um2 | one unit of the sleep header, thick oxide because a thin-oxide header leaks past the sleep limit (D21), with 2.4 um metal2 tracks for the block's current |
 | bias_rhigh | one rhigh, bar 0 | 0.5 um | 77.105 um | 1 | 247.4 um2 | about 250 kohm, for the 500 kohm input network and the start-up pull-up of the bias cell |
 
-The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. tap_pullup keeps the size of the bare pull-up device that the section writer placed before the cell existed. Each cell script gives its unit sizes in one defaults procedure, such as `leaf::unit_pair_defaults`, and a section tiler or a schematic writer reads them from there in a plain tclsh. The check procedure beside it refuses an illegal size by name, and the draw procedure takes the merged and checked sizes as one dictionary. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make leaf` followed by `signoff run signoff/ifvga.toml`, the two steps of `make signoff`. The tap_pullup area is the same figure from `signoff run signoff/ifvga.toml --only drc,lvs,pex -v`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
+The sizes come from the exploration in `doc/leaf_exploration.md`, run by `make explore` at tt and 27 C. tap_pullup keeps the size of the bare pull-up device that the section writer placed before the cell existed. The rule values that the drawing procedures use are named in the `leaf` rule set of `layout/leaf/draw.tcl`, each with the kit rule it holds. The areas are signoff's `CELL.area_um2` figures from `make leaf` followed by `signoff run signoff/ifvga.toml`, the two steps of `make signoff`. The tap_pullup area is the same figure from `signoff run signoff/ifvga.toml --only drc,lvs,pex -v`. Every NMOS that a mirror relates to another uses the 5 um finger, because at a fixed gm/ID the finger width acts as a threshold shift of up to 29 mV. The switches are exempt because they carry no current.
+
+## Cell scripts
+
+Each cell script `layout/leaf/<cell>.tcl` sources `layout/leaf/draw.tcl` and supplies three procedures, after the pattern of Magic's `toolkit.tcl`.
+
+| Procedure | Arguments | What it does |
+|---|---|---|
+| `leaf::<cell>_defaults` | none | Returns the unit sizes as a dict, such as `leaf::unit_pair_defaults` |
+| `leaf::<cell>_check` | parameters | Returns the sizes, or an error that names the first illegal value |
+| `leaf::<cell>_draw` | parameters | Paints the cell into Magic's edit cell |
+
+`leaf::parameters` merges a caller's sizes over the defaults and checks them, so every draw gets one complete and legal dict. The scripts only define procedures, so a section tiler or a schematic writer can source them in a plain tclsh to read the defaults. All coordinates are in microns on the 5 nm grid.
 
 ## Variants
 
@@ -43,7 +55,7 @@ The bias cell's variants each take one size from the bias sizing.
 | bias_pullup | 7.98 um2 | The PMOS of the sleep logic and the pcore clamp, at the length where the lv PMOS leaks 0.37 nA/um at ff 1.26 V 95 C |
 | bias_trickle | 39.4 um2 | The weak PMOS that charges the precharge timer from pcore |
 
-`make leaf` passes each cell's name to `layout/leaf/build.tcl` in `LEAF_CELL`. The build looks the name up with `leaf::recipe`, sources the script that the table names, merges the sizes over its defaults and draws into a cell of the variant's own name. The GDS cell is therefore named `unit_pair_130` and carries the pins of unit_pair, and LVS matches it against `cells/unit_pair_130.spice`. A name that is neither in the table nor a script in `layout/leaf/` fails the build, and so does a variant size that the check procedure refuses, such as a length under 0.13 um.
+`make leaf` passes each cell's name to `layout/leaf/build.tcl` in `LEAF_CELL`, since Magic passes no arguments to a script, and keeps Magic's log in `build/log/<cell>.magic.log`. The build looks the name up with `leaf::recipe`, sources the script that the table names, merges the sizes over its defaults and draws into a cell of the variant's own name. The GDS cell is therefore named `unit_pair_130` and carries the pins of unit_pair, and LVS matches it against `cells/unit_pair_130.spice`. A name that is neither in the table nor a script in `layout/leaf/` fails the build with one line and a status of 1, and so does a variant size that the check procedure refuses, such as a length under 0.13 um.
 
 To add a variant, you add its row to the table, write its schematic in `cells/` by hand, and add its name to `LEAF` in the Makefile and to `cells` in `signoff/ifvga.toml`. `tests/leaf_units.test` checks that every variant in the table has a schematic.
 
@@ -100,9 +112,17 @@ Each bench is a deck file in `benches/leaf/` that runs by hand with its defaults
 | unit_pair_bias.sp | overdrive | bias.data, the gate voltage of device a against its current |
 | tap_pullup.sp | on_current, schematic_current, off_current | leak.data, the off current against the drain voltage from 0 V to the section supply |
 
+unit_res.sp reads one unit_res with its heads between a probe source and ground at a small DC bias. unit_pair_match.sp holds 400 copies of unit_pair, each running both devices as diodes at one current. The kit draws every device's mismatch once while the deck is parsed, so the copies are the samples, and the Tcl writes the seed under the title. unit_pair_bias.sp runs one unit_pair on the nominal model with its devices as diodes, device b carrying one percent more current than device a. Its gate step over the current step gives ID/gm, which turns the kit's current mismatch into a gate voltage sigma.
+
 ![Histogram of the 400 unit_pair match samples](unit_pair_match.png)
 
 The histogram shows the 400 unit_pair samples at tt and 27 C with the normal curve of the same mean and sigma. `make histogram` drew it with `benches/leaf/histogram.tcl` from the samples.csv that `make test` kept on the cells as committed. Their mean is 0.118 mV and their sigma 2.469 mV.
+
+You can draw any such file the same way. The script prints the samples' mean and sigma, then draws their histogram with the normal curve of the same mean and sigma in gnuplot.
+
+```
+tclsh benches/leaf/histogram.tcl samples.csv picture.png
+```
 
 | Cell | Measured | Hand calculation | Result at tt, 27 C |
 |---|---|---|---|

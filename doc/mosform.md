@@ -4,7 +4,7 @@ The sizing tool turns the thesis's dual gain state stage equations (*The design 
 
 ## The section model
 
-A section is two NMOS sub-pairs on shared gates and drains. Each sub-pair has Re from each source to its own centre tap, where its tail sinks sit, and rppd loads Rc tie the drains to the supply behind the header. The low sub-pair runs `low_units` of the `units` pair units a side, so alpha is their ratio, and cascoded make-up sinks carry the rest in the low state. A PMOS switch pulls the off sub-pair's centre tap to the supply. An optional PMOS bleed carries a fraction k of the load current, and an optional cap_cmim Cs sits across the high sub-pair's degeneration.
+A section is two NMOS sub-pairs on shared gates and drains. Each sub-pair has Re from each source to its own centre tap, where its tail sinks sit, and rppd loads Rc tie the drains to the supply behind the header. The low sub-pair runs `low_units` of the `units` pair units a side, so alpha is their ratio, and cascoded make-up sinks carry the rest in the low state. A PMOS switch pulls the off sub-pair's centre tap to the supply. An optional PMOS bleed carries a fraction k of the load current, and an optional cap_cmim Cs sits across the high sub-pair's degeneration. The model reads every device from the gm/ID tables at the device's own VDS and VSB, and every resistor from the kit's rppd card at the point's corner and temperature. All its values are in SI units.
 
 `mosform::operate` solves one state's levels. Every sink mirrors a diode-connected sink unit, so its current follows its own VDS. The pair's VGS comes from the tables at its own VDS and VSB, and the loop of output, source and centre-tap levels runs until it settles. `mosform::small_signal` then reads gm, gmb, gds and every capacitance from the tables and gives the half-circuit gain
 
@@ -30,7 +30,7 @@ make study
 bin/veestepsizer structure
 ```
 
-It writes `sizes/ifvga.tcl`, the sizes of the chosen structure with the request that sized each section, and `doc/structure_study.md`. Both files are generated and say so. The full study took the time that the report's first paragraph names.
+It writes `sizes/ifvga.tcl`, the sizes of the chosen structure with the request that sized each section, and `doc/structure_study.md`. Both files are generated and say so. Before it writes them, it runs the AC bench of each chosen section state at the design point and puts the predicted and simulated gains into the report. The full study took the time that the report's first paragraph names.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -59,7 +59,7 @@ A refusal names the section, the state and the point, and says by how much it mi
 
 ## Checking the model
 
-`tests/section.test` rebuilds the chosen sections from `sizes/ifvga.tcl` and holds the tool's predictions against ngspice runs of the section netlists that `sizer/emit.tcl` writes. The benches in `benches/section/` use the leaf tail_switch as every sink, mirrored from a diode that carries the tool's reference, and the kit's rppd and cap_cmim.
+`tests/section.test` rebuilds the chosen sections from `sizes/ifvga.tcl` and holds the tool's predictions against ngspice runs of the section netlists that `sizer/emit.tcl` writes. The benches in `benches/section/` use the leaf tail_switch as every sink, mirrored from a diode that carries the tool's reference, and the kit's rppd and cap_cmim. `doc/tool.md` describes the decks, the procedures that run them and those that predict what they print.
 
 | Figure | Bench | Tolerance |
 |---|---|---|

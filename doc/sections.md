@@ -11,9 +11,15 @@ make sections
 make pictures
 ```
 
-`make sections` runs `layout/section.tcl` in Magic once for each type and writes `build/gds/section_<type>.gds`, with Magic's log in `build/log/section_<type>.magic.log`. The cell comes from `SECTION_CELL` and the sizes file from `SECTION_SIZES`, since Magic passes no arguments to a script. `make pictures` renders each cell to `build/section_<type>.png` with `layout/render.py`, in the kit's layer colours. `make` runs both before `signoff run`, and `make extract` writes the extracted netlists `build/extracted/section_<type>.spice` that the tests simulate.
+`make sections` runs `layout/section.tcl` in Magic once for each type and writes `build/gds/section_<type>.gds`, with Magic's log in `build/log/section_<type>.magic.log`. The cell comes from `SECTION_CELL` and the sizes file from `SECTION_SIZES`, since Magic passes no arguments to a script. `make pictures` renders each cell to `build/section_<type>.png` with `layout/render.py`, in the kit's layer colours with every level of the hierarchy shown. `make` runs both before `signoff run`, and `make extract` writes the extracted netlists `build/extracted/section_<type>.spice` that the tests simulate.
 
-The floor plan itself is plain Tcl in `layout/plan.tcl`. `plan::design` reads one type's counts from the sizes file and `plan::section` returns the drawing as lists of leaf instances, rectangles, vias, pins and element boxes. The Magic script only paints that drawing, and the size command reads the same drawing for the floor plan tables of `doc/sizing_report.md`.
+You can render any GDS the same way.
+
+```
+python3 layout/render.py CELL.gds CELL.png
+```
+
+The floor plan itself is plain Tcl in `layout/plan.tcl`. `plan::design sizes_path type` reads the counts of the first section of that type in the sizes file and checks them, and `plan::section design` returns the drawing as lists of leaf instances, rectangles, vias, pins and element boxes, in microns. The Magic script only paints that drawing with `layout/paint.tcl` into a new cell from the leaf cells' GDS, as the bias tiler does, and the size command reads the same drawing for the floor plan tables of `doc/sizing_report.md`.
 
 ## Floor plan
 
@@ -25,6 +31,8 @@ The cell is symmetric about x = 0, with the inp side on the left. Its centre col
 | Pair rows | The high sub-pair's units, the low sub-pair's units and the cascode unit_pair of each make-up unit, one unit a row, rows of a sub-pair alternately mirrored so that two rows make an AB over BA common centroid |
 | Risers | On each side the output and the input riser beside the pair rows, a free pitch apart, and beyond the tail rows a channel of one metal3 riser a net, from the centre outward high source, low source, each make-up drain, high tap, low tap, vdd and vss |
 | Wings | The degeneration of the high state, that of the low state and the load, each a unit_res array on its own rows, the inp side's arrays on the left |
+
+Metal1 and metal2 belong to the leaf cells, the straps and the track extensions. Metal3 runs the risers, one net each, and metal4 the horizontal wires from each resistor array's ends to its risers.
 
 Each unit_pair keeps a shorted dummy at both ends, so every pair row starts and ends on a dummy. Each resistor row has a unit_res dummy at both ends, and dummies fill the row positions that no segment takes. The rows of an array run inward and outward in turn, so the series chain turns at the row ends, where a metal2 strap joins the bars of the two rows. The groups of parallel segments share metal1 bars at their heads, alternating top and bottom. All arrays of a cell take one count of segments a row, the least that keeps the wing within the centre column's height.
 
@@ -69,6 +77,21 @@ The prediction carries the specification's `wiring_capacitance` on every section
 | 6db high state pole on the schematic with 31.0 fF a side | 654 MHz, +3.1 % against extracted | |
 
 The largest node is 33.9 fF, at the output of section 7 into the 3db cell's input, and the 6db to 6db node is 31.0 fF. Most of it is coupling inside the pair leaves, whose metal2 tracks run 0.24 um apart, so the floor plan keeps the output and input risers a free pitch apart and next to the pair rows, where they are shortest.
+
+### The cell bench
+
+`benches/section/leaf_ac.sp` runs one section cell in one gain state from its netlist file, the leaf-form schematic in `cells/` or the flat extracted netlist in `build/extracted/`. A differential AC source of 1 V drives it around its own output level. Its outputs are open, loaded by a capacitance to ground each, or drive a second instance of the same cell, DC-coupled, whose own outputs carry 150 fF each. The Tcl sets the deck's `.include` line of the netlist and the cells of `xdut` and `xload`. The deck reads no device inside the cell, only the centre-tap nets taphigh and taplow, so it runs either netlist. Each run gets its own folder and one ngspice thread, and runs go in parallel up to a worker count. The conditions are those of `bench::ac` in `doc/tool.md`.
+
+| Procedure | Arguments | What it returns |
+|---|---|---|
+| `extracted::designs` | sizes_path spec | The rounded designs that the size command wrote, by type, each with the load that its first place in the chain sees, the next section in its high state or the block's load capacitance after the last |
+| `extracted::netlist` | path type | The path of a section type's netlist file, once it is checked to define `section_<type>` with the written ports and the centre-tap nets |
+| `extracted::run` | jobs workers | Runs each job, at most workers at a time, and returns a dict of name to {figures dict} or {fault message}, so that one failed job leaves the others their figures. A job is a dict of name, netlist, design, conditions, load and folder, with wiring in F on each output where a schematic stands in for an extracted cell. A section load must be the same cell as the one under test |
+| `extracted::figures_of` | outcome name | The figures of one job of the outcome, or its fault as an error |
+| `extracted::read_ac` | log folder | The deck's figures out of a run's log |
+| `extracted::port_wiring` | path type | The wiring capacitance in F of a flat extracted section cell on its outputs and on its inputs, each the mean of the two sides |
+| `extracted::node_wiring` | sizes_path folder | The wiring on each section output of the chain, its own output wiring with the next section's input wiring, and the largest of them, which the chain takes in as `wiring_capacitance` |
+| `extracted::gap` | kind predicted simulated tolerance | The gap of a gain, predicted less simulated in dB, or of a pole, predicted over simulated less 1, with 1 where it lies within the tolerance and 0 where it does not |
 
 ## Sign-off and the planted fault
 
