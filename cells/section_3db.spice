@@ -1,4 +1,4 @@
-* section_3db, written by sizer/emit.tcl from specs/ifvga.tcl; do not edit
+* section_3db, written by sizer/schematic.tcl from specs/ifvga.tcl; do not edit
 .include tail_switch.spice
 .include tap_pullup.spice
 .include unit_pair_130.spice

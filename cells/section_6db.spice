@@ -1,4 +1,4 @@
-* section_6db, written by sizer/emit.tcl from specs/ifvga.tcl; do not edit
+* section_6db, written by sizer/schematic.tcl from specs/ifvga.tcl; do not edit
 .include tail_switch.spice
 .include tap_pullup.spice
 .include unit_pair.spice

@@ -742,9 +742,9 @@ from tests/bias.test and its ``signoff sim`` run.
        input noise against an ngspice noise run at tt 27 C, 2742 ohm
        against 2886 ohm, -0.22 dB, against 1 dB. The structure study puts
        the chosen structure's noise figure at code 15 at 15.8 dB against the
-       10 dB stretch row, and the best chain that it weighed, at gm/ID 18
-       with its first section three times the size, at 10.9 dB (``make
-       study``). The noise stretch rows. Not yet run (top cell and
+       10 dB stretch row, and the best chain that meets every binding
+       check, at gm/ID 15 with its first section four times the size, at
+       12.5 dB (``make study``). The noise stretch rows. Not yet run (top cell and
        benches).
 
 Findings D28 to D33

@@ -1,7 +1,7 @@
 # Section benches
 
 source [file join [file dirname [info script]] ngspice.tcl]
-source [file join [file dirname [info script]] emit.tcl]
+source [file join [file dirname [info script]] schematic.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -92,7 +92,7 @@ proc bench::fill {name design conditions extra} {
     dict with conditions {}
     set parameters [dict create temp $temp supply $supply reference $reference \
         state [expr {$state eq "high" ? 1 : 0}] bleed_reference $bleed_reference \
-        bleed_length [emit::bleed_finger_length $design]]
+        bleed_length [schematic::bleed_finger_length $design]]
 
     # The cascode replica is one make-up cascode, a unit_pair device
     set cascode_sizes [characterise::schematic_sizes unit_pair xa]
@@ -129,8 +129,8 @@ proc bench::run {folder deck designs} {
     set staging [file join [file dirname $folder] [file tail $folder].staging]
     file delete -force $staging
     set status [catch {
-        set netlist [emit::section_file [file join $staging section.spice] $designs]
-        ngspice::run $folder $deck 1 [concat [emit::leaf_files] [list $netlist]]
+        set netlist [schematic::section_file [file join $staging section.spice] $designs]
+        ngspice::run $folder $deck 1 [concat [schematic::leaf_files] [list $netlist]]
     } result]
     file delete -force $staging
     if {$status} {
@@ -191,7 +191,7 @@ proc bench::load_form {load} {
         if {$state ni {high low}} {
             error "bench: load state must be high or low, not '$state'"
         }
-        return [list section [emit::check [lindex $load 1]] $state]
+        return [list section [schematic::check [lindex $load 1]] $state]
     }
     error $usage
 }
@@ -200,7 +200,7 @@ proc bench::load_form {load} {
 proc bench::ac {design conditions load {folder ""}} {
     variable load_section_capacitance
     set conditions [merge $conditions]
-    emit::check $design
+    schematic::check $design
     if {$folder eq ""} {
         set folder [folder ac $design $conditions]
     }
@@ -239,7 +239,7 @@ proc bench::transfer {design conditions {folder ""}} {
     variable sweep_limit
     variable sweep_step
     set conditions [merge $conditions]
-    emit::check $design
+    schematic::check $design
     if {$folder eq ""} {
         set folder [folder transfer $design $conditions]
     }

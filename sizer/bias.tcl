@@ -269,7 +269,7 @@ proc bias::size {spec result} {
         pmos_units $pmos_units pmos_margin $pmos_margin \
         header_units $header_units header_current $block header_unit_current $unit_current own_current $own \
         replica [dict get $replica name] rc [dict get $replica resistors rc] re [dict get $replica resistors re] \
-        pair [emit::pair_cell [dict get $replica length]] core_pair [emit::pair_cell $length]]
+        pair [schematic::pair_cell [dict get $replica length]] core_pair [schematic::pair_cell $length]]
 }
 
 # Report lines of the bias
@@ -314,7 +314,7 @@ proc bias::report_lines {bias result drawing} {
 # Write one line of leaf cells
 proc bias::leaf {lines_name instance cell connections} {
     upvar $lines_name lines
-    lappend lines [emit::leaf_line $instance $cell $connections]
+    lappend lines [schematic::leaf_line $instance $cell $connections]
 }
 
 # Write a series chain of bias_rhigh units
@@ -360,7 +360,7 @@ proc bias::netlist {bias} {
     set core_pair [dict get $bias core_pair]
     leaf lines xcore1 $core_pair [dict create da ng ga ng sa vss db second gb ng sb degeneration vss vss]
     leaf lines xcore2 $core_pair [dict create da second ga ng sa degeneration db second gb ng sb degeneration vss vss]
-    set lines [concat $lines [emit::network_lines xcoreres degeneration vss [dict get $bias core network]]]
+    set lines [concat $lines [schematic::network_lines xcoreres degeneration vss [dict get $bias core network]]]
     leaf lines xfeed bias_feed [dict create d pcore g wake s second vss vss]
 
     # PMOS mirror branches
@@ -392,10 +392,10 @@ proc bias::netlist {bias} {
     # Level replicas
     foreach level {1 2} {
         lappend lines "* level replica vcm$level"
-        set lines [concat $lines [emit::network_lines xlevelload$level supply vcm$level [dict get $bias rc]]]
+        set lines [concat $lines [schematic::network_lines xlevelload$level supply vcm$level [dict get $bias rc]]]
         leaf lines xlevel$level $pair [dict create da vcm$level ga vcm$level sa levelsource$level \
             db vcm$level gb vcm$level sb levelsource$level vss vss]
-        set lines [concat $lines [emit::network_lines xleveldegeneration$level levelsource$level leveltap$level \
+        set lines [concat $lines [schematic::network_lines xleveldegeneration$level levelsource$level leveltap$level \
             [dict get $bias re]]]
         for {set index 1} {$index <= $level_sinks} {incr index} {
             leaf lines xleveltail$level$index tail_switch [dict create d leveltap$level bias nbias en wake enb sleep vss vss]

@@ -46,9 +46,9 @@ proc chain::inputs {spec} {
     # that it biases, a coupling pair's far side or an input pin.
     foreach {key resistance} [list coupling [dict get $inputs coupling_resistance] \
             input [dict get $inputs input_resistance]] {
-        set geometry [emit::rhigh_geometry $resistance $key]
+        set geometry [schematic::rhigh_geometry $resistance $key]
         dict set inputs ${key}_rhigh $geometry
-        dict set inputs ${key}_rhigh_capacitance [emit::rhigh_capacitance $geometry]
+        dict set inputs ${key}_rhigh_capacitance [schematic::rhigh_capacitance $geometry]
     }
     return $inputs
 }
@@ -68,7 +68,7 @@ proc chain::coupling_inputs {inputs conditions} {
     dict set inputs coupling_capacitance [expr {[dict get $inputs coupling_capacitance] * $factor}]
     dict set inputs coupling_shunt [dict get $inputs coupling_rhigh_capacitance]
     foreach key {coupling input} {
-        dict set inputs ${key}_resistance [emit::rhigh_at [dict get $inputs ${key}_rhigh] \
+        dict set inputs ${key}_resistance [schematic::rhigh_at [dict get $inputs ${key}_rhigh] \
             [dict get $conditions res] [dict get $conditions temp]]
     }
     return $inputs

@@ -98,10 +98,10 @@ proc chainbench::conditions {label given} {
 # Read one section's sinks from its subcircuit
 # Returns a dict of tailhigh, taillow, makeupp and makeupn, each the sorted
 # unit numbers of that sink's instances. A section whose ports differ from
-# emit.tcl's, that has no tail sinks or that has a bleed, which this bench
+# schematic.tcl's, that has no tail sinks or that has a bleed, which this bench
 # holds off, is refused.
 proc chainbench::section_sinks {name texts} {
-    set ports $emit::section_ports
+    set ports $schematic::section_ports
     set found ""
     dict for {path text} $texts {
         if {[regexp -nocase -line "^\\.subckt\\s+section_$name\\s+(.*)$" $text -> header]} {
@@ -527,15 +527,15 @@ proc chainbench::judge {label figures plan} {
 proc chainbench::fill {plan conditions} {
     variable deck
     dict with conditions {}
-    set input [emit::rhigh_geometry $input_resistance input_resistance]
-    set coupling [emit::rhigh_geometry $coupling_resistance coupling_resistance]
+    set input [schematic::rhigh_geometry $input_resistance input_resistance]
+    set coupling [schematic::rhigh_geometry $coupling_resistance coupling_resistance]
     set cascode [characterise::schematic_sizes unit_pair xa]
     set parameters [dict create temp $temp supply $supply header_drop $header_drop \
         load_capacitance $load_capacitance input_capacitance $input_capacitance \
         wiring_capacitance $wiring_capacitance \
         input_width [dict get $input w] input_length [dict get $input l] \
         coupling_width [dict get $coupling w] coupling_length [dict get $coupling l] \
-        coupling_side [emit::cmim_side $coupling_capacitance] step $step \
+        coupling_side [schematic::cmim_side $coupling_capacitance] step $step \
         target_db [dict get $plan target_db] \
         cascode_w [dict get $cascode w] cascode_l [dict get $cascode l] \
         cascode_ng [expr {int([dict get $cascode ng])}]]
@@ -550,7 +550,7 @@ proc chainbench::fill {plan conditions} {
 proc chainbench::inputs {plan staging} {
     file delete -force $staging
     file mkdir $staging
-    set paths [concat [dict keys [dict get $plan texts]] [emit::leaf_files]]
+    set paths [concat [dict keys [dict get $plan texts]] [schematic::leaf_files]]
     foreach {name text} [list chain.spice [netlist $plan] chain_levels.spice [levels_control $plan] \
             chain_gates.spice [gates_control] chain_margins.spice [margins_control $plan] chain_biases.spice [biases_control $plan]] {
         lappend paths [emit::write_lines [file join $staging $name] [list $text]]

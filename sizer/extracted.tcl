@@ -94,8 +94,8 @@ proc extracted::netlist {path type} {
 
     # Check the ports and the nets
     set ports [string tolower [join [string trim $header]]]
-    if {$ports ne $emit::section_ports} {
-        error "extracted: section_$type in $path has ports '$ports', not '$emit::section_ports'"
+    if {$ports ne $schematic::section_ports} {
+        error "extracted: section_$type in $path has ports '$ports', not '$schematic::section_ports'"
     }
     foreach net $nets {
         if {![regexp "(^|\\s)${net}(\\s|$)" [join $body \n]]} {
@@ -121,7 +121,7 @@ proc extracted::include {deck netlist} {
 # its cells.
 proc extracted::job {name netlist design conditions load folder {wiring 0.0}} {
     set conditions [bench::merge $conditions]
-    emit::check $design
+    schematic::check $design
     set type [dict get $design name]
     netlist $netlist $type
     set extra [dict create load_capacitance 0 load_section 0 load_state 1 \
@@ -148,7 +148,7 @@ proc extracted::job {name netlist design conditions load folder {wiring 0.0}} {
     set deck [bench::place $deck xdut section_$type]
     set deck [bench::place $deck xload section_$type]
 
-    set inputs [concat [emit::leaf_files] [list $netlist]]
+    set inputs [concat [schematic::leaf_files] [list $netlist]]
     return [dict create name $name folder $folder deck $deck inputs $inputs]
 }
 

@@ -1,7 +1,7 @@
 # MOS form of the stage equations
 
 source [file join [file dirname [info script]] gmid.tcl]
-source [file join [file dirname [info script]] emit.tcl]
+source [file join [file dirname [info script]] schematic.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval mosform {
@@ -67,7 +67,7 @@ proc mosform::resistance {width length corner temperature} {
 
 # Value of a design resistor at a corner and temperature
 proc mosform::resistor_at {resistance corner temperature} {
-    set geometry [emit::rppd_geometry $resistance]
+    set geometry [schematic::rppd_geometry $resistance]
     return [resistance [dict get $geometry w] [dict get $geometry l] $corner $temperature]
 }
 
@@ -127,7 +127,7 @@ proc mosform::nominal_for {value corner temperature} {
 
 # Mismatch sigma of one rppd, relative
 proc mosform::resistor_sigma {resistance} {
-    set geometry [emit::rppd_geometry $resistance]
+    set geometry [schematic::rppd_geometry $resistance]
     return [area_sigma [dict get $geometry w] [dict get $geometry l]]
 }
 

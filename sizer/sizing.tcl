@@ -2,6 +2,8 @@
 
 source [file join [file dirname [info script]] chain.tcl]
 source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [info script]] records.tcl]
+source [file join [file dirname [info script]] reports.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout bias_plan.tcl]
 
 namespace eval sizing {
@@ -105,10 +107,10 @@ proc sizing::main {arguments} {
     set cells {}
     emit::stage
     if {[catch {
-        emit::chain_sizes_file $sizes_path $result $command
-        emit::chain_predictions $predicted_path $result $command
+        records::chain_sizes_file $sizes_path $result $command
+        records::chain_predictions $predicted_path $result $command
         dict for {type design} [chain::types [dict get $result chain]] {
-            lappend cells [emit::cell_file [file join $out cells section_$type.spice] $design \
+            lappend cells [schematic::cell_file [file join $out cells section_$type.spice] $design \
                 [dict get $options spec]]
         }
         bias::sizes_file $bias_path $bias $command
@@ -126,7 +128,7 @@ proc sizing::main {arguments} {
         if {[catch {plan::bias [plan::bias_design [emit::temporary $bias_path]]} drawing]} {
             set drawing [dict create refused [string map [list [emit::temporary $bias_path] $bias_path] $drawing]]
         }
-        emit::chain_report [file join $root [dict get $options -report]] $result [dict create command $command \
+        reports::sizing [file join $root [dict get $options -report]] $result [dict create command $command \
             seconds $seconds sweep $sweep spec [dict get $options spec] sizes [dict get $spec structure] plans $plans \
             bias [bias::report_lines $bias $result $drawing]]
         emit::commit

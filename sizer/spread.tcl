@@ -88,7 +88,7 @@ proc spread::check_conditions {conditions} {
 }
 
 # Check the designs of one bench
-# emit.tcl checks each design's sizes, so only the list and the names that
+# schematic.tcl checks each design's sizes, so only the list and the names that
 # the bench places are checked here.
 proc spread::check_designs {designs} {
     if {[llength $designs] == 0} {
@@ -104,11 +104,11 @@ proc spread::check_designs {designs} {
 }
 
 # Check the bleed against its reference
-# emit.tcl draws every bleed finger at its own fixed length and the bench
+# schematic.tcl draws every bleed finger at its own fixed length and the bench
 # makes pbias from one such finger, so a design that asks for another
 # bleed_l is refused. A bleed needs a bleed reference and the reverse.
 proc spread::bleed_length {designs conditions} {
-    set length $emit::bleed_length
+    set length $schematic::bleed_length
     set bleeds 0
     foreach design $designs {
         set name [dict get $design name]
@@ -121,7 +121,7 @@ proc spread::bleed_length {designs conditions} {
         if {[dict exists $design bleed_l]} {
             set asked [bench::number "bleed_l of $name" [dict get $design bleed_l]]
             if {abs($asked - $length) > 1e-12} {
-                error "spread: design $name asks for a bleed_l of $asked m, and emit.tcl draws the bleed at $length m"
+                error "spread: design $name asks for a bleed_l of $asked m, and schematic.tcl draws the bleed at $length m"
             }
         }
     }
@@ -159,10 +159,10 @@ proc spread::parameters {conditions bleed_length} {
 proc spread::inputs {folder designs instances name} {
     file mkdir $folder
     set netlist [file join $folder section.spice]
-    emit::section_file $netlist $designs
+    schematic::section_file $netlist $designs
     ngspice::netlist $netlist
     set placement [write [file join $folder $name] $instances]
-    return [concat [list $netlist $placement] [emit::leaf_files]]
+    return [concat [list $netlist $placement] [schematic::leaf_files]]
 }
 
 # Place a chain of sections

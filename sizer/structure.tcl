@@ -601,7 +601,7 @@ proc structure::area {chain inputs} {
         set total [expr {$total + ($units + $low_units) * $pair + 2 * $units * $sink
             + ($units - $low_units) * (89.8 + 2 * $sink)}]
         foreach name {rc re re_low} {
-            set geometry [emit::rppd_geometry [dict get $design $name]]
+            set geometry [schematic::rppd_geometry [dict get $design $name]]
             set total [expr {$total + 2.0 * ([dict get $geometry w] * 1e6 + 0.5) * ([dict get $geometry l] * 1e6 + 2.0)}]
         }
         set total [expr {$total + [dict get $design cs] * 1e15 / $density + 2.0 * [dict get $design bleed] * 25.0}]

@@ -2,6 +2,8 @@
 
 source [file join [file dirname [info script]] compare.tcl]
 source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] records.tcl]
+source [file join [file dirname [info script]] reports.tcl]
 
 namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -67,8 +69,8 @@ proc study::main {arguments} {
 
     # Write the sizes and the report
     set command "bin/veestepsizer structure [join $arguments { }]"
-    emit::sizes_file [file join $root [dict get $options -sizes]] $chosen [string trim $command]
-    emit::report [file join $root [dict get $options -report]] [dict create \
+    records::sizes_file [file join $root [dict get $options -sizes]] $chosen [string trim $command]
+    reports::study [file join $root [dict get $options -report]] [dict create \
         command [string trim $command] chains [dict get $result chains] screens [dict get $result screens] \
         chosen $chosen summary $summary \
         inputs $inputs rows $rows shared $shared seconds [expr {[clock seconds] - $started}]]

@@ -111,7 +111,7 @@ proc units::round {design {conditions {res typ temp 27}}} {
     if {[dict get $design cs] != 0} {
         error "units: design $name has a degeneration capacitor, which has no leaf cell"
     }
-    emit::pair_cell [dict get $design length]
+    schematic::pair_cell [dict get $design length]
 
     # Round each resistor
     set networks [dict create]

@@ -1,8 +1,8 @@
 # ifvga specification
 
-# The design inputs that veestepsizer sizes the 70 MHz block from. The
-# binding limits are not repeated here; the tool reads them from the locked
-# file that this specification names.
+# Name and limits
+# The tool reads the binding limits from the locked file named here, so
+# they are not repeated below.
 dict set spec name ifvga
 dict set spec limits signoff/ifvga.limits.toml
 

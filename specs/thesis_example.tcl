@@ -1,9 +1,6 @@
 # Thesis example specification
 
-# The stated inputs of the 24/0 dB worked example of the reference thesis
-# (sections 3.1.4 and 3.3.1), in SI units. The load resistor, the low-state
-# tail and every other resistor come out of sizer/thesis.tcl and are never
-# set here.
+# Name
 dict set spec name thesis_example
 
 # Signal and load

@@ -37,97 +37,97 @@ proc slurp {path} {
 # The writer's refusals
 
 test emit-missing {a design without a key is refused, naming it} -body {
-    emit::section [dict remove $::good re_low]
-} -returnCodes error -result {emit: design has no re_low}
+    schematic::section [dict remove $::good re_low]
+} -returnCodes error -result {schematic: design has no re_low}
 
 test emit-not-number {a key that is no number is refused} -body {
-    emit::section [dict replace $::good rc 2k]
-} -returnCodes error -result {emit: design good has rc that is not a number: 2k}
+    schematic::section [dict replace $::good rc 2k]
+} -returnCodes error -result {schematic: design good has rc that is not a number: 2k}
 
 test emit-units-whole {units that are not whole are refused} -body {
-    emit::section [dict replace $::good units 2.5]
-} -returnCodes error -result {emit: design good has units of 2.5, not a whole number of at least 1}
+    schematic::section [dict replace $::good units 2.5]
+} -returnCodes error -result {schematic: design good has units of 2.5, not a whole number of at least 1}
 
 test emit-low-units-whole {low_units that are not whole are refused} -body {
-    emit::section [dict replace $::good low_units 0.5]
-} -returnCodes error -result {emit: design good has low_units of 0.5, not a whole number of at least 1}
+    schematic::section [dict replace $::good low_units 0.5]
+} -returnCodes error -result {schematic: design good has low_units of 0.5, not a whole number of at least 1}
 
 test emit-low-units-zero {a section without a low sub-pair is refused} -body {
-    emit::section [dict replace $::good low_units 0]
-} -returnCodes error -result {emit: design good has low_units of 0, not a whole number of at least 1}
+    schematic::section [dict replace $::good low_units 0]
+} -returnCodes error -result {schematic: design good has low_units of 0, not a whole number of at least 1}
 
 test emit-low-over {low_units over units are refused} -body {
-    emit::section [dict replace $::good low_units 3]
-} -returnCodes error -result {emit: design good has low_units of 3 over its units of 2}
+    schematic::section [dict replace $::good low_units 3]
+} -returnCodes error -result {schematic: design good has low_units of 3 over its units of 2}
 
 test emit-length {a length that has no unit_pair variant is refused} -body {
-    emit::section [dict replace $::good length 1.8e-7]
-} -returnCodes error -result {emit: design good has length of 1.8e-7, not one of 1.3e-7, 2.5e-7, 5e-7}
+    schematic::section [dict replace $::good length 1.8e-7]
+} -returnCodes error -result {schematic: design good has length of 1.8e-7, not one of 1.3e-7, 2.5e-7, 5e-7}
 
 test emit-length-other-form {a length written another way is taken} -body {
-    regexp -line {^xhighp1 .* l=0\.25u ng=2$} [emit::section [dict replace $::good length 0.25e-6]]
+    regexp -line {^xhighp1 .* l=0\.25u ng=2$} [schematic::section [dict replace $::good length 0.25e-6]]
 } -result 1
 
 test emit-rc-small {a load too small for rppd is refused} -body {
-    emit::section [dict replace $::good rc 6.2]
-} -returnCodes error -result {emit: design good rc of 6.2 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
+    schematic::section [dict replace $::good rc 6.2]
+} -returnCodes error -result {schematic: design good rc of 6.2 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
 
 test emit-re-small {a degeneration too small for rppd is refused} -body {
-    emit::section [dict replace $::good re 5]
-} -returnCodes error -result {emit: design good re of 5 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
+    schematic::section [dict replace $::good re 5]
+} -returnCodes error -result {schematic: design good re of 5 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
 
 test emit-re-low-negative {a negative degeneration is refused} -body {
-    emit::section [dict replace $::good re_low -100]
-} -returnCodes error -result {emit: design good re_low of -100 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
+    schematic::section [dict replace $::good re_low -100]
+} -returnCodes error -result {schematic: design good re_low of -100 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
 
 test emit-bleed-whole {a bleed that is not whole is refused} -body {
-    emit::section [dict replace $::good bleed 1.5]
-} -returnCodes error -result {emit: design good has bleed of 1.5, not a whole number of at least 0}
+    schematic::section [dict replace $::good bleed 1.5]
+} -returnCodes error -result {schematic: design good has bleed of 1.5, not a whole number of at least 0}
 
 test emit-cs-negative {a negative degeneration capacitor is refused} -body {
-    emit::section [dict replace $::good cs -1e-12]
-} -returnCodes error -result {emit: design good has cs of -1e-12 below 0}
+    schematic::section [dict replace $::good cs -1e-12]
+} -returnCodes error -result {schematic: design good has cs of -1e-12 below 0}
 
 test emit-cs-small {a degeneration capacitor too small for cap_cmim is refused} -body {
-    emit::section [dict replace $::good cs 1e-15]
-} -returnCodes error -result {emit: design good cs of 1e-15 F is too small for cap_cmim, whose least side is 2u}
+    schematic::section [dict replace $::good cs 1e-15]
+} -returnCodes error -result {schematic: design good cs of 1e-15 F is too small for cap_cmim, whose least side is 2u}
 
 test emit-bleed-length {a bleed length that is no length is refused} -body {
-    emit::section [dict replace $::good bleed 2 bleed_l 0.1e-6]
-} -returnCodes error -result {emit: design good has bleed_l of 0.1e-6, not a length in m of at least 1.3e-7}
+    schematic::section [dict replace $::good bleed 2 bleed_l 0.1e-6]
+} -returnCodes error -result {schematic: design good has bleed_l of 0.1e-6, not a length in m of at least 1.3e-7}
 
 test emit-name {a name that is no netlist name is refused} -body {
-    emit::section [dict replace $::good name "Good one"]
-} -returnCodes error -result {emit: name must be lower-case letters, digits and _, not 'Good one'}
+    schematic::section [dict replace $::good name "Good one"]
+} -returnCodes error -result {schematic: name must be lower-case letters, digits and _, not 'Good one'}
 
 test emit-twice {two different designs under one name are refused} -body {
-    emit::section_file [file join [run_folder bench_twice] section.spice] \
+    schematic::section_file [file join [run_folder bench_twice] section.spice] \
         [list $::good [dict replace $::good rc 2100]]
-} -returnCodes error -result {emit: two different designs are named good}
+} -returnCodes error -result {schematic: two different designs are named good}
 
 test emit-same-twice {one design given twice is written once} -body {
-    set path [emit::section_file [file join [run_folder bench_same] section.spice] [list $::good $::good]]
+    set path [schematic::section_file [file join [run_folder bench_same] section.spice] [list $::good $::good]]
     regexp -all -line {^\.subckt section_good } [slurp $path]
 } -result 1
 
 test rppd-unit {the unit_res segment comes back as w 1 um, l 2 um} -body {
-    set geometry [emit::rppd_geometry 583.834]
+    set geometry [schematic::rppd_geometry 583.834]
     format "%.3g %.3g %.2f" [dict get $geometry w] [dict get $geometry l] [dict get $geometry resistance]
 } -result {1e-06 2e-06 583.83}
 
 test rppd-wider {a resistance whose body is under 2 um at 1 um goes to a wider bar} -body {
-    set geometry [emit::rppd_geometry 150]
+    set geometry [schematic::rppd_geometry 150]
     list [format %.3g [dict get $geometry w]] [expr {[dict get $geometry l] >= 2e-6}] \
         [expr {abs([dict get $geometry resistance] - 150) < 1}]
 } -result {4e-06 1 1}
 
 test rppd-body-edge {the narrowest width whose body reaches 2 um is taken, not the next} -body {
     set body [expr {(2e-6 + 1e-6 + 12e-9) * 260.0 / 1e-6 + 70.0}]
-    list [dict get [emit::rppd_geometry [expr {$body - 260.0 * 1.5e-6 / 1e-6}]] w] [dict get [emit::rppd_geometry $body] w]
+    list [dict get [schematic::rppd_geometry [expr {$body - 260.0 * 1.5e-6 / 1e-6}]] w] [dict get [schematic::rppd_geometry $body] w]
 } -result {2e-6 1e-6}
 
 test rppd-shortest {a resistance too small for a 2 um body at 32 um takes the widest bar} -body {
-    set geometry [emit::rppd_geometry 12]
+    set geometry [schematic::rppd_geometry 12]
     list [format %.3g [dict get $geometry w]] [expr {[dict get $geometry l] < 2e-6 && [dict get $geometry l] >= 0.5e-6}]
 } -result {3.2e-05 1}
 
@@ -137,9 +137,9 @@ test emit-parses {a section with every part runs to an operating point in ngspic
     set design {name full length 2.5e-7 units 3 low_units 1 rc 1800 re 250 re_low 600 bleed 2 cs 0.3e-12}
     set folder [run_folder bench_parse]
     set staging [run_folder bench_parse.staging]
-    set netlist [emit::section_file [file join $staging section.spice] [list $design]]
+    set netlist [schematic::section_file [file join $staging section.spice] [list $design]]
     set deck [bench::place [case_text bench_parse.sp] xdut section_full]
-    set log [ngspice::run $folder $deck 1 [concat [emit::leaf_files] [list $netlist]]]
+    set log [ngspice::run $folder $deck 1 [concat [schematic::leaf_files] [list $netlist]]]
     set text [slurp $netlist]
     set figures [ngspice::figures $log {output_level supply_current}]
     list [regexp -all -line {^xtailhigh\d+ } $text] [regexp -all -line {^xmakeup[pn]\d+ } $text] \
@@ -156,7 +156,7 @@ test emit-parses {a section with every part runs to an operating point in ngspic
 proc corner_resistance {target conditions name} {
     set nominal [expr {$target / 1.1}]
     for {set step 1} {$step <= 3} {incr step} {
-        set geometry [emit::rppd_geometry $nominal]
+        set geometry [schematic::rppd_geometry $nominal]
         set deck [ngspice::fill [file join $::root tests cases bench_rppd.sp] \
             [dict create temp [dict get $conditions temp] width [dict get $geometry w] length [dict get $geometry l]] \
             [dict create cornerRES.lib res_[dict get $conditions res]]]
@@ -421,6 +421,6 @@ test bench-load-state {a section load in no state is refused} -body {
 
 test bench-load-design {a section load with a bad design is refused by the writer} -body {
     bench::ac $::good {} [list section [dict remove $::good cs] state high] [run_folder bench_refused]
-} -returnCodes error -result {emit: design has no cs}
+} -returnCodes error -result {schematic: design has no cs}
 
 cleanupTests

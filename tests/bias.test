@@ -26,7 +26,7 @@ set workers 2
 set spec [spec::read [file join $root specs ifvga.tcl]]
 set bias [spec::read [file join $root build sizes ifvga_bias.tcl] bias]
 set cell [file join $root cells bias.spice]
-set inputs [concat [list $cell] [emit::leaf_files]]
+set inputs [concat [list $cell] [schematic::leaf_files]]
 
 # Table 1 of the study at ff, 1.26 V and 95 C
 # Each row is a device, L in um and the leakage in nA/um.

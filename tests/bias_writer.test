@@ -35,7 +35,7 @@ proc instances {lines} {
         set words [split $line]
         set cell [lindex $words end]
         set nets [lrange $words 1 end-1]
-        set ports [emit::leaf_ports $cell]
+        set ports [schematic::leaf_ports $cell]
         if {[llength $ports] != [llength $nets]} {
             error "bias test: $line has [llength $nets] nets for [llength $ports] ports"
         }
@@ -205,7 +205,7 @@ proc keep_loaded {name folder log} {
     dict set loaded_figures $name $figures
 }
 set points [dict merge [chain::points $spec] [chain::crossings $spec]]
-set inputs [concat [list $cell] [emit::leaf_files]]
+set inputs [concat [list $cell] [schematic::leaf_files]]
 set loaded_runs {}
 set names [dict create]
 dict for {label conditions} $points {
@@ -244,7 +244,7 @@ test header-count "the header's units hold the drop within [expr {1e3 * $header_
 test header-count-fewer "one header unit fewer lets the drop past [expr {1e3 * $header_drop}] mV at $header_label C" -body {
     set folder [run_folder bias_writer_header_fewer]
     set deck [loaded_deck [dict get $points $header_label]]
-    set log [ngspice::run $folder $deck 1 [concat [list $fewer_cell] [emit::leaf_files]]]
+    set log [ngspice::run $folder $deck 1 [concat [list $fewer_cell] [schematic::leaf_files]]]
     set figures [ngspice::figures $log {supply_current header_drop}]
     puts [format "  %d units: %.2f mV drop passing %.3f mA" [expr {[dict get $bias header_units] - 1}] \
         [expr {1e3 * [dict get $figures header_drop]}] [expr {1e3 * [dict get $figures supply_current]}]]

@@ -180,32 +180,6 @@ test reasons-grouped {a section reason met at several codes is refused once with
     refusals {tt 27} $result
 } -result {{tt 27 C, codes 2, 6: section 1 (6 dB) low state: sink margin -3 mV}}
 
-# Chain bench lines of the report
-# A made-up record of one point whose gain is exactly 3 dB a code, inside
-# every locked limit, with its worst sink just either side of the margin.
-proc bench_record {margin} {
-    set codes [dict create]
-    for {set code 0} {$code < 16} {incr code} {
-        dict set codes $code [dict create gain_70mhz_db [expr {3.0 * $code}] idd_ma 1.0]
-    }
-    return [dict create case [dict create command "bin/veestepsizer chain-bench -points ci" codes $codes \
-        steps [lrepeat 15 3.0] droop_db 0.3 worst_margin $margin worst_sink xsection8.xtaillow1.xsink]]
-}
-
-proc bench_misses {margin} {
-    set misses [lsearch -all -inline [emit::chain_bench_lines $::inputs {} [bench_record $margin]] "- *"]
-    puts "chain: worst sink at [expr {$margin * 1e3}] mV: $misses"
-    return $misses
-}
-
-test bench-margin-short {a worst sink 1 mV under the margin is listed with how far short it is} -body {
-    bench_misses 0.049
-} -result {{- headroom at case: xsection8.xtaillow1.xsink has 49 mV of VDS over Vdsat, 1 mV short of 50 mV}}
-
-test bench-margin-inside {a worst sink 1 mV over the margin is not listed} -body {
-    bench_misses 0.051
-} -result {}
-
 # Crossings of the specification
 test crossings-supply {a crossing's supply moves its section supply by the same header drop} -body {
     set points [chain::crossings [dict replace $spec crossings {hot_low {corner ff_bcs temp 95 supply 1.14}}]]
@@ -375,18 +349,18 @@ test rounding-share {a rounding share just under the worst state's error refuses
 # Bias resistors against ngspice
 # One rhigh of the coupling pairs' 1 Mohm, its value at res_bcs and 95 C
 # from an operating point and its end's capacitance from an AC run at
-# 70 MHz, against emit::rhigh_at and emit::rhigh_capacitance.
+# 70 MHz, against schematic::rhigh_at and schematic::rhigh_capacitance.
 test rhigh-ngspice {an rhigh's value at res_bcs 95 C and its end capacitance agree with ngspice} -body {
-    set geometry [emit::rhigh_geometry 1e6]
-    set size "w=[emit::microns [dict get $geometry w]] l=[emit::microns [dict get $geometry l]] b=0"
+    set geometry [schematic::rhigh_geometry 1e6]
+    set size "w=[schematic::microns [dict get $geometry w]] l=[schematic::microns [dict get $geometry l]] b=0"
     set deck [join [list "rhigh corner and capacitance" ".temp 95" ".lib cornerRES.lib res_bcs" \
         "vdc top 0 1" "xdc top 0 0 rhigh $size" "vac a 0 dc 0.8 ac 1" "vfar b 0 dc 0.8" "xac a b 0 rhigh $size" \
         ".control" "op" "let ohm = -1/i(vdc)" "print ohm" "ac lin 1 70e6 70e6" \
         "let farad = -imag(i(vac))/(2*pi*70e6)" "print farad" ".endc" ".end"] \n]
     set log [ngspice::run [run_folder chain_rhigh] $deck]
     set figures [ngspice::figures $log {ohm farad}]
-    set value [emit::rhigh_at $geometry bcs 95]
-    set capacitance [emit::rhigh_capacitance $geometry]
+    set value [schematic::rhigh_at $geometry bcs 95]
+    set capacitance [schematic::rhigh_capacitance $geometry]
     puts [format "chain: rhigh %.0f ohm predicted, %.0f ohm simulated, end %.2f fF predicted, %.2f fF simulated" \
         $value [dict get $figures ohm] [expr {$capacitance * 1e15}] [expr {[dict get $figures farad] * 1e15}]]
     list [expr {abs($value / [dict get $figures ohm] - 1.0) < 1e-3}] \

@@ -237,11 +237,11 @@ test record-merge {a second record keeps the labels that it does not repeat} -bo
 # rhigh against a direct operating point
 foreach resistance {5e5 1e6} {
     test rhigh-$resistance "the rhigh geometry of $resistance ohm meets ngspice within [expr {100 * $rhigh_tolerance}] %" -body {
-        set geometry [emit::rhigh_geometry $resistance]
+        set geometry [schematic::rhigh_geometry $resistance]
         set measured [chainbench::rhigh_measure $geometry [run_folder chainbench_rhigh_$resistance]]
         set relative [expr {$measured / [dict get $geometry resistance] - 1.0}]
         puts [format "chainbench: rhigh w %s l %s: %.1f ohm by the card, %.1f ohm in ngspice, %+.4f %%" \
-            [emit::microns [dict get $geometry w]] [emit::microns [dict get $geometry l]] \
+            [schematic::microns [dict get $geometry w]] [schematic::microns [dict get $geometry l]] \
             [dict get $geometry resistance] $measured [expr {100 * $relative}]]
         list [expr {abs($relative) <= $rhigh_tolerance}] \
             [expr {abs([dict get $geometry resistance] / $resistance - 1.0) < 1e-4}]
@@ -249,11 +249,11 @@ foreach resistance {5e5 1e6} {
 }
 
 test rhigh-small {a resistance under the shortest rhigh body fails} -body {
-    emit::rhigh_geometry 1000
-} -returnCodes error -result {emit: resistance of 1000 ohm is too small for rhigh, whose least is 1939 ohm at w 0.5u}
+    schematic::rhigh_geometry 1000
+} -returnCodes error -result {schematic: resistance of 1000 ohm is too small for rhigh, whose least is 1939 ohm at w 0.5u}
 
 # Stand-in chain
-# The sizes file's sections, written by emit.tcl, with six as the replica.
+# The sizes file's sections, written by schematic.tcl, with six as the replica.
 set standin_folder [run_folder chainbench_standin]
 file delete -force $standin_folder
 set sizes [spec::read [file join $root sizes ifvga.tcl] sizes]
@@ -266,7 +266,7 @@ for {set index 1} {[dict exists $sizes section$index]} {incr index} {
 }
 set files {}
 dict for {name design} $designs {
-    lappend files [emit::section_file [file join $standin_folder inputs section_$name.spice] [list $design]]
+    lappend files [schematic::section_file [file join $standin_folder inputs section_$name.spice] [list $design]]
 }
 set standin [dict create sections $sections files $files replica six target_db 6.4]
 

@@ -186,7 +186,7 @@ test designs-written {the rounded designs are the ones that the section schemati
         set handle [open [file join $root cells section_$type.spice]]
         set text [read $handle]
         close $handle
-        if {[string first [emit::section [dict get $entry design]] $text] < 0} {
+        if {[string first [schematic::section [dict get $entry design]] $text] < 0} {
             lappend stale $type
         }
     }

@@ -19,7 +19,7 @@ file link -symbolic [file join $tree build gmid] [file join $root build gmid]
 
 # Plant the error in the report writer
 puts "size: planting tests/cases/size_report_error.patch in $tree"
-exec patch --quiet [file join $tree sizer emit.tcl] [file join $root tests cases size_report_error.patch]
+exec patch --quiet [file join $tree sizer reports.tcl] [file join $root tests cases size_report_error.patch]
 
 # Seed the earlier outputs
 # Each file is copied alone, since a copied folder could be a link into
@@ -92,7 +92,7 @@ test size-planted-status {an error in the report writer stops the size command w
 test size-planted-message {the size command prints the error as one line starting size:} -body {
     puts "size: error stream [join $error_lines { | }]"
     list [llength $error_lines] [lindex $error_lines 0]
-} -match glob -result {1 {size: emit: the report writer stops*}}
+} -match glob -result {1 {size: reports: the report writer stops*}}
 
 test size-planted-outputs {every earlier output keeps its text byte for byte and its time stamp} -body {
     set changed {}

@@ -38,7 +38,7 @@ proc hand_input_offset {design} {
     global pair_sigma segment_sigma segment_length unit_current section_gain
     set units [dict get $design units]
     set rc [dict get $design rc]
-    set length [dict get [emit::rppd_geometry $rc] l]
+    set length [dict get [schematic::rppd_geometry $rc] l]
     set pair [expr {$pair_sigma / sqrt($units)}]
     set resistor [expr {$segment_sigma * sqrt($segment_length / $length)}]
     set load [expr {sqrt(2) * $resistor * $units * $unit_current * $rc / $section_gain}]
@@ -204,7 +204,7 @@ test offset-no-designs {an empty chain fails} -body {
 test offset-bad-design {a design that emit refuses fails before any run} -body {
     spread::offset [list [dict replace $study length 3e-7]] $conditions 2 1 2 \
         [run_folder spread_bad_design]
-} -returnCodes error -result {emit: design study has length of 3e-7, not one of 1.3e-7, 2.5e-7, 5e-7}
+} -returnCodes error -result {schematic: design study has length of 3e-7, not one of 1.3e-7, 2.5e-7, 5e-7}
 
 test conditions-nokit {a MOS corner the kit lacks fails} -body {
     spread::check_conditions [dict replace $conditions mos nokit]
@@ -245,7 +245,7 @@ test bleed-reference-alone {a bleed reference without a bleed fails} -body {
 test bleed-length {a bleed length that emit does not draw fails} -body {
     spread::bleed_length [list [dict replace $study bleed 2 bleed_l 2e-6]] \
         [dict replace $conditions bleed_reference 10e-6]
-} -returnCodes error -result {spread: design study asks for a bleed_l of 2e-6 m, and emit.tcl draws the bleed at 1e-6 m}
+} -returnCodes error -result {spread: design study asks for a bleed_l of 2e-6 m, and schematic.tcl draws the bleed at 1e-6 m}
 
 test bleed-length-given {a bleed at emit's length passes} -body {
     spread::bleed_length [list [dict replace $study bleed 2 bleed_l 1e-6]] \

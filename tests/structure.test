@@ -210,7 +210,7 @@ test area-hand {the area of one section is its leaf cells, resistors and couplin
     set single [dict create sections [list [dict merge $six {stage 2 coupled 1}]]]
     set hand [expr {(2 + 1) * 66.4 + 2 * 2 * 86.2 + (2 - 1) * (89.8 + 2 * 86.2) + 2.0 * 2e-12 * 1e15 / 1.5}]
     foreach name {rc re re_low} {
-        set geometry [emit::rppd_geometry [dict get $six $name]]
+        set geometry [schematic::rppd_geometry [dict get $six $name]]
         set hand [expr {$hand + 2.0 * ([dict get $geometry w] * 1e6 + 0.5) * ([dict get $geometry l] * 1e6 + 2.0)}]
     }
     expr {abs([structure::area $single $inputs] - $hand) < 1e-6}

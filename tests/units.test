@@ -85,14 +85,14 @@ test round-capacitor {a design with a degeneration capacitor is refused} -body {
 
 test round-length {a pair length with no unit_pair cell is refused} -body {
     units::round [dict replace $design length 2.5e-7]
-} -returnCodes error -result {emit: no unit_pair cell is drawn at L 0.25u}
+} -returnCodes error -result {schematic: no unit_pair cell is drawn at L 0.25u}
 
 test round-length-under {a pair length of 0.129 um, just under the unit_pair_130 cell, is refused} -body {
     units::round [dict replace $design length 1.29e-7]
-} -returnCodes error -result {emit: no unit_pair cell is drawn at L 0.129u}
+} -returnCodes error -result {schematic: no unit_pair cell is drawn at L 0.129u}
 
 test round-length-least {a pair length of 0.13 um takes the unit_pair_130 cell} -body {
-    emit::pair_cell [dict get [units::round [dict replace $design length 1.3e-7]] length]
+    schematic::pair_cell [dict get [units::round [dict replace $design length 1.3e-7]] length]
 } -result unit_pair_130
 
 test round-missing {a design without re_low is refused} -body {
@@ -120,7 +120,7 @@ test round-units-most {a section of four units a side is rounded and fits the fl
 
 # Leaf-form netlist
 test leaf-section {a rounded section is written from leaf cells only} -body {
-    set text [emit::section [units::round $design]]
+    set text [schematic::section [units::round $design]]
     set cells [lsort -unique [regexp -all -inline -line {\S+$} [join [lmap line [split $text \n] {
         expr {[string match x* $line] ? $line : [continue]}
     }] \n]]]
@@ -128,14 +128,14 @@ test leaf-section {a rounded section is written from leaf cells only} -body {
 } -result {tail_switch tap_pullup unit_pair unit_pair_130 unit_res}
 
 test leaf-ports {each leaf instance has as many nets as its cell has ports} -body {
-    set text [emit::section [units::round $design]]
+    set text [schematic::section [units::round $design]]
     set wrong {}
     foreach line [split $text \n] {
         if {![string match x* $line]} {
             continue
         }
         set cell [lindex $line end]
-        if {[llength $line] - 2 != [llength [emit::leaf_ports $cell]]} {
+        if {[llength $line] - 2 != [llength [schematic::leaf_ports $cell]]} {
             lappend wrong $line
         }
     }
@@ -144,15 +144,15 @@ test leaf-ports {each leaf instance has as many nets as its cell has ports} -bod
 
 test leaf-bleed {the leaf writer refuses a bleed} -body {
     set rounded [units::round $design]
-    emit::section [dict replace $rounded bleed 1]
-} -returnCodes error -result {emit: design six has a bleed or a degeneration capacitor, which no leaf cell holds}
+    schematic::section [dict replace $rounded bleed 1]
+} -returnCodes error -result {schematic: design six has a bleed or a degeneration capacitor, which no leaf cell holds}
 
 # Second simulation of a network
 # An operating point of the written network in ngspice, at res_typ 27 C and
 # at res_wcs 95 C, against mosform::network_at.
 test network-ngspice {the written unit_res network reads its predicted value in ngspice} -body {
     set network [units::resistor 856.98]
-    set lines [emit::network_lines xr top 0 $network]
+    set lines [schematic::network_lines xr top 0 $network]
     set folder [run_folder units_network]
     set results {}
     foreach {corner temperature} {typ 27 wcs 95} {

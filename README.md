@@ -42,17 +42,17 @@ The specification is locked. `signoff/ifvga.limits.toml` is an equal copy of the
 | gm/ID tables | `sizer/gmid.tcl`, `benches/gmid/`, `tests/gmid.test` | Swept by `make tables`, with a lookup checked against direct ngspice runs |
 | Thesis layer | `sizer/thesis.tcl`, `specs/thesis_example.tcl`, `tests/thesis.test` | Reproduces the worked 24/0 dB example and Table 3.1 with its total errors, with the printed figures that do not follow from their inputs listed as misses |
 | MOS form and structure study | `sizer/mosform.tcl`, `sizer/structure.tcl`, `sizer/study.tcl`, `tests/mosform.test`, `tests/structure.test` | Chooses the sections of each stage, reported in `doc/structure_study.md` |
-| Section netlists and benches | `sizer/emit.tcl`, `sizer/bench.tcl`, `sizer/spread.tcl`, `sizer/compare.tcl`, `benches/section/`, `tests/section.test` | Each chosen section's predicted gain, roll-off, pole, offset, noise and compression against ngspice |
+| Section netlists and benches | `sizer/schematic.tcl`, `sizer/bench.tcl`, `sizer/spread.tcl`, `sizer/compare.tcl`, `benches/section/`, `tests/section.test` | Each chosen section's predicted gain, roll-off, pole, offset, noise and compression against ngspice |
 | Pair unit at L 0.13 um | `unit_pair_130`, drawn by `layout/leaf/unit_pair.tcl`, `cells/unit_pair_130.spice` | Drawn, clean in DRC and LVS, extracted |
-| Chain and leaf cell rounding | `sizer/chain.tcl`, `sizer/units.tcl`, `sizer/sizing.tcl`, `tests/chain.test`, `tests/units.test` | Sizes the chosen structure over the corners, rounds it to leaf cells and checks it, reported in `doc/sizing_report.md` |
-| Section schematics | `cells/section_6db.spice`, `cells/section_3db.spice`, written by `sizer/emit.tcl` | Written from leaf cells only and held equal to a fresh `make` by sign-off |
+| Chain and leaf cell rounding | `sizer/chain.tcl`, `sizer/units.tcl`, `sizer/sizing.tcl`, `sizer/records.tcl`, `sizer/reports.tcl`, `tests/chain.test`, `tests/units.test` | Sizes the chosen structure over the corners, rounds it to leaf cells and checks it, reported in `doc/sizing_report.md` |
+| Section schematics | `cells/section_6db.spice`, `cells/section_3db.spice`, written by `sizer/schematic.tcl` | Written from leaf cells only and held equal to a fresh `make` by sign-off |
 | Section layouts | `layout/plan.tcl`, `layout/section.tcl`, `layout/render.py`, `tests/plan.test` | Tiled from the sizes file's counts by `make sections`, clean in DRC and LVS, extracted, rendered by `make pictures` |
 | Extracted section comparison | `sizer/extracted.tcl`, `benches/section/leaf_ac.sp`, `tests/extracted.test` | Each extracted section state against the tool with the cells' own wiring, which the chain takes in as `wiring_capacitance` |
 | Chain bench | `benches/chain/`, `sizer/chainbench.tcl`, `tests/chainbench.test`, `tests/chainsim.test` | The four stages from the written netlists at every code, against the tool's gain, droop and offset |
 | Bias cell | `sizer/bias.tcl`, `sizer/leakage.tcl`, `layout/bias_plan.tcl`, `layout/bias.tcl`, `layout/leaf/bias_*.tcl`, `cells/bias*.spice`, `tests/bias*.test` | Sized from the tables, written from leaf cells, tiled by `make bias`, clean in DRC and LVS, extracted, and held to its wake, start-up and sleep rows by `benches/bias/` |
 | Gain calibration, top cell, block benches | | Open, listed in `signoff/pending` |
 
-The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md`, the thesis layer in `doc/thesis_layer.md`, the MOS form with the structure study in `doc/mosform.md`, and the chain, its rounding and the chain bench in `doc/chain.md`, the section layouts in `doc/sections.md`, and the bias cell in `doc/bias.md`. The ngspice runner and the specification reader that every layer shares, and the section benches, are described in `doc/tool.md`. The review findings and what answers each are in `doc/design_review.rst`.
+The leaf cells and the reasons for their sizes are in `doc/leaf_cells.md`. The tables are described in `doc/gm_id_tables.md`, the thesis layer in `doc/thesis_layer.md`, the MOS form with the structure study in `doc/mosform.md`, and the chain, its rounding and the chain bench in `doc/chain.md`, the section schematics and their writer in `doc/schematics.md`, the section layouts in `doc/sections.md`, and the bias cell in `doc/bias.md`. The ngspice runner and the specification reader that every layer shares, and the section benches, are described in `doc/tool.md`. The review findings and what answers each are in `doc/design_review.rst`.
 
 ## Folders
 

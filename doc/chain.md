@@ -27,6 +27,18 @@ The command reads and checks the specification, the locked limits that it names 
 | `-report` | `doc/sizing_report.md` | Report to write |
 | `-workers` | 2 | ngspice runs at a time when the tables must be swept |
 
+The command writes every output under a temporary name beside its path, with `.partial` added, and renames them all over their paths only once the report is written. An error on the way stops it with one line on the error stream and a non-zero status, deletes the temporary files and leaves the outputs of the run before as they were. `tests/size.test` plants such an error in a copy of the report writer and holds every output to its earlier bytes.
+
+The outputs come from three writers, each of one product, and all of them write through the one file writer of `sizer/emit.tcl`.
+
+| Writer | Procedures | Writes |
+|---|---|---|
+| `sizer/schematic.tcl` | `schematic::cell_file` and the rest of `doc/schematics.md` | The section schematics |
+| `sizer/records.tcl` | `records::chain_sizes_file path result command`, `records::chain_predictions path result command`, and `records::sizes_file path chain command` for the structure study | The sizes and predictions files |
+| `sizer/reports.tcl` | `reports::sizing path result data`, and `reports::study path data` for the structure study | The sizing report and the structure study's report |
+
+`emit::stage`, `emit::commit` and `emit::discard` start, finish and drop a run's temporary files, and `emit::record path name` reads a record such as `sizes/chain_bench.tcl`, or nothing where it is missing.
+
 The committed copies in `cells/section_*.spice` must equal the ones that the command has just written. The `[[rebuilt]]` entry of `signoff/ifvga.toml` holds them equal, so a stale copy fails sign-off. After a change that moves the sizes, you copy `build/cells/section_*.spice` into `cells/` and commit them.
 
 ## What the chain does

@@ -59,7 +59,7 @@ A refusal names the section, the state and the point, and says by how much it mi
 
 ## Checking the model
 
-`tests/section.test` rebuilds the chosen sections from `sizes/ifvga.tcl` and holds the tool's predictions against ngspice runs of the section netlists that `sizer/emit.tcl` writes. The benches in `benches/section/` use the leaf tail_switch as every sink, mirrored from a diode that carries the tool's reference, and the kit's rppd and cap_cmim. `doc/tool.md` describes the decks, the procedures that run them and those that predict what they print.
+`tests/section.test` rebuilds the chosen sections from `sizes/ifvga.tcl` and holds the tool's predictions against ngspice runs of the section netlists that `sizer/schematic.tcl` writes. The benches in `benches/section/` use the leaf tail_switch as every sink, mirrored from a diode that carries the tool's reference, and the kit's rppd and cap_cmim. `doc/tool.md` describes the decks, the procedures that run them and those that predict what they print.
 
 | Figure | Bench | Tolerance |
 |---|---|---|

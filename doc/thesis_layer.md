@@ -1,6 +1,6 @@
 # Thesis Layer
 
-The stepped-gain amplifier is built from the dual gain state stage of the reference thesis (*The design of a 70 MHz digitally controlled gain amplifier and quadrature demodulator for the GSM European digital cellular system*). Each stage is a degenerated pair with a shared load resistor Rc, two degeneration resistors Re, two switched tails and an emitter follower. The thesis layer, `sizer/thesis.tcl`, holds the bipolar equations of that stage (section 3.1, equations 3.2 to 3.15) and of its follower (section 3.3, equations 3.30 to 3.35) in SI units. The planned MOS form layer takes the same equations with gm/ID table values in place of the bipolar terms.
+The stepped-gain amplifier is built from the dual gain state stage of the reference thesis (*The design of a 70 MHz digitally controlled gain amplifier and quadrature demodulator for the GSM European digital cellular system*). Each stage is a degenerated pair with a shared load resistor Rc, two degeneration resistors Re, two switched tails and an emitter follower. The thesis layer, `sizer/thesis.tcl`, holds the bipolar equations of that stage (section 3.1, equations 3.2 to 3.15) and of its follower (section 3.3, equations 3.30 to 3.35) in SI units. The MOS form layer, `sizer/mosform.tcl` (`doc/mosform.md`), takes the same equations with gm/ID table values in place of the bipolar terms.
 
 The layer also works the thesis's own 24/0 dB example of sections 3.1.4 and 3.3.1 and the whole of Table 3.1 of section 3.4.2 from the stated inputs alone. That run shows that the equations are typed in right before anything is built on them.
 

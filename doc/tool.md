@@ -31,7 +31,7 @@ A specification is a Tcl file of `dict set spec key value` lines. It runs in a s
 
 ## Section benches
 
-Each section bench is a deck in `benches/section/` that runs by hand with its defaults. The Tcl fills a copy for each run folder with the conditions, sets the section cells of the instances `xdut` and `xload` or writes them into `dut.spice`, writes the section netlist with `emit::section_file` into the run folder as `section.spice` beside copies of the leaf cells' schematics, and reads the deck's named figures. Every sink of a bench mirrors one tail_switch diode that carries the reference current.
+Each section bench is a deck in `benches/section/` that runs by hand with its defaults. The Tcl fills a copy for each run folder with the conditions, sets the section cells of the instances `xdut` and `xload` or writes them into `dut.spice`, writes the section netlist with `schematic::section_file` into the run folder as `section.spice` beside copies of the leaf cells' schematics, and reads the deck's named figures. Every sink of a bench mirrors one tail_switch diode that carries the reference current.
 
 | Deck | What it runs | Procedure |
 |---|---|---|
