@@ -36,76 +36,76 @@ proc slurp {path} {
 
 # The writer's refusals
 
-test emit-missing {a design without a key is refused, naming it} -body {
+test schematic-missing {a design without a key is refused, naming it} -body {
     schematic::section [dict remove $::good re_low]
 } -returnCodes error -result {schematic: design has no re_low}
 
-test emit-not-number {a key that is no number is refused} -body {
+test schematic-not-number {a key that is no number is refused} -body {
     schematic::section [dict replace $::good rc 2k]
 } -returnCodes error -result {schematic: design good has rc that is not a number: 2k}
 
-test emit-units-whole {units that are not whole are refused} -body {
+test schematic-units-whole {units that are not whole are refused} -body {
     schematic::section [dict replace $::good units 2.5]
 } -returnCodes error -result {schematic: design good has units of 2.5, not a whole number of at least 1}
 
-test emit-low-units-whole {low_units that are not whole are refused} -body {
+test schematic-low-units-whole {low_units that are not whole are refused} -body {
     schematic::section [dict replace $::good low_units 0.5]
 } -returnCodes error -result {schematic: design good has low_units of 0.5, not a whole number of at least 1}
 
-test emit-low-units-zero {a section without a low sub-pair is refused} -body {
+test schematic-low-units-zero {a section without a low sub-pair is refused} -body {
     schematic::section [dict replace $::good low_units 0]
 } -returnCodes error -result {schematic: design good has low_units of 0, not a whole number of at least 1}
 
-test emit-low-over {low_units over units are refused} -body {
+test schematic-low-over {low_units over units are refused} -body {
     schematic::section [dict replace $::good low_units 3]
 } -returnCodes error -result {schematic: design good has low_units of 3 over its units of 2}
 
-test emit-length {a length that has no unit_pair variant is refused} -body {
+test schematic-length {a length that has no unit_pair variant is refused} -body {
     schematic::section [dict replace $::good length 1.8e-7]
 } -returnCodes error -result {schematic: design good has length of 1.8e-7, not one of 1.3e-7, 2.5e-7, 5e-7}
 
-test emit-length-other-form {a length written another way is taken} -body {
+test schematic-length-other-form {a length written another way is taken} -body {
     regexp -line {^xhighp1 .* l=0\.25u ng=2$} [schematic::section [dict replace $::good length 0.25e-6]]
 } -result 1
 
-test emit-rc-small {a load too small for rppd is refused} -body {
+test schematic-rc-small {a load too small for rppd is refused} -body {
     schematic::section [dict replace $::good rc 6.2]
 } -returnCodes error -result {schematic: design good rc of 6.2 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
 
-test emit-re-small {a degeneration too small for rppd is refused} -body {
+test schematic-re-small {a degeneration too small for rppd is refused} -body {
     schematic::section [dict replace $::good re 5]
 } -returnCodes error -result {schematic: design good re of 5 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
 
-test emit-re-low-negative {a negative degeneration is refused} -body {
+test schematic-re-low-negative {a negative degeneration is refused} -body {
     schematic::section [dict replace $::good re_low -100]
 } -returnCodes error -result {schematic: design good re_low of -100 ohm is too small for rppd, whose least is 6.248 ohm at w 32u}
 
-test emit-bleed-whole {a bleed that is not whole is refused} -body {
+test schematic-bleed-whole {a bleed that is not whole is refused} -body {
     schematic::section [dict replace $::good bleed 1.5]
 } -returnCodes error -result {schematic: design good has bleed of 1.5, not a whole number of at least 0}
 
-test emit-cs-negative {a negative degeneration capacitor is refused} -body {
+test schematic-cs-negative {a negative degeneration capacitor is refused} -body {
     schematic::section [dict replace $::good cs -1e-12]
 } -returnCodes error -result {schematic: design good has cs of -1e-12 below 0}
 
-test emit-cs-small {a degeneration capacitor too small for cap_cmim is refused} -body {
+test schematic-cs-small {a degeneration capacitor too small for cap_cmim is refused} -body {
     schematic::section [dict replace $::good cs 1e-15]
 } -returnCodes error -result {schematic: design good cs of 1e-15 F is too small for cap_cmim, whose least side is 2u}
 
-test emit-bleed-length {a bleed length that is no length is refused} -body {
+test schematic-bleed-length {a bleed length that is no length is refused} -body {
     schematic::section [dict replace $::good bleed 2 bleed_l 0.1e-6]
 } -returnCodes error -result {schematic: design good has bleed_l of 0.1e-6, not a length in m of at least 1.3e-7}
 
-test emit-name {a name that is no netlist name is refused} -body {
+test schematic-name {a name that is no netlist name is refused} -body {
     schematic::section [dict replace $::good name "Good one"]
 } -returnCodes error -result {schematic: name must be lower-case letters, digits and _, not 'Good one'}
 
-test emit-twice {two different designs under one name are refused} -body {
+test schematic-twice {two different designs under one name are refused} -body {
     schematic::section_file [file join [run_folder bench_twice] section.spice] \
         [list $::good [dict replace $::good rc 2100]]
 } -returnCodes error -result {schematic: two different designs are named good}
 
-test emit-same-twice {one design given twice is written once} -body {
+test schematic-same-twice {one design given twice is written once} -body {
     set path [schematic::section_file [file join [run_folder bench_same] section.spice] [list $::good $::good]]
     regexp -all -line {^\.subckt section_good } [slurp $path]
 } -result 1
@@ -133,7 +133,7 @@ test rppd-shortest {a resistance too small for a 2 um body at 32 um takes the wi
 
 # A netlist that ngspice parses
 
-test emit-parses {a section with every part runs to an operating point in ngspice} -body {
+test schematic-parses {a section with every part runs to an operating point in ngspice} -body {
     set design {name full length 2.5e-7 units 3 low_units 1 rc 1800 re 250 re_low 600 bleed 2 cs 0.3e-12}
     set folder [run_folder bench_parse]
     set staging [run_folder bench_parse.staging]
